@@ -1,0 +1,31 @@
+PYTHON ?= python3
+CONFIG := signoff/inumo.toml
+CORNER ?= tt
+DCIN ?= 0.0
+
+.PHONY: dc bench tables limits pytest signoff pending test
+
+dc:
+	signoff sim $(CONFIG) dc --corner $(CORNER) --at dcin=$(DCIN)
+
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+tables:
+	$(PYTHON) -m sizing.gmid build
+	$(PYTHON) -m sizing.delay build
+
+limits:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: pytest signoff pending

@@ -1,0 +1,76 @@
+Inumo DC transfer, whole modulator on transistors
+
+* run by python3 -m inumo.dc_bench, which puts the corner header, the leaf cells,
+* circuits/inumo.sp and the parameters dcin, preset0..preset3 and cycles ahead of this deck
+
+.param period=781.25n ramp=1u start=1u reset_cycles=8
+.param vcm={vdd/2} vcmi=0.35 vrefp={vdd/2+0.3} vrefn={vdd/2-0.3}
+.param vinp={vdd/2+0.3*dcin} vinn={vdd/2-0.3*dcin}
+.param release={start+(reset_cycles-1)*period+period/2+100n}
+.param unpreset={release-2*period}
+.param stop={start+(reset_cycles+cycles-1)*period+period/2+250n}
+
+* supply, ramped from zero
+Vsupply supply 0 pwl(0 0 {ramp} {vdd})
+Rsupply supply vdd 1
+
+* references from a buffer: 100 ohm and 100 pF decoupling
+Vvcm vcm_source 0 pwl(0 0 {ramp} {vcm})
+Rvcm vcm_source vcm 100
+Cvcm vcm 0 100p
+Vvcmi vcmi_source 0 pwl(0 0 {ramp} {vcmi})
+Rvcmi vcmi_source vcmi 100
+Cvcmi vcmi 0 100p
+Vvrefp vrefp_source 0 pwl(0 0 {ramp} {vrefp})
+Rvrefp vrefp_source vrefp 100
+Cvrefp vrefp 0 100p
+Vvrefn vrefn_source 0 pwl(0 0 {ramp} {vrefn})
+Rvrefn vrefn_source vrefn 100
+Cvrefn vrefn 0 100p
+
+* bias currents drawn from the ota diodes
+Ib1 ib1 0 pwl(0 0 {ramp} 1u)
+Ib2 ib2 0 pwl(0 0 {ramp} 1u)
+
+* dc input through 1 kohm
+Vinp inp_source 0 pwl(0 0 {ramp} {vinp})
+Rinp inp_source inp 1k
+Vinn inn_source 0 pwl(0 0 {ramp} {vinn})
+Rinn inn_source inn 1k
+
+* clock and reset, 1 ns edges through 1 kohm
+Vclk clk_source 0 pulse(0 {vdd} {start} 1n 1n {period/2-1n} {period})
+Rclk clk_source clk 1k
+Vrst rst_source 0 pwl(0 0 {ramp} {vdd} {release} {vdd} {release+1n} 0)
+Rrst rst_source rst 1k
+
+Xdut inp inn vrefp vrefn vcm vcmi ib1 ib2 clk rst d0 d1 d2 d3 vdd 0 inumo
+
+* logic load on the code outputs
+Cd0 d0 0 10f
+Cd1 d1 0 10f
+Cd2 d2 0 10f
+Cd3 d3 0 10f
+
+* latch preset: each latch is pushed towards its start code while the supply ramps and
+* the strobe is held off, and the push is gone two cycles before reset is released
+Ipreset0 0 xdut.xquantizer.xs0.xsr.q pwl(0 {3u*preset0} {unpreset} {3u*preset0} {unpreset+50n} 0)
+Ipreset0b 0 xdut.xquantizer.xs0.xsr.qb pwl(0 {3u*(1-preset0)} {unpreset} {3u*(1-preset0)} {unpreset+50n} 0)
+Ipreset1 0 xdut.xquantizer.xs1.xsr.q pwl(0 {3u*preset1} {unpreset} {3u*preset1} {unpreset+50n} 0)
+Ipreset1b 0 xdut.xquantizer.xs1.xsr.qb pwl(0 {3u*(1-preset1)} {unpreset} {3u*(1-preset1)} {unpreset+50n} 0)
+Ipreset2 0 xdut.xquantizer.xs2.xsr.q pwl(0 {3u*preset2} {unpreset} {3u*preset2} {unpreset+50n} 0)
+Ipreset2b 0 xdut.xquantizer.xs2.xsr.qb pwl(0 {3u*(1-preset2)} {unpreset} {3u*(1-preset2)} {unpreset+50n} 0)
+Ipreset3 0 xdut.xquantizer.xs3.xsr.q pwl(0 {3u*preset3} {unpreset} {3u*preset3} {unpreset+50n} 0)
+Ipreset3b 0 xdut.xquantizer.xs3.xsr.qb pwl(0 {3u*(1-preset3)} {unpreset} {3u*(1-preset3)} {unpreset+50n} 0)
+
+.tran 1n {stop} 0 5n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(d0) v(d1) v(d2) v(d3) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.s2p) v(xdut.s2n) v(vdd) v(vcm) v(vcmi) i(vsupply)
+run
+wrdata dc_waves.txt v(clk) v(d0) v(d1) v(d2) v(d3) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.s2p) v(xdut.s2n) v(vdd) v(vcm) v(vcmi) i(vsupply)
+.endc
+.end

@@ -1,0 +1,53 @@
+* inumo: second-order five-level feedforward modulator, top level
+
+.subckt inumo INP INN VREFP VREFN VCM VCMI IB1 IB2 CLK RST D0 D1 D2 D3 VDD VSS
+
+* phases
+Xclock CLK RST p1 p1b p1d p1db p2 p2b p2d p2db pc pcb p1r p1rb p2r p2rb rs rsb VDD VSS clockgen
+
+* first integrator
+Xsampler1 INP INN BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 S1P S1N VCMI p1r p1rb p1d p1db p2r p2rb VDD VSS sampler1
+Xdac D0 D1 D2 D3 BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 VREFP VREFN p2d p2db VDD VSS dac
+Xota1 S1N S1P X1P X1N VCM IB1 p1 p1b p2 p2b VDD VSS ota1
+* cf1 is four units equal to cu1, so a1 = 4 cu1 / cf1 = 1 tracks without a ratio error
+XCf1p0 S1P X1P cap_cmim w=16.3u l=16.3u
+XCf1p1 S1P X1P cap_cmim w=16.3u l=16.3u
+XCf1p2 S1P X1P cap_cmim w=16.3u l=16.3u
+XCf1p3 S1P X1P cap_cmim w=16.3u l=16.3u
+XCf1n0 S1N X1N cap_cmim w=16.3u l=16.3u
+XCf1n1 S1N X1N cap_cmim w=16.3u l=16.3u
+XCf1n2 S1N X1N cap_cmim w=16.3u l=16.3u
+XCf1n3 S1N X1N cap_cmim w=16.3u l=16.3u
+
+* second integrator
+Xsampler2 X1P X1N S2P S2N VCM VCMI p1 p1b p1d p1db p2 p2b VDD VSS sampler2
+Xota2 S2N S2P X2P X2N VCM IB2 p1 p1b p2 p2b VDD VSS ota2
+XCf2p S2P X2P cap_cmim w=16.3u l=16.3u ; a2 = cs2 / cf2 = 1
+XCf2n S2N X2N cap_cmim w=16.3u l=16.3u
+
+* quantizer, feedforward of u, x1 and x2 at the comparator inputs
+Xquantizer INP INN X1P X1N X2P X2N VREFP VREFN VCM VCMI p1d p1db p2 p2b pc pcb D0 D1 D2 D3 VDD VSS quantizer
+
+* integrator reset
+* the summing nodes go to vcmi and the outputs are shorted, so the pmos pairs keep
+* their headroom at 1.14 V and cf leaves reset holding vcm - vcmi with no differential charge
+XMr1p S1P rs VCMI VSS sg13_lv_nmos w=1.52u l=0.13u ng=1 as=0.5168p ad=0.5168p ps=3.72u pd=3.72u ; 2 kohm at vcmi, ss_cold
+XMr1n S1N rs VCMI VSS sg13_lv_nmos w=1.52u l=0.13u ng=1 as=0.5168p ad=0.5168p ps=3.72u pd=3.72u ; 2 kohm at vcmi, ss_cold
+XMr2p S2P rs VCMI VSS sg13_lv_nmos w=1.52u l=0.13u ng=1 as=0.5168p ad=0.5168p ps=3.72u pd=3.72u ; 2 kohm at vcmi, ss_cold
+XMr2n S2N rs VCMI VSS sg13_lv_nmos w=1.52u l=0.13u ng=1 as=0.5168p ad=0.5168p ps=3.72u pd=3.72u ; 2 kohm at vcmi, ss_cold
+XMs1n X1P rs X1N VSS sg13_lv_nmos w=14.07u l=0.13u ng=4 as=3.729p ad=2.673p ps=23.23u pd=15.59u ; tg 2 kohm at vcm, ss_cold
+XMs1p X1P rsb X1N VDD sg13_lv_pmos w=28.14u l=0.13u ng=8 as=6.402p ad=5.347p ps=38.81u pd=31.18u ; tg 2 kohm at vcm, ss_cold
+XMs2n X2P rs X2N VSS sg13_lv_nmos w=14.07u l=0.13u ng=4 as=3.729p ad=2.673p ps=23.23u pd=15.59u ; tg 2 kohm at vcm, ss_cold
+XMs2p X2P rsb X2N VDD sg13_lv_pmos w=28.14u l=0.13u ng=8 as=6.402p ad=5.347p ps=38.81u pd=31.18u ; tg 2 kohm at vcm, ss_cold
+
+* estimated wire loads
+Cw_s1p S1P VSS 5f
+Cw_s1n S1N VSS 5f
+Cw_s2p S2P VSS 5f
+Cw_s2n S2N VSS 5f
+Cw_x1p X1P VSS 15f
+Cw_x1n X1N VSS 15f
+Cw_x2p X2P VSS 15f
+Cw_x2n X2N VSS 15f
+
+.ends inumo

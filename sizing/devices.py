@@ -1,0 +1,25 @@
+"""Junction areas and perimeters of sg13_lv devices, by the kit's own formulas."""
+
+Z1 = 0.34
+Z2 = 0.38
+WMIN = 0.15
+
+
+def junctions(w_um, ng=1):
+    """as, ad (um^2) and ps, pd (um) for a device of total width w_um in ng fingers."""
+    wf = max(w_um / ng, WMIN)
+    if ng % 2:
+        area = wf * (Z1 + (ng - 1) / 2 * Z2)
+        perimeter = 2 * (wf * ((ng - 1) / 2 + 1) + Z1 + (ng - 1) / 2 * Z2)
+        return {"as": area, "ad": area, "ps": perimeter, "pd": perimeter}
+    return {
+        "as": wf * (2 * Z1 + max(0, (ng - 2) / 2) * Z2),
+        "ad": wf * Z2 / 2 * ng,
+        "ps": 2 * (wf * (2 + max(ng - 2, 0) / 2) + 2 * Z1 + max(ng - 2, 0) / 2 * Z2),
+        "pd": (wf + Z2) * ng,
+    }
+
+
+def junction_text(w_um, ng=1):
+    j = junctions(w_um, ng)
+    return "as={as:.4g}p ad={ad:.4g}p ps={ps:.4g}u pd={pd:.4g}u".format(**j)

@@ -1,0 +1,139 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from inumo import corners, dcmean, sndr, stream
+from tests.cases import streams
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# sndr
+
+def test_sndr_of_two_tones_is_their_ratio():
+    samples = streams.tones({51: 0.5, 300: 0.5e-3})
+    assert sndr.sndr_db(samples, streams.OSR) == pytest.approx(60.0, abs=0.05)
+
+
+def test_sndr_counts_power_not_amplitude():
+    # a factor of 2 in amplitude is 6.02 dB, in power 3.01 dB
+    samples = streams.tones({51: 0.5, 300: 1e-3})
+    assert sndr.sndr_db(samples, streams.OSR) == pytest.approx(60.0 - 6.02, abs=0.05)
+
+
+def test_sndr_band_edge():
+    inside = streams.tones({51: 0.5, streams.BAND_EDGE - 5: 0.5e-3})
+    outside = streams.tones({51: 0.5, streams.BAND_EDGE + 8: 0.5e-3, 300: 0.5e-4})
+    assert sndr.sndr_db(inside, streams.OSR) == pytest.approx(60.0, abs=0.05)
+    assert sndr.sndr_db(outside, streams.OSR) == pytest.approx(80.0, abs=0.1)
+
+
+def test_sndr_osr_sets_the_band():
+    samples = streams.tones({51: 0.5, 600: 0.5e-3, 300: 0.5e-4})
+    assert sndr.sndr_db(samples, 64) == pytest.approx(80.0, abs=0.1)
+    assert sndr.sndr_db(samples, 32) == pytest.approx(60.0 - 0.04, abs=0.1)
+
+
+def test_sndr_of_ideal_loop():
+    # ideal second-order five-level loop at -2 dBFS: about 88 dB by the plan's run
+    samples = streams.second_order_five_level(10 ** (-2 / 20))
+    assert 84.0 < sndr.sndr_db(samples, streams.OSR) < 92.0
+
+
+def test_sndr_refuses_bad_input():
+    with pytest.raises(ValueError):
+        sndr.sndr_db(np.ones(1000), 64)
+    samples = streams.tones({51: 0.5, 300: 1e-3})
+    samples[7] = math.nan
+    with pytest.raises(ValueError):
+        sndr.sndr_db(samples, 64)
+
+
+# dc mean
+
+def test_triangular_mean_of_alternating_codes():
+    codes = [0.5, 0.0] * 48
+    assert dcmean.triangular_mean(codes) == pytest.approx(0.25, abs=0.01)
+
+
+def test_triangular_mean_ignores_the_first_sixteen():
+    codes = [1.0] * 16 + [-0.5] * 80
+    assert dcmean.triangular_mean(codes) == pytest.approx(-0.5)
+    assert dcmean.dc_error_pct(codes, -0.5) == pytest.approx(0.0)
+
+
+def test_triangular_window_weights_the_middle():
+    codes = [0.0] * 96
+    codes[16] = 1.0          # first sample of the window: weight 1
+    edge = dcmean.triangular_mean(codes)
+    codes[16] = 0.0
+    codes[55] = 1.0          # middle of the window: weight 40
+    middle = dcmean.triangular_mean(codes)
+    assert middle == pytest.approx(40 * edge)
+
+
+def test_dc_error_is_in_percent_of_full_scale():
+    codes = [0.0] * 95 + [0.0]
+    assert dcmean.dc_error_pct(codes, 0.01) == pytest.approx(1.0)
+
+
+def test_dc_mean_refuses_a_short_run():
+    with pytest.raises(ValueError):
+        dcmean.triangular_mean([0.0] * 95)
+
+
+# worst corner
+
+def test_worst_of_a_lower_limit_in_both_orders():
+    assert corners.worst({"tt": 82.0, "ss_hot": 77.5}, "min") == ("ss_hot", 77.5)
+    assert corners.worst({"ss_hot": 77.5, "tt": 82.0}, "min") == ("ss_hot", 77.5)
+
+
+def test_worst_of_an_upper_limit_in_both_orders():
+    assert corners.worst({"tt": 0.4, "ff_cold": 1.3}, "max") == ("ff_cold", 1.3)
+    assert corners.worst({"ff_cold": 1.3, "tt": 0.4}, "max") == ("ff_cold", 1.3)
+
+
+def test_worst_refuses_missing_figures():
+    with pytest.raises(ValueError):
+        corners.worst({}, "min")
+    with pytest.raises(ValueError):
+        corners.worst({"tt": math.nan, "ss_hot": 1.0}, "min")
+    with pytest.raises(ValueError):
+        corners.worst({"tt": 1.0}, "lowest")
+
+
+# streams
+
+def test_stream_round_trip(tmp_path):
+    path = tmp_path / "codes.txt"
+    stream.write(path, [0, 2, 4, 3])
+    assert stream.values(path) == [-1.0, 0.0, 1.0, 0.5]
+
+
+def test_truncated_stream_fails():
+    with pytest.raises(stream.StreamError, match="header says"):
+        stream.read(CASES / "truncated_stream.txt")
+
+
+def test_garbled_stream_fails():
+    with pytest.raises(stream.StreamError, match="not a code"):
+        stream.read(CASES / "garbled_stream.txt")
+
+
+def test_stream_without_header_fails():
+    with pytest.raises(stream.StreamError):
+        stream.parse("3\n2\n")
+
+
+def test_out_of_range_code_fails():
+    with pytest.raises(stream.StreamError, match="outside"):
+        stream.parse("# inumo code stream: levels 5, samples 2\n3\n5\n")
+
+
+def test_thermometer_bubble_fails():
+    assert stream.thermometer_code([1, 1, 0, 0]) == 2
+    with pytest.raises(stream.StreamError):
+        stream.thermometer_code([1, 0, 1, 0])
