@@ -28,4 +28,5 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: pytest
+	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -6,13 +6,12 @@ Inumo DC transfer, whole modulator on transistors
 .param period=781.25n ramp=1u start=1u reset_cycles=8
 .param vcm={vdd/2} vcmi=0.35 vrefp={vdd/2+0.3} vrefn={vdd/2-0.3}
 .param vinp={vdd/2+0.3*dcin} vinn={vdd/2-0.3*dcin}
-.param release={start+(reset_cycles-1)*period+period/2+100n}
+.param release={start+(reset_cycles-1)*period+period/2+12n}
 .param unpreset={release-2*period}
 .param stop={start+(reset_cycles+cycles-1)*period+period/2+250n}
 
 * supply, ramped from zero
-Vsupply supply 0 pwl(0 0 {ramp} {vdd})
-Rsupply supply vdd 1
+Vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 
 * references from a buffer: 100 ohm and 100 pF decoupling
 Vvcm vcm_source 0 pwl(0 0 {ramp} {vcm})
@@ -29,8 +28,9 @@ Rvrefn vrefn_source vrefn 100
 Cvrefn vrefn 0 100p
 
 * bias currents drawn from the ota diodes
-Ib1 ib1 0 pwl(0 0 {ramp} 1u)
-Ib2 ib2 0 pwl(0 0 {ramp} 1u)
+* a real current sink runs out of headroom near ground, so each one fades out below 0.1 V
+Bib1 ib1 0 i=1u*min(time/{ramp}, 1)*min(max(v(ib1)/0.1, 0), 1)
+Bib2 ib2 0 i=1u*min(time/{ramp}, 1)*min(max(v(ib2)/0.1, 0), 1)
 
 * dc input through 1 kohm
 Vinp inp_source 0 pwl(0 0 {ramp} {vinp})
@@ -52,16 +52,18 @@ Cd1 d1 0 10f
 Cd2 d2 0 10f
 Cd3 d3 0 10f
 
-* latch preset: each latch is pushed towards its start code while the supply ramps and
-* the strobe is held off, and the push is gone two cycles before reset is released
-Ipreset0 0 xdut.xquantizer.xs0.xsr.q pwl(0 {3u*preset0} {unpreset} {3u*preset0} {unpreset+50n} 0)
-Ipreset0b 0 xdut.xquantizer.xs0.xsr.qb pwl(0 {3u*(1-preset0)} {unpreset} {3u*(1-preset0)} {unpreset+50n} 0)
-Ipreset1 0 xdut.xquantizer.xs1.xsr.q pwl(0 {3u*preset1} {unpreset} {3u*preset1} {unpreset+50n} 0)
-Ipreset1b 0 xdut.xquantizer.xs1.xsr.qb pwl(0 {3u*(1-preset1)} {unpreset} {3u*(1-preset1)} {unpreset+50n} 0)
-Ipreset2 0 xdut.xquantizer.xs2.xsr.q pwl(0 {3u*preset2} {unpreset} {3u*preset2} {unpreset+50n} 0)
-Ipreset2b 0 xdut.xquantizer.xs2.xsr.qb pwl(0 {3u*(1-preset2)} {unpreset} {3u*(1-preset2)} {unpreset+50n} 0)
-Ipreset3 0 xdut.xquantizer.xs3.xsr.q pwl(0 {3u*preset3} {unpreset} {3u*preset3} {unpreset+50n} 0)
-Ipreset3b 0 xdut.xquantizer.xs3.xsr.qb pwl(0 {3u*(1-preset3)} {unpreset} {3u*(1-preset3)} {unpreset+50n} 0)
+* latch preset
+* each latch is pushed towards its start code while the supply ramps and the strobe is held
+* off; the push fades out within 0.1 V of the rails and is gone two cycles before reset ends
+.param push=3u
+Bpreset0 0 xdut.xquantizer.xs0.xsr.q i={push*preset0}*min(max(({unpreset}+50n-time)/50n, 0), 1)*min(max((v(vdd)-v(xdut.xquantizer.xs0.xsr.q))/0.1, 0), 1)
+Bpreset0b 0 xdut.xquantizer.xs0.xsr.qb i={push*(1-preset0)}*min(max(({unpreset}+50n-time)/50n, 0), 1)*min(max((v(vdd)-v(xdut.xquantizer.xs0.xsr.qb))/0.1, 0), 1)
+Bpreset1 0 xdut.xquantizer.xs1.xsr.q i={push*preset1}*min(max(({unpreset}+50n-time)/50n, 0), 1)*min(max((v(vdd)-v(xdut.xquantizer.xs1.xsr.q))/0.1, 0), 1)
+Bpreset1b 0 xdut.xquantizer.xs1.xsr.qb i={push*(1-preset1)}*min(max(({unpreset}+50n-time)/50n, 0), 1)*min(max((v(vdd)-v(xdut.xquantizer.xs1.xsr.qb))/0.1, 0), 1)
+Bpreset2 0 xdut.xquantizer.xs2.xsr.q i={push*preset2}*min(max(({unpreset}+50n-time)/50n, 0), 1)*min(max((v(vdd)-v(xdut.xquantizer.xs2.xsr.q))/0.1, 0), 1)
+Bpreset2b 0 xdut.xquantizer.xs2.xsr.qb i={push*(1-preset2)}*min(max(({unpreset}+50n-time)/50n, 0), 1)*min(max((v(vdd)-v(xdut.xquantizer.xs2.xsr.qb))/0.1, 0), 1)
+Bpreset3 0 xdut.xquantizer.xs3.xsr.q i={push*preset3}*min(max(({unpreset}+50n-time)/50n, 0), 1)*min(max((v(vdd)-v(xdut.xquantizer.xs3.xsr.q))/0.1, 0), 1)
+Bpreset3b 0 xdut.xquantizer.xs3.xsr.qb i={push*(1-preset3)}*min(max(({unpreset}+50n-time)/50n, 0), 1)*min(max((v(vdd)-v(xdut.xquantizer.xs3.xsr.qb))/0.1, 0), 1)
 
 .tran 1n {stop} 0 5n
 
@@ -69,8 +71,8 @@ Ipreset3b 0 xdut.xquantizer.xs3.xsr.qb pwl(0 {3u*(1-preset3)} {unpreset} {3u*(1-
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(d0) v(d1) v(d2) v(d3) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.s2p) v(xdut.s2n) v(vdd) v(vcm) v(vcmi) i(vsupply)
+save v(clk) v(d0) v(d1) v(d2) v(d3) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n) v(vdd) v(vcm) v(vcmi) i(vsupply)
 run
-wrdata dc_waves.txt v(clk) v(d0) v(d1) v(d2) v(d3) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.s2p) v(xdut.s2n) v(vdd) v(vcm) v(vcmi) i(vsupply)
+wrdata dc_waves.txt v(clk) v(d0) v(d1) v(d2) v(d3) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n) v(vdd) v(vcm) v(vcmi) i(vsupply)
 .endc
 .end

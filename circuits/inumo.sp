@@ -10,20 +10,20 @@ Xsampler1 INP INN BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 S1P S1N VCMI p1r p1rb p1d p1db
 Xdac D0 D1 D2 D3 BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 VREFP VREFN p2d p2db VDD VSS dac
 Xota1 S1N S1P X1P X1N VCM IB1 p1 p1b p2 p2b VDD VSS ota1
 * cf1 is four units equal to cu1, so a1 = 4 cu1 / cf1 = 1 tracks without a ratio error
-XCf1p0 S1P X1P cap_cmim w=16.3u l=16.3u
-XCf1p1 S1P X1P cap_cmim w=16.3u l=16.3u
-XCf1p2 S1P X1P cap_cmim w=16.3u l=16.3u
-XCf1p3 S1P X1P cap_cmim w=16.3u l=16.3u
-XCf1n0 S1N X1N cap_cmim w=16.3u l=16.3u
-XCf1n1 S1N X1N cap_cmim w=16.3u l=16.3u
-XCf1n2 S1N X1N cap_cmim w=16.3u l=16.3u
-XCf1n3 S1N X1N cap_cmim w=16.3u l=16.3u
+XCf1p0 S1P X1P cap_cmim w=16.28u l=16.28u
+XCf1p1 S1P X1P cap_cmim w=16.28u l=16.28u
+XCf1p2 S1P X1P cap_cmim w=16.28u l=16.28u
+XCf1p3 S1P X1P cap_cmim w=16.28u l=16.28u
+XCf1n0 S1N X1N cap_cmim w=16.28u l=16.28u
+XCf1n1 S1N X1N cap_cmim w=16.28u l=16.28u
+XCf1n2 S1N X1N cap_cmim w=16.28u l=16.28u
+XCf1n3 S1N X1N cap_cmim w=16.28u l=16.28u
 
 * second integrator
 Xsampler2 X1P X1N S2P S2N VCM VCMI p1 p1b p1d p1db p2 p2b VDD VSS sampler2
 Xota2 S2N S2P X2P X2N VCM IB2 p1 p1b p2 p2b VDD VSS ota2
-XCf2p S2P X2P cap_cmim w=16.3u l=16.3u ; a2 = cs2 / cf2 = 1
-XCf2n S2N X2N cap_cmim w=16.3u l=16.3u
+XCf2p S2P X2P cap_cmim w=16.28u l=16.28u ; a2 = cs2 / cf2 = 1
+XCf2n S2N X2N cap_cmim w=16.28u l=16.28u
 
 * quantizer, feedforward of u, x1 and x2 at the comparator inputs
 Xquantizer INP INN X1P X1N X2P X2N VREFP VREFN VCM VCMI p1d p1db p2 p2b pc pcb D0 D1 D2 D3 VDD VSS quantizer
@@ -49,5 +49,33 @@ Cw_x1p X1P VSS 15f
 Cw_x1n X1N VSS 15f
 Cw_x2p X2P VSS 15f
 Cw_x2n X2N VSS 15f
+
+* phase lines across the block
+Cw_p1d p1d VSS 30f
+Cw_p1db p1db VSS 30f
+Cw_p2 p2 VSS 30f
+Cw_p2b p2b VSS 30f
+* phase lines to one or two blocks
+Cw_p1 p1 VSS 10f
+Cw_p1b p1b VSS 10f
+Cw_p2d p2d VSS 10f
+Cw_p2db p2db VSS 10f
+Cw_pc pc VSS 10f
+Cw_pcb pcb VSS 10f
+Cw_p1r p1r VSS 10f
+Cw_p1rb p1rb VSS 10f
+Cw_p2r p2r VSS 10f
+Cw_p2rb p2rb VSS 10f
+Cw_rs rs VSS 10f
+Cw_rsb rsb VSS 10f
+* dac lines to the cu1 bottom plates
+Cw_bp0 BP0 VSS 10f
+Cw_bp1 BP1 VSS 10f
+Cw_bp2 BP2 VSS 10f
+Cw_bp3 BP3 VSS 10f
+Cw_bn0 BN0 VSS 10f
+Cw_bn1 BN1 VSS 10f
+Cw_bn2 BN2 VSS 10f
+Cw_bn3 BN3 VSS 10f
 
 .ends inumo

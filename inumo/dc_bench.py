@@ -43,6 +43,9 @@ def deck(header, netlist, dcin, preset):
     lines = [body[0],
              f".include {header}",
              f".include {netlist}",
+             # reltol 1e-3 halves the run time; a looser truncation error was tried and let
+             # the phase drivers' edges fall inside one step, where the solver then failed
+             ".option reltol=1e-3",
              f".include {ROOT / 'circuits' / 'inumo.sp'}",
              f".param dcin={dcin} cycles={CYCLES}",
              ".param " + " ".join(f"preset{k}={bit}" for k, bit in enumerate(preset))]
@@ -65,7 +68,7 @@ def at(waves, name, times):
 def measure(waves, vdd, dcin):
     time = waves["time"]
     falls = START + (np.arange(RESET_CYCLES + CYCLES) + 0.5) * PERIOD
-    release = START + (RESET_CYCLES - 1) * PERIOD + PERIOD / 2 + 100e-9
+    release = START + (RESET_CYCLES - 1) * PERIOD + PERIOD / 2 + 12e-9
     if time[-1] < falls[-1] + CODE_DELAY:
         raise BenchError(f"run stopped at {time[-1] * 1e6:.2f} us")
 
@@ -93,6 +96,15 @@ def measure(waves, vdd, dcin):
     outside = np.nonzero((np.abs(cm1) > CM_BAND) | (np.abs(cm2) > CM_BAND))[0]
     startup = 0.0 if len(outside) == 0 else (outside[-1] + 1) / 2
 
+    # operating point at the end of reset
+    before = release - HOLD_GUARD
+    def common(p, n):
+        return (at(waves, p, before) + at(waves, n, before)) / 2
+    reset_errors = [common("v(xdut.x1p)", "v(xdut.x1n)") - at(waves, "v(vcm)", before),
+                    common("v(xdut.x2p)", "v(xdut.x2n)") - at(waves, "v(vcm)", before),
+                    common("v(xdut.s1p)", "v(xdut.s1n)") - at(waves, "v(vcmi)", before),
+                    common("v(xdut.s2p)", "v(xdut.s2n)") - at(waves, "v(vcmi)", before)]
+
     last = ends[-1]
     sum2_cm = (at(waves, "v(xdut.s2p)", last) + at(waves, "v(xdut.s2n)", last)) / 2 - at(waves, "v(vcmi)", last)
 
@@ -104,7 +116,7 @@ def measure(waves, vdd, dcin):
         "x2_peak_mv": float(np.max(np.abs(x2))) * 1e3,
         "x1_first_mv": float(x1[0]) * 1e3,
         "ota2_sum_cm_error_mv": float(sum2_cm) * 1e3,
-        "release_us": release * 1e6,
+        "reset_cm_error_mv": float(np.max(np.abs(reset_errors))) * 1e3,
     }
 
 

@@ -1,0 +1,187 @@
+comparator offsets referred to the summing nodes, trip points of U found by bisection
+
+* one strobe a run, from a phase 2 in which every summing node is driven, with the real gaps around the strobe
+.param edge=1.5n
+
+* supplies and references
+VSUPPLY vdd 0 {vdd}
+VREFPS vrefp_s 0 {vdd/2+0.3}
+RREFP vrefp_s vrefp 100
+CREFP vrefp 0 100p
+VREFNS vrefn_s 0 {vdd/2-0.3}
+RREFN vrefn_s vrefn 100
+CREFN vrefn 0 100p
+VCMS vcm_s 0 {vdd/2}
+RCM vcm_s vcm 100
+CCM vcm 0 100p
+VCMIS vcmi_s 0 0.35
+RCMI vcmi_s vcmi 100
+CCMI vcmi 0 100p
+
+* phases: p2 falls at 10 ns, p1d is high from 15 to 45 ns, pc rises at 50 ns and p2 at 70 ns
+VP2 p2_s 0 PWL(0 {vdd} 10n {vdd} {10n+edge} 0 70n 0 {70n+edge} {vdd})
+VP2B p2b_s 0 PWL(0 0 10n 0 {10n+edge} {vdd} 70n {vdd} {70n+edge} 0)
+VP1D p1d_s 0 PWL(0 0 15n 0 {15n+edge} {vdd} 45n {vdd} {45n+edge} 0)
+VP1DB p1db_s 0 PWL(0 {vdd} 15n {vdd} {15n+edge} 0 45n 0 {45n+edge} {vdd})
+VPC pc_s 0 PWL(0 0 50n 0 {50n+edge} {vdd})
+VPCB pcb_s 0 PWL(0 {vdd} 50n {vdd} {50n+edge} 0)
+RP1D p1d_s p1d 100
+RP1DB p1db_s p1db 100
+RPC pc_s pc 100
+RPCB pcb_s pcb 100
+RP2 p2_s p2 100
+RP2B p2b_s p2b 100
+
+* integrator outputs at VCM through 5 kohm
+RX1P vcm_s x1p 5k
+RX1N vcm_s x1n 5k
+RX2P vcm_s x2p 5k
+RX2N vcm_s x2n 5k
+
+* U through 1 kohm a side, set by the control block
+VU u 0 0
+BUP up_s 0 V=v(vcm_s)+0.5*v(u)
+BUN un_s 0 V=v(vcm_s)-0.5*v(u)
+RUP up_s up 1k
+RUN un_s un 1k
+
+xq up un x1p x1n x2p x2n vrefp vrefn vcm vcmi p1d p1db p2 p2b pc pcb t0 t1 t2 t3 vdd 0 quantizer
+
+* DAC switch inputs
+CT0 t0 0 10f
+CT1 t1 0 10f
+CT2 t2 0 10f
+CT3 t3 0 10f
+
+.control
+set num_threads=1
+save vdd t0 t1 t2 t3 xq.xs0.sp xq.xs0.sn xq.xs1.sp xq.xs1.sn xq.xs2.sp xq.xs2.sn xq.xs3.sp xq.xs3.sn
+
+* attenuation from U to each summing node, at the strobe
+* values carried between runs are kept in variables, because each run opens a new plot
+alter VU = -0.2
+tran 1n 75n
+let node0 = v(xq.xs0.sp)-v(xq.xs0.sn)
+meas tran low0 find node0 at=50n
+set low0 = "$&low0"
+let node1 = v(xq.xs1.sp)-v(xq.xs1.sn)
+meas tran low1 find node1 at=50n
+set low1 = "$&low1"
+let node2 = v(xq.xs2.sp)-v(xq.xs2.sn)
+meas tran low2 find node2 at=50n
+set low2 = "$&low2"
+let node3 = v(xq.xs3.sp)-v(xq.xs3.sn)
+meas tran low3 find node3 at=50n
+set low3 = "$&low3"
+alter VU = 0.2
+tran 1n 75n
+let node0 = v(xq.xs0.sp)-v(xq.xs0.sn)
+meas tran high0 find node0 at=50n
+let gain0 = (high0-($low0))/0.4
+set gain0 = "$&gain0"
+let node1 = v(xq.xs1.sp)-v(xq.xs1.sn)
+meas tran high1 find node1 at=50n
+let gain1 = (high1-($low1))/0.4
+set gain1 = "$&gain1"
+let node2 = v(xq.xs2.sp)-v(xq.xs2.sn)
+meas tran high2 find node2 at=50n
+let gain2 = (high2-($low2))/0.4
+set gain2 = "$&gain2"
+let node3 = v(xq.xs3.sp)-v(xq.xs3.sn)
+meas tran high3 find node3 at=50n
+let gain3 = (high3-($low3))/0.4
+set gain3 = "$&gain3"
+
+* bisection over +-0.27 V of U, +-62 mV at the summing node, 8 strobes a comparator
+
+* comparator 1
+let below = -0.45-0.27
+let above = -0.45+0.27
+set below = "$&below"
+set above = "$&above"
+repeat 8
+  let middle = (($below)+($above))/2
+  set middle = "$&middle"
+  alter VU = $middle
+  tran 1n 75n
+  let decision = v(t0)[length(v(t0))-1]
+  let level = v(vdd)[0]/2
+  if decision > level
+    set above = $middle
+  else
+    set below = $middle
+  end
+end
+let offset0 = ($gain0)*((($below)+($above))/2-(-0.45))*1e3
+set offset0 = "$&offset0"
+
+* comparator 2
+let below = -0.15-0.27
+let above = -0.15+0.27
+set below = "$&below"
+set above = "$&above"
+repeat 8
+  let middle = (($below)+($above))/2
+  set middle = "$&middle"
+  alter VU = $middle
+  tran 1n 75n
+  let decision = v(t1)[length(v(t1))-1]
+  let level = v(vdd)[0]/2
+  if decision > level
+    set above = $middle
+  else
+    set below = $middle
+  end
+end
+let offset1 = ($gain1)*((($below)+($above))/2-(-0.15))*1e3
+set offset1 = "$&offset1"
+
+* comparator 3
+let below = 0.15-0.27
+let above = 0.15+0.27
+set below = "$&below"
+set above = "$&above"
+repeat 8
+  let middle = (($below)+($above))/2
+  set middle = "$&middle"
+  alter VU = $middle
+  tran 1n 75n
+  let decision = v(t2)[length(v(t2))-1]
+  let level = v(vdd)[0]/2
+  if decision > level
+    set above = $middle
+  else
+    set below = $middle
+  end
+end
+let offset2 = ($gain2)*((($below)+($above))/2-(0.15))*1e3
+set offset2 = "$&offset2"
+
+* comparator 4
+let below = 0.45-0.27
+let above = 0.45+0.27
+set below = "$&below"
+set above = "$&above"
+repeat 8
+  let middle = (($below)+($above))/2
+  set middle = "$&middle"
+  alter VU = $middle
+  tran 1n 75n
+  let decision = v(t3)[length(v(t3))-1]
+  let level = v(vdd)[0]/2
+  if decision > level
+    set above = $middle
+  else
+    set below = $middle
+  end
+end
+let offset3 = ($gain3)*((($below)+($above))/2-(0.45))*1e3
+set offset3 = "$&offset3"
+
+echo "offset1_mv = $offset0"
+echo "offset2_mv = $offset1"
+echo "offset3_mv = $offset2"
+echo "offset4_mv = $offset3"
+.endc
+
+.end

@@ -1,0 +1,247 @@
+ota2 loop gain under its switched-capacitor load
+
+.param vinj=1 iinj=0 coil=1e12
+
+* one configuration of ota2 with its load, loop breaks at the input gates and at the cmfb output
+.subckt ota2_harness VDD VSS VCM VCMI IB2 p1 p1b p2 p2b rs rsb dm=0 cm=0
+XCORE gn gp OUTP OUTN ctrlcore IB2 VDD VSS ota2_core
+XCMFB OUTP OUTN ctrlcmfb VCM IB2 p1 p1b p2 p2b VDD VSS ota2_cmfb
+
+* differential probe, summing node to gate
+Vdp sp gp dc 0 ac {0.5*dm*vinj}
+Vdn sn gn dc 0 ac {-0.5*dm*vinj}
+Idp 0 gp dc 0 ac {0.5*dm*iinj}
+Idn 0 gn dc 0 ac {-0.5*dm*iinj}
+
+* common-mode probe, cmfb to second stage gates
+Vc ctrlcmfb ctrlcore dc 0 ac {cm*vinj}
+Ic 0 ctrlcore dc 0 ac {cm*iinj}
+
+* operating point of the floating nodes
+* a nodeset is released before the final operating point, so nodes held only by capacitors
+* drift to wherever gmin puts them; these 1 TH inductors pin them at dc and are open above 1 Hz
+Lsp sp VCMI {coil}
+Lsn sn VCMI {coil}
+Lop OUTP VCM {coil}
+Lon OUTN VCM {coil}
+Lctrl ctrlcore IB2 {coil}
+
+* cf2, one unit per side as in the top cell
+XCFP sp OUTP cap_cmim w=16.3u l=16.3u
+XCFN sn OUTN cap_cmim w=16.3u l=16.3u
+
+* integrator reset switches of the top cell
+XMRP sp rs VCMI VSS sg13_lv_nmos w=1.52u l=0.13u ng=1 as=0.5168p ad=0.5168p ps=3.72u pd=3.72u
+XMRN sn rs VCMI VSS sg13_lv_nmos w=1.52u l=0.13u ng=1 as=0.5168p ad=0.5168p ps=3.72u pd=3.72u
+XMSN OUTP rs OUTN VSS sg13_lv_nmos w=14.07u l=0.13u ng=4 as=3.729p ad=2.673p ps=23.23u pd=15.59u
+XMSP OUTP rsb OUTN VDD sg13_lv_pmos w=28.14u l=0.13u ng=8 as=6.402p ad=5.347p ps=38.81u pd=31.18u
+
+* sampler2 stand-in, cs2 samples x1 against vcmi in phase 1 and meets the summing node in phase 2
+XCUP tp bp cap_cmim w=16.3u l=16.3u
+XCUN tn bn cap_cmim w=16.3u l=16.3u
+XMTPI tp p1 VCMI VSS sg13_lv_nmos w=1.52u l=0.13u ng=1 as=0.5168p ad=0.5168p ps=3.72u pd=3.72u
+XMTNI tn p1 VCMI VSS sg13_lv_nmos w=1.52u l=0.13u ng=1 as=0.5168p ad=0.5168p ps=3.72u pd=3.72u
+XMTPS tp p2 sp VSS sg13_lv_nmos w=1.52u l=0.13u ng=1 as=0.5168p ad=0.5168p ps=3.72u pd=3.72u
+XMTNS tn p2 sn VSS sg13_lv_nmos w=1.52u l=0.13u ng=1 as=0.5168p ad=0.5168p ps=3.72u pd=3.72u
+* x1 is a driven node, held here at vcm
+XMBPN bp p1 VCM VSS sg13_lv_nmos w=5.63u l=0.13u ng=1 as=1.914p ad=1.914p ps=11.94u pd=11.94u
+XMBPP bp p1b VCM VDD sg13_lv_pmos w=11.25u l=0.13u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
+XMBNN bn p1 VCM VSS sg13_lv_nmos w=5.63u l=0.13u ng=1 as=1.914p ad=1.914p ps=11.94u pd=11.94u
+XMBNP bn p1b VCM VDD sg13_lv_pmos w=11.25u l=0.13u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
+XMVPN bp p2 VCM VSS sg13_lv_nmos w=1.41u l=0.13u ng=1 as=0.4794p ad=0.4794p ps=3.5u pd=3.5u
+XMVPP bp p2b VCM VDD sg13_lv_pmos w=2.81u l=0.13u ng=1 as=0.9554p ad=0.9554p ps=6.3u pd=6.3u
+XMVNN bn p2 VCM VSS sg13_lv_nmos w=1.41u l=0.13u ng=1 as=0.4794p ad=0.4794p ps=3.5u pd=3.5u
+XMVNP bn p2b VCM VDD sg13_lv_pmos w=2.81u l=0.13u ng=1 as=0.9554p ad=0.9554p ps=6.3u pd=6.3u
+
+* quantizer stand-in, x2 branches of four slices lumped, tracking until phase 2
+XCQP vcmiq bqp cap_cmim w=10.27u l=10.27u ; 4 x 40 fF
+XCQN vcmiq bqn cap_cmim w=10.27u l=10.27u
+XMQPN bqp p2b OUTP VSS sg13_lv_nmos w=11.24u l=0.13u ng=4 as=2.98p ad=2.136p ps=18.7u pd=12.76u
+XMQPP bqp p2 OUTP VDD sg13_lv_pmos w=22.52u l=0.13u ng=8 as=5.124p ad=4.279p ps=31.59u pd=25.56u
+XMQNN bqn p2b OUTN VSS sg13_lv_nmos w=11.24u l=0.13u ng=4 as=2.98p ad=2.136p ps=18.7u pd=12.76u
+XMQNP bqn p2 OUTN VDD sg13_lv_pmos w=22.52u l=0.13u ng=8 as=5.124p ad=4.279p ps=31.59u pd=25.56u
+XMRQPN bqp p2 VCM VSS sg13_lv_nmos w=5.64u l=0.13u ng=2 as=1.917p ad=1.072p ps=13.36u pd=6.4u
+XMRQPP bqp p2b VCM VDD sg13_lv_pmos w=11.24u l=0.13u ng=4 as=2.98p ad=2.136p ps=18.7u pd=12.76u
+XMRQNN bqn p2 VCM VSS sg13_lv_nmos w=5.64u l=0.13u ng=2 as=1.917p ad=1.072p ps=13.36u pd=6.4u
+XMRQNP bqn p2b VCM VDD sg13_lv_pmos w=11.24u l=0.13u ng=4 as=2.98p ad=2.136p ps=18.7u pd=12.76u
+* the comparator summing nodes sit near vcmi; a short to vcmi is the heaviest case
+Rq vcmiq VCMI 1
+
+* estimated wire loads
+Cwsp sp VSS 5f
+Cwsn sn VSS 5f
+Cwop OUTP VSS 15f
+Cwon OUTN VSS 15f
+.ends
+
+* supply and references behind their source impedance
+Vsupply vsupply 0 {vdd}
+Rsupply vsupply vdd 1
+Csupply vdd 0 1n
+Vvcm vcmsource 0 {vdd/2}
+Rvcm vcmsource vcm 100
+Cvcm vcm 0 100p
+Vvcmi vcmisource 0 0.35
+Rvcmi vcmisource vcmi 100
+Cvcmi vcmi 0 100p
+
+* bias sinks
+Ibhold ibhold 0 1u
+Ibint ibint 0 1u
+Ibholdcm ibholdcm 0 1u
+Ibintcm ibintcm 0 1u
+Ibrst1 ibrst1 0 1u
+Ibrst2 ibrst2 0 1u
+
+* configurations, gate levels held static
+*       VDD     VSS VCM VCMI IB2      p1  p1b p2  p2b rs  rsb
+Vidd vdd vddhold 0
+Xhold   vddhold 0   vcm vcmi ibhold   vdd 0   0   vdd 0   vdd ota2_harness dm=1
+Xholdcm vdd     0   vcm vcmi ibholdcm vdd 0   0   vdd 0   vdd ota2_harness cm=1
+Xint    vdd     0   vcm vcmi ibint    0   vdd vdd 0   0   vdd ota2_harness dm=1
+Xintcm  vdd     0   vcm vcmi ibintcm  0   vdd vdd 0   0   vdd ota2_harness cm=1
+* under reset the outputs are shorted, so there is no differential loop to measure
+Xrst1   vdd     0   vcm vcmi ibrst1   vdd 0   0   vdd vdd 0   ota2_harness cm=1
+Xrst2   vdd     0   vcm vcmi ibrst2   0   vdd vdd 0   vdd 0   ota2_harness cm=1
+
+* operating point hints for the harnesses, without which ngspice fails to converge at ss_cold
+.nodeset v(xhold.xcore.an)=0.4 v(xhold.xcore.ap)=0.4 v(xhold.xcore.cm)=0.4 v(xhold.xcore.tail)=0.85
+.nodeset v(xint.xcore.an)=0.4 v(xint.xcore.ap)=0.4 v(xint.xcore.cm)=0.4 v(xint.xcore.tail)=0.85
+.nodeset v(xholdcm.xcore.an)=0.4 v(xholdcm.xcore.ap)=0.4 v(xholdcm.xcore.cm)=0.4 v(xholdcm.xcore.tail)=0.85
+.nodeset v(xintcm.xcore.an)=0.4 v(xintcm.xcore.ap)=0.4 v(xintcm.xcore.cm)=0.4 v(xintcm.xcore.tail)=0.85
+.nodeset v(xrst1.xcore.an)=0.4 v(xrst1.xcore.ap)=0.4 v(xrst1.xcore.cm)=0.4 v(xrst1.xcore.tail)=0.85
+.nodeset v(xrst2.xcore.an)=0.4 v(xrst2.xcore.ap)=0.4 v(xrst2.xcore.cm)=0.4 v(xrst2.xcore.tail)=0.85
+.nodeset v(ibhold)=0.6 v(ibint)=0.6 v(ibholdcm)=0.6 v(ibintcm)=0.6 v(ibrst1)=0.6 v(ibrst2)=0.6
+
+* start-up under reset, wrapper as in the top cell, supply ramp and running phases
+Vramp vrampsource 0 pwl(0 0 1u {vdd})
+Rramp vrampsource vddramp 1
+Cramp vddramp 0 1n
+Vp1 p1source 0 pulse(0 {vdd} 0 1n 1n 380n 781.25n)
+Vp1b p1bsource 0 pulse({vdd} 0 0 1n 1n 380n 781.25n)
+Vp2 p2source 0 pulse(0 {vdd} 390.625n 1n 1n 380n 781.25n)
+Vp2b p2bsource 0 pulse({vdd} 0 390.625n 1n 1n 380n 781.25n)
+Rp1 p1source p1 100
+Rp1b p1bsource p1b 100
+Rp2 p2source p2 100
+Rp2b p2bsource p2b 100
+Ibstart ibstart 0 1u
+Xstart startn startp startoutp startoutn vcm ibstart p1 p1b p2 p2b vddramp 0 ota2
+XCFSP startp startoutp cap_cmim w=16.3u l=16.3u
+XCFSN startn startoutn cap_cmim w=16.3u l=16.3u
+XMRSP startp vddramp vcmi 0 sg13_lv_nmos w=1.52u l=0.13u ng=1 as=0.5168p ad=0.5168p ps=3.72u pd=3.72u
+XMRSN startn vddramp vcmi 0 sg13_lv_nmos w=1.52u l=0.13u ng=1 as=0.5168p ad=0.5168p ps=3.72u pd=3.72u
+XMSSN startoutp vddramp startoutn 0 sg13_lv_nmos w=14.07u l=0.13u ng=4 as=3.729p ad=2.673p ps=23.23u pd=15.59u
+XMSSP startoutp 0 startoutn vddramp sg13_lv_pmos w=28.14u l=0.13u ng=8 as=6.402p ad=5.347p ps=38.81u pd=31.18u
+
+.control
+set num_threads=1
+op
+let idd_ua = i(vidd)*1e6
+echo "idd_ua = $&idd_ua"
+
+* start-up: output common mode against vcm in the tenth cycle
+* the dc inductors are shorted for the transient, where at 1 TH they stall the time step
+alterparam coil=1e-9
+reset
+tran 10n 8.03125u
+let stop = time[length(time)-1]
+if stop < 8e-6
+  echo "startup_cm_mv = 999"
+else
+  let startcm = (v(startoutp)+v(startoutn))/2-v(vcm)
+  let startsum = (v(startp)+v(startn))/2
+  meas tran start_cm avg startcm from=7.25u to=8.03125u
+  meas tran start_sum avg startsum from=7.25u to=8.03125u
+  let startup_cm_mv = 1000*start_cm
+  echo "startup_cm_mv = $&startup_cm_mv"
+  echo "startup_sum_v = $&start_sum"
+end
+
+* double injection at the break, voltage then current
+alterparam coil=1e12
+reset
+ac dec 12 10 1g
+alterparam vinj=0
+alterparam iinj=1
+reset
+ac dec 12 10 1g
+
+* differential loops
+let tv = -(ac1.v(xhold.sp)-ac1.v(xhold.sn))/(ac1.v(xhold.gp)-ac1.v(xhold.gn))
+let ir = i(v.xhold.vdp)-i(v.xhold.vdn)
+let ti = -ir/(1+ir)
+let t_hold = (tv*ti-1)/(tv+ti+2)
+let tv = -(ac1.v(xint.sp)-ac1.v(xint.sn))/(ac1.v(xint.gp)-ac1.v(xint.gn))
+let ir = i(v.xint.vdp)-i(v.xint.vdn)
+let ti = -ir/(1+ir)
+let t_int = (tv*ti-1)/(tv+ti+2)
+let open_loop = (ac1.v(xint.outp)-ac1.v(xint.outn))/(ac1.v(xint.gn)-ac1.v(xint.gp))
+
+* common-mode loops
+let tv = -ac1.v(xholdcm.ctrlcmfb)/ac1.v(xholdcm.ctrlcore)
+let ir = i(v.xholdcm.vc)
+let ti = -ir/(1+ir)
+let t_holdcm = (tv*ti-1)/(tv+ti+2)
+let tv = -ac1.v(xintcm.ctrlcmfb)/ac1.v(xintcm.ctrlcore)
+let ir = i(v.xintcm.vc)
+let ti = -ir/(1+ir)
+let t_intcm = (tv*ti-1)/(tv+ti+2)
+let tv = -ac1.v(xrst1.ctrlcmfb)/ac1.v(xrst1.ctrlcore)
+let ir = i(v.xrst1.vc)
+let ti = -ir/(1+ir)
+let t_rst1 = (tv*ti-1)/(tv+ti+2)
+let tv = -ac1.v(xrst2.ctrlcmfb)/ac1.v(xrst2.ctrlcore)
+let ir = i(v.xrst2.vc)
+let ti = -ir/(1+ir)
+let t_rst2 = (tv*ti-1)/(tv+ti+2)
+
+* margins at the unity crossing
+let mag_hold = db(t_hold)
+let mag_int = db(t_int)
+let mag_holdcm = db(t_holdcm)
+let mag_intcm = db(t_intcm)
+let mag_rst1 = db(t_rst1)
+let mag_rst2 = db(t_rst2)
+let phase_hold = 180 + cph(t_hold)*180/pi
+let phase_int = 180 + cph(t_int)*180/pi
+let phase_holdcm = 180 + cph(t_holdcm)*180/pi
+let phase_intcm = 180 + cph(t_intcm)*180/pi
+let phase_rst1 = 180 + cph(t_rst1)*180/pi
+let phase_rst2 = 180 + cph(t_rst2)*180/pi
+let gain = db(open_loop)
+meas ac ugf_hold when mag_hold=0 fall=last
+meas ac ugf_int when mag_int=0 fall=last
+meas ac ugf_holdcm when mag_holdcm=0 fall=last
+meas ac ugf_intcm when mag_intcm=0 fall=last
+meas ac ugf_rst1 when mag_rst1=0 fall=last
+meas ac ugf_rst2 when mag_rst2=0 fall=last
+meas ac pm_hold_deg find phase_hold at=ugf_hold
+meas ac pm_int_deg find phase_int at=ugf_int
+meas ac cm_pm_hold_deg find phase_holdcm at=ugf_holdcm
+meas ac cm_pm_int_deg find phase_intcm at=ugf_intcm
+meas ac cm_pm_rst1 find phase_rst1 at=ugf_rst1
+meas ac cm_pm_rst2 find phase_rst2 at=ugf_rst2
+meas ac gain_db find gain at=10
+
+let cm_pm_rst_deg = min(cm_pm_rst1, cm_pm_rst2)
+let pm_deg = min(pm_hold_deg, pm_int_deg)
+let cm_pm_deg = min(min(cm_pm_hold_deg, cm_pm_int_deg), cm_pm_rst_deg)
+let ugf_mhz = ugf_int/1e6
+let ugf_hold_mhz = ugf_hold/1e6
+let cm_ugf_hold_mhz = ugf_holdcm/1e6
+echo "pm_hold_deg = $&pm_hold_deg"
+echo "pm_int_deg = $&pm_int_deg"
+echo "cm_pm_hold_deg = $&cm_pm_hold_deg"
+echo "cm_pm_int_deg = $&cm_pm_int_deg"
+echo "cm_pm_rst_deg = $&cm_pm_rst_deg"
+echo "pm_deg = $&pm_deg"
+echo "cm_pm_deg = $&cm_pm_deg"
+echo "gain_db = $&gain_db"
+echo "ugf_mhz = $&ugf_mhz"
+echo "ugf_hold_mhz = $&ugf_hold_mhz"
+echo "cm_ugf_hold_mhz = $&cm_ugf_hold_mhz"
+
+.endc
+
+.end

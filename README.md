@@ -1,0 +1,86 @@
+# Inumo
+
+Inumo is a second-order, five-level discrete-time delta-sigma modulator for the audio channel
+of a low-power sensor chip on IHP SG13G2. It samples at 1.28 MHz, converts a 10 kHz band at an
+oversampling ratio of 64, and runs from 1.2 V (1.14 to 1.32 V, 0 to 85 C). It ports the
+low-distortion feedforward modulator with an embedded-adder quantizer: the feedforward sum of
+the input and both integrator outputs is formed by capacitors at the inputs of the four
+comparators, so there is no adder amplifier, and the integrators process only shaped
+quantization noise.
+
+```
+                 +---------- feedforward U (weight 1) -----------------------+
+                 |                                                           v
+ INP/INN --[sampler1]--(+)--[ota1 + Cf1]--X1--[sampler2]--[ota2 + Cf2]--X2-->[quantizer]--T[3:0]--> D[3:0]
+             4 x Cu1    ^           |                                  ^    4 x (summer + StrongArm + SR latch)
+                        |           +------ feedforward X1 (weight 2) -+--->      weights U:X1:X2 = 1:2:1
+                        |                                                         thresholds +-1/4, +-3/4 FS
+                        +----[dac: 4 unit elements on the Cu1 bottom plates]<----E[3:0] = T
+ CLK --[clockgen]--> p1 p1d p2 p2d pc p1r p2r rs and complements
+```
+
+The circuits are hand-written SPICE on the kit's sg13_lv devices and cap_cmim capacitors, one
+block a file in `circuits/`. Sizes come from the gm/ID, switch and delay tables in `sizing/`.
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Level |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V nominal, 1.14 to 1.32 V |
+| INP, INN | input | common mode VCM, full scale +-0.6 V differential |
+| VREFP, VREFN | reference | VCM + 0.3 V, VCM - 0.3 V |
+| VCM | reference | VDD/2 |
+| VCMI | reference | 0.35 V, OTA and comparator input common mode |
+| IB1, IB2 | bias | 1 uA each, drawn from a diode-connected PMOS in each OTA |
+| CLK | input | 1.28 MHz, 50% duty, high in phase 1 |
+| RST | input | active high: integrators reset, strobe held off, Cu1 top plates on VCMI |
+| D[3:0] | output | thermometer code, D[k] high when the loop filter output is above threshold k |
+
+## Verification
+
+Sign-off is the `signoff` command installed on the design machines, which this project needs
+and does not contain. `signoff run signoff/inumo.toml` runs every bench of the configuration at
+the corners of the specification and holds each figure to its limit. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in `signoff/pending`, which holds every row not yet met and every part not yet built.
+
+The test command, which CI runs, is
+
+```
+make test
+```
+
+It runs the Python tests, then `signoff run signoff/inumo.toml`, then prints `signoff/pending`.
+`make` alone runs the typical DC bench (`CORNER` and `DCIN` select another run), and
+`make bench BENCH=ota1_loop CORNER=ss_cold` runs one bench at one corner.
+
+| Bench | Kind | What it runs |
+|---|---|---|
+| dc | command, `python3 -m inumo.dc_bench` | the whole modulator on transistors for one DC input from the preset start state: DC error, supply power, start-up, peak X1 |
+| ota1_loop, ota2_loop | plain deck | loop gain of each OTA with its switched-capacitor load in the phase-1 hold, phase 2 and reset |
+| comp_offset | plain deck | trip points of the four comparators through the summing networks |
+| comp_delay | plain deck | decision time at 10 mV of overdrive at the summing node |
+
+The limits are the specification's and are kept in `signoff/inumo.limits.toml`, an exact copy of
+the locked limits (`make limits` copies it again).
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits | one subcircuit a block, and the top cell `inumo.sp` |
+| benches | plain ngspice decks |
+| sizing | gm/ID, switch and delay tables with their generators, and each block's sizing |
+| inumo | measurement code: code streams, the triangular-window DC mean, SNDR, worst corner |
+| signoff | the sign-off configuration, the copy of the locked limits, and the pending list |
+| tests | Python tests, their inputs in `tests/cases`, planted faults in `tests/faults` |
+| doc | the design review and the design notes |
+
+## Requirements
+
+Debian 13 with ngspice 45 (with OSDI), the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with
+NumPy and pytest, GNU make, and `signoff`. `.ci/run` installs the Debian and Python packages.
