@@ -3,7 +3,7 @@ Inumo DC transfer, whole modulator on transistors
 * run by python3 -m inumo.dc_bench, which puts the corner header, the leaf cells,
 * circuits/inumo.sp and the parameters dcin, preset0..preset3 and cycles ahead of this deck
 
-.param period=781.25n ramp=1u start=1u reset_cycles=8
+.param period=781.25n ramp=1u start=1u reset_cycles=5
 .param vcm={vdd/2} vcmi=0.35 vrefp={vdd/2+0.3} vrefn={vdd/2-0.3}
 .param vinp={vdd/2+0.3*dcin} vinn={vdd/2-0.3*dcin}
 .param release={start+(reset_cycles-1)*period+period/2+12n}
@@ -74,5 +74,6 @@ set wr_vecnames
 save v(clk) v(d0) v(d1) v(d2) v(d3) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n) v(vdd) v(vcm) v(vcmi) i(vsupply)
 run
 wrdata dc_waves.txt v(clk) v(d0) v(d1) v(d2) v(d3) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n) v(vdd) v(vcm) v(vcmi) i(vsupply)
+quit
 .endc
 .end

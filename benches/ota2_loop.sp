@@ -1,9 +1,14 @@
 ota2 loop gain under its switched-capacitor load
 
-.param vinj=1 iinj=0 coil=1e12
+.param vinj=1 iinj=0 coil=1e12 loops=1
+
+* plain newton from zero stalls on the six loaded harnesses, and gmin stepping from the start
+* reaches the same operating point about three times faster
+.option noopiter
 
 * one configuration of ota2 with its load, loop breaks at the input gates and at the cmfb output
-.subckt ota2_harness VDD VSS VCM VCMI IB2 p1 p1b p2 p2b rs rsb dm=0 cm=0
+.subckt ota2_harness VDD VDDLOAD VSS VCM VCMI VREFP VREFN IB2 USOURCE XSOURCE
++ p1 p1b p1d p1db p2 p2b pc pcb rs rsb dm=0 cm=0
 XCORE gn gp OUTP OUTN ctrlcore IB2 VDD VSS ota2_core
 XCMFB OUTP OUTN ctrlcmfb VCM IB2 p1 p1b p2 p2b VDD VSS ota2_cmfb
 
@@ -25,10 +30,19 @@ Lsn sn VCMI {coil}
 Lop OUTP VCM {coil}
 Lon OUTN VCM {coil}
 Lctrl ctrlcore IB2 {coil}
+* the comparator summing nodes float while p2 is low
+Lq0p Xquantizer.xs0.sp VCMI {coil}
+Lq0n Xquantizer.xs0.sn VCMI {coil}
+Lq1p Xquantizer.xs1.sp VCMI {coil}
+Lq1n Xquantizer.xs1.sn VCMI {coil}
+Lq2p Xquantizer.xs2.sp VCMI {coil}
+Lq2n Xquantizer.xs2.sn VCMI {coil}
+Lq3p Xquantizer.xs3.sp VCMI {coil}
+Lq3n Xquantizer.xs3.sn VCMI {coil}
 
 * cf2, one unit per side as in the top cell
-XCFP sp OUTP cap_cmim w=16.3u l=16.3u
-XCFN sn OUTN cap_cmim w=16.3u l=16.3u
+XCFP sp OUTP cap_cmim w=16.28u l=16.28u
+XCFN sn OUTN cap_cmim w=16.28u l=16.28u
 
 * integrator reset switches of the top cell
 XMRP sp rs VCMI VSS sg13_lv_nmos w=1.52u l=0.13u ng=1 as=0.5168p ad=0.5168p ps=3.72u pd=3.72u
@@ -36,36 +50,16 @@ XMRN sn rs VCMI VSS sg13_lv_nmos w=1.52u l=0.13u ng=1 as=0.5168p ad=0.5168p ps=3
 XMSN OUTP rs OUTN VSS sg13_lv_nmos w=14.07u l=0.13u ng=4 as=3.729p ad=2.673p ps=23.23u pd=15.59u
 XMSP OUTP rsb OUTN VDD sg13_lv_pmos w=28.14u l=0.13u ng=8 as=6.402p ad=5.347p ps=38.81u pd=31.18u
 
-* sampler2 stand-in, cs2 samples x1 against vcmi in phase 1 and meets the summing node in phase 2
-XCUP tp bp cap_cmim w=16.3u l=16.3u
-XCUN tn bn cap_cmim w=16.3u l=16.3u
-XMTPI tp p1 VCMI VSS sg13_lv_nmos w=1.52u l=0.13u ng=1 as=0.5168p ad=0.5168p ps=3.72u pd=3.72u
-XMTNI tn p1 VCMI VSS sg13_lv_nmos w=1.52u l=0.13u ng=1 as=0.5168p ad=0.5168p ps=3.72u pd=3.72u
-XMTPS tp p2 sp VSS sg13_lv_nmos w=1.52u l=0.13u ng=1 as=0.5168p ad=0.5168p ps=3.72u pd=3.72u
-XMTNS tn p2 sn VSS sg13_lv_nmos w=1.52u l=0.13u ng=1 as=0.5168p ad=0.5168p ps=3.72u pd=3.72u
-* x1 is a driven node, held here at vcm
-XMBPN bp p1 VCM VSS sg13_lv_nmos w=5.63u l=0.13u ng=1 as=1.914p ad=1.914p ps=11.94u pd=11.94u
-XMBPP bp p1b VCM VDD sg13_lv_pmos w=11.25u l=0.13u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
-XMBNN bn p1 VCM VSS sg13_lv_nmos w=5.63u l=0.13u ng=1 as=1.914p ad=1.914p ps=11.94u pd=11.94u
-XMBNP bn p1b VCM VDD sg13_lv_pmos w=11.25u l=0.13u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
-XMVPN bp p2 VCM VSS sg13_lv_nmos w=1.41u l=0.13u ng=1 as=0.4794p ad=0.4794p ps=3.5u pd=3.5u
-XMVPP bp p2b VCM VDD sg13_lv_pmos w=2.81u l=0.13u ng=1 as=0.9554p ad=0.9554p ps=6.3u pd=6.3u
-XMVNN bn p2 VCM VSS sg13_lv_nmos w=1.41u l=0.13u ng=1 as=0.4794p ad=0.4794p ps=3.5u pd=3.5u
-XMVNP bn p2b VCM VDD sg13_lv_pmos w=2.81u l=0.13u ng=1 as=0.9554p ad=0.9554p ps=6.3u pd=6.3u
+* first integrator source and sampler2 on the summing nodes
+* the next-stage cells run from VDDLOAD, so that idd_ua stays the ota current alone
+Rx1p x1p XSOURCE 1k
+Rx1n x1n XSOURCE 1k
+Xsampler2 x1p x1n sp sn VCM VCMI p1 p1b p1d p1db p2 p2b VDDLOAD VSS sampler2
 
-* quantizer stand-in, x2 branches of four slices lumped, tracking until phase 2
-XCQP vcmiq bqp cap_cmim w=10.27u l=10.27u ; 4 x 40 fF
-XCQN vcmiq bqn cap_cmim w=10.27u l=10.27u
-XMQPN bqp p2b OUTP VSS sg13_lv_nmos w=11.24u l=0.13u ng=4 as=2.98p ad=2.136p ps=18.7u pd=12.76u
-XMQPP bqp p2 OUTP VDD sg13_lv_pmos w=22.52u l=0.13u ng=8 as=5.124p ad=4.279p ps=31.59u pd=25.56u
-XMQNN bqn p2b OUTN VSS sg13_lv_nmos w=11.24u l=0.13u ng=4 as=2.98p ad=2.136p ps=18.7u pd=12.76u
-XMQNP bqn p2 OUTN VDD sg13_lv_pmos w=22.52u l=0.13u ng=8 as=5.124p ad=4.279p ps=31.59u pd=25.56u
-XMRQPN bqp p2 VCM VSS sg13_lv_nmos w=5.64u l=0.13u ng=2 as=1.917p ad=1.072p ps=13.36u pd=6.4u
-XMRQPP bqp p2b VCM VDD sg13_lv_pmos w=11.24u l=0.13u ng=4 as=2.98p ad=2.136p ps=18.7u pd=12.76u
-XMRQNN bqn p2 VCM VSS sg13_lv_nmos w=5.64u l=0.13u ng=2 as=1.917p ad=1.072p ps=13.36u pd=6.4u
-XMRQNP bqn p2b VCM VDD sg13_lv_pmos w=11.24u l=0.13u ng=4 as=2.98p ad=2.136p ps=18.7u pd=12.76u
-* the comparator summing nodes sit near vcmi; a short to vcmi is the heaviest case
-Rq vcmiq VCMI 1
+* quantizer on the outputs
+Rinp inp USOURCE 1k
+Rinn inn USOURCE 1k
+Xquantizer inp inn x1p x1n OUTP OUTN VREFP VREFN VCM VCMI p1d p1db p2 p2b pc pcb t0 t1 t2 t3 VDDLOAD VSS quantizer
 
 * estimated wire loads
 Cwsp sp VSS 5f
@@ -84,6 +78,16 @@ Cvcm vcm 0 100p
 Vvcmi vcmisource 0 0.35
 Rvcmi vcmisource vcmi 100
 Cvcmi vcmi 0 100p
+Vrefp vrefpsource 0 {vdd/2+0.3}
+Rrefp vrefpsource vrefp 100
+Crefp vrefp 0 100p
+Vrefn vrefnsource 0 {vdd/2-0.3}
+Rrefn vrefnsource vrefn 100
+Crefn vrefn 0 100p
+
+* the loop harnesses are left out of the start-up transient, where their static loads
+* would only multiply the run time
+.if (loops == 1)
 
 * bias sinks
 Ibhold ibhold 0 1u
@@ -93,16 +97,20 @@ Ibintcm ibintcm 0 1u
 Ibrst1 ibrst1 0 1u
 Ibrst2 ibrst2 0 1u
 
+* first integrator and input levels for the quantizer
+Vusource usource 0 {vdd/2}
+Vxsource xsource 0 {vdd/2}
+
 * configurations, gate levels held static
-*       VDD     VSS VCM VCMI IB2      p1  p1b p2  p2b rs  rsb
+*       VDD     VDDLOAD VSS VCM VCMI VREFP VREFN IB2      USOURCE XSOURCE p1  p1b p1d p1db p2  p2b pc pcb rs  rsb
 Vidd vdd vddhold 0
-Xhold   vddhold 0   vcm vcmi ibhold   vdd 0   0   vdd 0   vdd ota2_harness dm=1
-Xholdcm vdd     0   vcm vcmi ibholdcm vdd 0   0   vdd 0   vdd ota2_harness cm=1
-Xint    vdd     0   vcm vcmi ibint    0   vdd vdd 0   0   vdd ota2_harness dm=1
-Xintcm  vdd     0   vcm vcmi ibintcm  0   vdd vdd 0   0   vdd ota2_harness cm=1
+Xhold   vddhold vdd     0   vcm vcmi vrefp vrefn ibhold   usource xsource vdd 0   vdd 0    0   vdd 0  vdd 0   vdd ota2_harness dm=1
+Xholdcm vdd     vdd     0   vcm vcmi vrefp vrefn ibholdcm usource xsource vdd 0   vdd 0    0   vdd 0  vdd 0   vdd ota2_harness cm=1
+Xint    vdd     vdd     0   vcm vcmi vrefp vrefn ibint    usource xsource 0   vdd 0   vdd  vdd 0   0  vdd 0   vdd ota2_harness dm=1
+Xintcm  vdd     vdd     0   vcm vcmi vrefp vrefn ibintcm  usource xsource 0   vdd 0   vdd  vdd 0   0  vdd 0   vdd ota2_harness cm=1
 * under reset the outputs are shorted, so there is no differential loop to measure
-Xrst1   vdd     0   vcm vcmi ibrst1   vdd 0   0   vdd vdd 0   ota2_harness cm=1
-Xrst2   vdd     0   vcm vcmi ibrst2   0   vdd vdd 0   vdd 0   ota2_harness cm=1
+Xrst1   vdd     vdd     0   vcm vcmi vrefp vrefn ibrst1   usource xsource vdd 0   vdd 0    0   vdd 0  vdd vdd 0   ota2_harness cm=1
+Xrst2   vdd     vdd     0   vcm vcmi vrefp vrefn ibrst2   usource xsource 0   vdd 0   vdd  vdd 0   0  vdd vdd 0   ota2_harness cm=1
 
 * operating point hints for the harnesses, without which ngspice fails to converge at ss_cold
 .nodeset v(xhold.xcore.an)=0.4 v(xhold.xcore.ap)=0.4 v(xhold.xcore.cm)=0.4 v(xhold.xcore.tail)=0.85
@@ -112,6 +120,15 @@ Xrst2   vdd     0   vcm vcmi ibrst2   0   vdd vdd 0   vdd 0   ota2_harness cm=1
 .nodeset v(xrst1.xcore.an)=0.4 v(xrst1.xcore.ap)=0.4 v(xrst1.xcore.cm)=0.4 v(xrst1.xcore.tail)=0.85
 .nodeset v(xrst2.xcore.an)=0.4 v(xrst2.xcore.ap)=0.4 v(xrst2.xcore.cm)=0.4 v(xrst2.xcore.tail)=0.85
 .nodeset v(ibhold)=0.6 v(ibint)=0.6 v(ibholdcm)=0.6 v(ibintcm)=0.6 v(ibrst1)=0.6 v(ibrst2)=0.6
+* the quantizer latches are bistable with both inputs low, and without a start they settle
+* metastable and the operating point takes several times longer
+.nodeset v(xhold.xquantizer.xs0.xsr.q)={vdd} v(xhold.xquantizer.xs0.xsr.qb)=0 v(xhold.xquantizer.xs1.xsr.q)={vdd} v(xhold.xquantizer.xs1.xsr.qb)=0 v(xhold.xquantizer.xs2.xsr.q)={vdd} v(xhold.xquantizer.xs2.xsr.qb)=0 v(xhold.xquantizer.xs3.xsr.q)={vdd} v(xhold.xquantizer.xs3.xsr.qb)=0
+.nodeset v(xholdcm.xquantizer.xs0.xsr.q)={vdd} v(xholdcm.xquantizer.xs0.xsr.qb)=0 v(xholdcm.xquantizer.xs1.xsr.q)={vdd} v(xholdcm.xquantizer.xs1.xsr.qb)=0 v(xholdcm.xquantizer.xs2.xsr.q)={vdd} v(xholdcm.xquantizer.xs2.xsr.qb)=0 v(xholdcm.xquantizer.xs3.xsr.q)={vdd} v(xholdcm.xquantizer.xs3.xsr.qb)=0
+.nodeset v(xint.xquantizer.xs0.xsr.q)={vdd} v(xint.xquantizer.xs0.xsr.qb)=0 v(xint.xquantizer.xs1.xsr.q)={vdd} v(xint.xquantizer.xs1.xsr.qb)=0 v(xint.xquantizer.xs2.xsr.q)={vdd} v(xint.xquantizer.xs2.xsr.qb)=0 v(xint.xquantizer.xs3.xsr.q)={vdd} v(xint.xquantizer.xs3.xsr.qb)=0
+.nodeset v(xintcm.xquantizer.xs0.xsr.q)={vdd} v(xintcm.xquantizer.xs0.xsr.qb)=0 v(xintcm.xquantizer.xs1.xsr.q)={vdd} v(xintcm.xquantizer.xs1.xsr.qb)=0 v(xintcm.xquantizer.xs2.xsr.q)={vdd} v(xintcm.xquantizer.xs2.xsr.qb)=0 v(xintcm.xquantizer.xs3.xsr.q)={vdd} v(xintcm.xquantizer.xs3.xsr.qb)=0
+.nodeset v(xrst1.xquantizer.xs0.xsr.q)={vdd} v(xrst1.xquantizer.xs0.xsr.qb)=0 v(xrst1.xquantizer.xs1.xsr.q)={vdd} v(xrst1.xquantizer.xs1.xsr.qb)=0 v(xrst1.xquantizer.xs2.xsr.q)={vdd} v(xrst1.xquantizer.xs2.xsr.qb)=0 v(xrst1.xquantizer.xs3.xsr.q)={vdd} v(xrst1.xquantizer.xs3.xsr.qb)=0
+.nodeset v(xrst2.xquantizer.xs0.xsr.q)={vdd} v(xrst2.xquantizer.xs0.xsr.qb)=0 v(xrst2.xquantizer.xs1.xsr.q)={vdd} v(xrst2.xquantizer.xs1.xsr.qb)=0 v(xrst2.xquantizer.xs2.xsr.q)={vdd} v(xrst2.xquantizer.xs2.xsr.qb)=0 v(xrst2.xquantizer.xs3.xsr.q)={vdd} v(xrst2.xquantizer.xs3.xsr.qb)=0
+.endif
 
 * start-up under reset, wrapper as in the top cell, supply ramp and running phases
 Vramp vrampsource 0 pwl(0 0 1u {vdd})
@@ -143,6 +160,7 @@ echo "idd_ua = $&idd_ua"
 * start-up: output common mode against vcm in the tenth cycle
 * the dc inductors are shorted for the transient, where at 1 TH they stall the time step
 alterparam coil=1e-9
+alterparam loops=0
 reset
 tran 10n 8.03125u
 let stop = time[length(time)-1]
@@ -160,6 +178,7 @@ end
 
 * double injection at the break, voltage then current
 alterparam coil=1e12
+alterparam loops=1
 reset
 ac dec 12 10 1g
 alterparam vinj=0

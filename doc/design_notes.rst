@@ -37,3 +37,9 @@ either failed or, worse, accepted a point where three SR latches had flipped wit
 held off. The bench now drives the supply pin directly, uses reltol 1e-3 and a 5 ns maximum
 step, and gives its bias current sinks and latch presets a compliance limit, so that they do
 not force current into a node that cannot take it while the supply ramps.
+
+The remaining stops, a few per full-length run, named node vcm, vrefp or vdd, each a net that
+carries dozens of switch terminals whose currents sit near zero. Removing the bench's reference
+decoupling did not help. With abstol raised from 1 pA to 100 pA the case that stopped fastest
+ran through. The current tolerance of every simulation is now 100 pA, which moves a 400 fF
+integration by less than 0.1 fC.

@@ -15,7 +15,7 @@ from inumo import dcmean, stream
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 781.25e-9
 START = 1e-6
-RESET_CYCLES = 8
+RESET_CYCLES = 5
 CYCLES = 96
 FIRST, LAST = 17, 96
 LEVELS = 5
@@ -45,7 +45,7 @@ def deck(header, netlist, dcin, preset):
              f".include {netlist}",
              # reltol 1e-3 halves the run time; a looser truncation error was tried and let
              # the phase drivers' edges fall inside one step, where the solver then failed
-             ".option reltol=1e-3",
+             ".option reltol=1e-3 abstol=1e-10",
              f".include {ROOT / 'circuits' / 'inumo.sp'}",
              f".param dcin={dcin} cycles={CYCLES}",
              ".param " + " ".join(f"preset{k}={bit}" for k, bit in enumerate(preset))]
@@ -138,8 +138,9 @@ def main():
     with open(folder / "dc.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "dc.log").read_text(errors="replace")
-    if done.returncode != 0 or "Error" in text or not (folder / "dc_waves.txt").exists():
-        tail = "\n".join(line for line in text.splitlines() if "rror" in line)[-2000:]
+    trouble = [line for line in text.splitlines() if "rror" in line or "too small" in line or "aborted" in line]
+    if done.returncode != 0 or trouble or not (folder / "dc_waves.txt").exists():
+        tail = "\n".join(trouble)[-2000:]
         sys.exit(f"dc bench: ngspice failed (exit {done.returncode}):\n{tail}")
 
     codes, figures = measure(read_waves(folder / "dc_waves.txt"), vdd, dcin)
