@@ -49,6 +49,7 @@ let p2dfall = -1
 let p2fall = -1
 let pcrise = -1
 let pcfall = -1
+let p2rise = -1
 meas tran p1fall when v(p1)=$&half fall=1 from=$&t0
 meas tran p1dfall when v(p1d)=$&half fall=1 from=$&t0
 meas tran p1rfall when v(p1r)=$&half fall=1 from=$&t0
@@ -57,7 +58,8 @@ meas tran p2fall when v(p2)=$&half fall=1 from=$&t0
 meas tran p2dfall when v(p2d)=$&half fall=1 from=$&t0
 meas tran pcrise when v(pc)=$&half rise=1 from=$&t0
 meas tran pcfall when v(pc)=$&half fall=1 from=$&t0
-if p1fall lt 0 or p1rfall lt 0 or p1dfall lt 0 or p2drise lt 0 or p2fall lt 0 or p2dfall lt 0 or pcrise lt 0 or pcfall lt 0
+meas tran p2rise when v(p2)=$&half rise=1 from=$&t0
+if p1fall lt 0 or p1rfall lt 0 or p1dfall lt 0 or p2drise lt 0 or p2fall lt 0 or p2dfall lt 0 or pcrise lt 0 or pcfall lt 0 or p2rise lt 0
   let failed = 1
 end
 let gap_ns = (p2drise - p1dfall)*1e9
@@ -66,6 +68,7 @@ let p1d_after_p1r_ns = (p1dfall - p1rfall)*1e9
 let p2d_delay_ns = (p2dfall - p2fall)*1e9
 let pc_after_p1d_ns = (pcrise - p1dfall)*1e9
 let pc_after_p2d_ns = (pcfall - p2drise)*1e9
+let strobe_margin_ns = (p2rise - pcfall)*1e9
 
 * edges of the heaviest line
 let p1dedge = -1
@@ -215,6 +218,7 @@ echo "nonoverlap_top_ns = $&nonoverlap_top_ns"
 echo "nonoverlap_delayed_ns = $&nonoverlap_delayed_ns"
 echo "pc_after_p1d_ns = $&pc_after_p1d_ns"
 echo "pc_after_p2d_ns = $&pc_after_p2d_ns"
+echo "strobe_margin_ns = $&strobe_margin_ns"
 echo "p1d_delay_ns = $&p1d_delay_ns"
 echo "p1d_after_p1r_ns = $&p1d_after_p1r_ns"
 echo "p2d_delay_ns = $&p2d_delay_ns"

@@ -34,12 +34,14 @@ and stopped with "timestep too small", always a few tens of nanoseconds after a 
 the phase drivers switch dozens of gates at once. Loosening the truncation tolerance made the
 runs four times faster but let a driver's edge fall inside one 8 ns step; the solver then
 either failed or, worse, accepted a point where three SR latches had flipped with the strobe
-held off. The bench now drives the supply pin directly, uses reltol 1e-3 and a 5 ns maximum
+held off. The bench now drives the supply pin directly, uses reltol 2e-3 and a 5 ns maximum
 step, and gives its bias current sinks and latch presets a compliance limit, so that they do
 not force current into a node that cannot take it while the supply ramps.
 
-The remaining stops, a few per full-length run, named node vcm, vrefp or vdd, each a net that
-carries dozens of switch terminals whose currents sit near zero. Removing the bench's reference
-decoupling did not help. With abstol raised from 1 pA to 100 pA the case that stopped fastest
-ran through. The current tolerance of every simulation is now 100 pA, which moves a 400 fF
-integration by less than 0.1 fC.
+The remaining stops, a few per full-length run, named node vcm, vrefp or vdd. That name is only
+the first node in the solver's order that failed to converge: at one such stop vcm was cut off
+by open switches. The stop fell on a strobe, where the four comparators' tail nodes, which float
+between strobes, jumped while the tail-gate node sat bootstrapped 0.23 V above VDD. Raising
+abstol to 100 pA or gmin to 100 pS did not carry that run past the stop. A 1 nS shunt from every
+node to ground (rshunt) did, and the DC bench now uses it. It moves a comparator summing node by
+about 0.2 mV differential over a phase, against a threshold step of 65 mV.

@@ -43,9 +43,11 @@ def deck(header, netlist, dcin, preset):
     lines = [body[0],
              f".include {header}",
              f".include {netlist}",
-             # reltol 1e-3 halves the run time; a looser truncation error was tried and let
-             # the phase drivers' edges fall inside one step, where the solver then failed
-             ".option reltol=1e-3 abstol=1e-10",
+             # reltol 2e-3 keeps one run near a quarter of an hour; a looser truncation error let
+             # the phase drivers' edges fall inside one step, where the solver then failed.
+             # rshunt gives the comparators' tail nodes, which float between strobes, a path to
+             # ground; without it the solver stopped at a strobe every few tens of cycles
+             ".option reltol=2e-3 abstol=1e-10 rshunt=1e9",
              f".include {ROOT / 'circuits' / 'inumo.sp'}",
              f".param dcin={dcin} cycles={CYCLES}",
              ".param " + " ".join(f"preset{k}={bit}" for k, bit in enumerate(preset))]
@@ -131,19 +133,31 @@ def main():
         sys.exit(f"dc bench: {missing} is not set")
 
     preset = start_code(dcin)
-    (folder / "dc.sp").write_text(deck(header, netlist, dcin, preset))
     spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     (folder / ".spiceinit").write_text(spiceinit.read_text() + "set num_threads=1\n")
     env = dict(os.environ, PDK="ihp-sg13g2")
-    with open(folder / "dc.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "dc.log").read_text(errors="replace")
-    trouble = [line for line in text.splitlines() if "rror" in line or "too small" in line or "aborted" in line]
-    if done.returncode != 0 or trouble or not (folder / "dc_waves.txt").exists():
-        tail = "\n".join(trouble)[-2000:]
-        sys.exit(f"dc bench: ngspice failed (exit {done.returncode}):\n{tail}")
+
+    # a stop on "timestep too small" is retried once with a shorter maximum step; the stops
+    # fall on comparator strobes at times that move with any change of the run, so a second
+    # run with other step points goes through
+    attempts = ("5n", "4n")
+    for number, step in enumerate(attempts, start=1):
+        text = deck(header, netlist, dcin, preset).replace(".tran 1n {stop} 0 5n", f".tran 1n {{stop}} 0 {step}")
+        (folder / "dc.sp").write_text(text)
+        (folder / "dc_waves.txt").unlink(missing_ok=True)
+        with open(folder / "dc.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)
+        output = (folder / "dc.log").read_text(errors="replace")
+        trouble = [line for line in output.splitlines() if "rror" in line or "too small" in line or "aborted" in line]
+        if done.returncode == 0 and not trouble and (folder / "dc_waves.txt").exists():
+            break
+        stopped = any("too small" in line for line in trouble)
+        print(f"dc bench: run {number} with a {step} step stopped: " + " ".join(trouble)[-300:], file=sys.stderr)
+        if not stopped or number == len(attempts):
+            sys.exit(f"dc bench: ngspice failed (exit {done.returncode}):\n" + "\n".join(trouble)[-2000:])
 
     codes, figures = measure(read_waves(folder / "dc_waves.txt"), vdd, dcin)
+    figures["runs"] = number
     stream.write(folder / "codes.txt", codes, LEVELS)
     values = stream.values(folder / "codes.txt")
     figures["dc_error_pct"] = dcmean.dc_error_pct(values, dcin, FIRST, LAST)

@@ -61,9 +61,14 @@ It runs the Python tests, then `signoff run signoff/inumo.toml`, then prints `si
 | Bench | Kind | What it runs |
 |---|---|---|
 | dc | command, `python3 -m inumo.dc_bench` | the whole modulator on transistors for one DC input from the preset start state: DC error, supply power, start-up, peak X1 |
-| ota1_loop, ota2_loop | plain deck | loop gain of each OTA with its switched-capacitor load in the phase-1 hold, phase 2 and reset |
-| comp_offset | plain deck | trip points of the four comparators through the summing networks |
+| ota1_loop, ota2_loop | plain deck | loop gain of each OTA with the real neighbouring cells as its switched-capacitor load, in the phase-1 hold, phase 2 and reset, differential and common mode |
+| comp_offset | plain deck | trip points of the four comparators through the summing networks, found by bisection |
 | comp_delay | plain deck | decision time at 10 mV of overdrive at the summing node |
+| clockgen_timing | plain deck | phase gap, non-overlap, strobe width and power of the clock generator |
+
+The project's configuration adds three rows of its own to the specification's: reset_state (the
+integrator common modes at the end of reset), strobe_before_p2 (the strobe ends at least 5 ns
+before p2 resets the summing nodes) and clock_gap (20 to 60 ns from p1d falling to p2d rising).
 
 The limits are the specification's and are kept in `signoff/inumo.limits.toml`, an exact copy of
 the locked limits (`make limits` copies it again).
