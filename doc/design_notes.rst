@@ -45,3 +45,12 @@ between strobes, jumped while the tail-gate node sat bootstrapped 0.23 V above V
 abstol to 100 pA or gmin to 100 pS did not carry that run past the stop. A 1 nS shunt from every
 node to ground (rshunt) did, and the DC bench now uses it. It moves a comparator summing node by
 about 0.2 mV differential over a phase, against a threshold step of 65 mV.
+
+Comparator benches and run time
+-------------------------------
+
+With the quantizer's phases taken from the real clock generator, one comp_offset run cost about
+400 s of CPU, and the offset rows run it for 30 samples. comp_offset therefore drives the
+phases from sources with the clock generator's order and gaps (p1d falling, the strobe 5 ns
+later, p2 20 ns after that), one strobe a run, at about 100 s a sample. comp_delay, which runs
+at the two slow corners only, keeps the real clock generator.
