@@ -14,6 +14,7 @@ bench:
 tables:
 	$(PYTHON) -m sizing.gmid build
 	$(PYTHON) -m sizing.delay build
+	$(PYTHON) -m sizing.comparator table
 
 limits:
 	rsync -rl --exclude pending ../shared/lock/ .

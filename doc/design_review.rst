@@ -33,8 +33,10 @@ the case, or says why none does yet.
      - Second stages are sized for the hold. The loop benches measure hold, phase 2 and
        RST, differential and common mode, and report the smallest margin. Floating nodes
        get their operating point from a nodeset.
-     - ota1_loop and ota2_loop (rows ota1_pm, ota1_cm_pm, ota2_pm, ota2_cm_pm). The step
-       transient under RST at ff_cold and ss_cold is not run yet.
+     - ota1_loop and ota2_loop with the real neighbouring cells as load (rows ota1_pm,
+       ota1_cm_pm, ota2_pm, ota2_cm_pm), each configuration's margin printed. Both benches
+       also run a supply-ramp transient under RST at their corner. A step transient under RST
+       is not run yet.
    * - R3
      - With E = T the DAC's element mismatch is unshaped and limits the loop to 74 to 87 dB
        from sample to sample. A model that varies only comparator offsets would miss it.
@@ -49,7 +51,9 @@ the case, or says why none does yet.
      - serious
      - The X1, X2 and threshold bottom plates stay on their drivers until p2 rises. Only
        the U branch opens at p1d.
-     - comp_offset and comp_delay drive the summing networks with the real phase sequence.
+     - comp_delay drives the quantizer from the real clock generator and prints the
+       common-mode and differential step at the summing node at the strobe. comp_offset drives
+       it from sources with the clock generator's order and gaps.
    * - R5
      - With the Cs2 input plates taken to VCMI in phase 2, ota2's summing node settles at
        2 VCMI - VCM, 0.04 V at ff_cold, where the PMOS pair leaves saturation.

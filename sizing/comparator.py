@@ -9,14 +9,12 @@ import sys
 from pathlib import Path
 
 from sizing import gmid, spice
-from sizing.devices import junction_text
+from sizing.devices import cmim_side_um, junction_text
 
 TABLES = Path(__file__).resolve().parent / "tables"
 DELAY_TABLE = TABLES / "comparator_delay_ss_cold.csv"
 
 # capacitor units
-CMIM_AREA_FF_UM2 = 1.5
-CMIM_FRINGE_FF_UM = 0.04
 UNIT_FF = 40.0
 THRESHOLD_UNIT_FF = UNIT_FF / 8
 
@@ -34,12 +32,6 @@ RESET_RON_OHM = 20e3
 TOP_RESET_RON_OHM = 20e3
 MIN_WIDTH_UM = 0.15
 SWITCH_L_UM = 0.13
-
-
-def cmim_side_um(cap_ff):
-    """Side of a square cap_cmim of cap_ff at typical, area and fringe terms."""
-    a, b = CMIM_AREA_FF_UM2, 4 * CMIM_FRINGE_FF_UM
-    return (-b + math.sqrt(b * b + 4 * a * cap_ff)) / (2 * a)
 
 
 def pmos_avt_mv_um():

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from sizing import gmid, spice
-from sizing.devices import junction_text
+from sizing.devices import cmim_ff, junction_text
 
 TABLE = Path(__file__).resolve().parent / "tables" / "delay_inverter.csv"
 CORNERS = ("tt", "ss_cold")
@@ -152,10 +152,6 @@ def widths(size):
     return round(UNIT_NMOS_UM * size, 2), round(UNIT_PMOS_UM * size, 2)
 
 
-def cap_cmim_ff(side_um):
-    return 1.5 * side_um ** 2 + 0.04 * 4 * side_um
-
-
 def resistor_length_um(resistance, sheet_ohm, width_um):
     # the kit narrows every poly resistor by 0.04 um
     return round(resistance / sheet_ohm * (width_um - 0.04), 2)
@@ -221,7 +217,7 @@ def derive():
     }
     receiver_ff = receiver_gate_ff(wn, receiver_wp)
     for name, (delay_ns, sheet, side) in elements.items():
-        resistance = delay_ns * 1e-9 / math.log(2) / ((cap_cmim_ff(side) + receiver_ff) * 1e-15)
+        resistance = delay_ns * 1e-9 / math.log(2) / ((cmim_ff(side) + receiver_ff) * 1e-15)
         devices[f"XR{name}"] = {"w": RESISTOR_WIDTH_UM, "l": resistor_length_um(resistance, sheet, RESISTOR_WIDTH_UM)}
         devices[f"XC{name}"] = {"w": side, "l": side}
     return {"circuits/clockgen.sp": devices}

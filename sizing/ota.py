@@ -1,10 +1,8 @@
 """Device sizes of the integrator OTAs ota1 and ota2, from their current and gm budgets."""
 import math
 
-from sizing import gmid
+from sizing import devices, gmid
 
-CMIM_AREA_F_UM2 = 1.5e-15
-CMIM_FRINGE_F_UM = 0.04e-15
 RHIGH_OHM_SQ = 1360
 RPPD_OHM_SQ = 260
 RESISTOR_WIDTH_UM = 0.5
@@ -31,9 +29,7 @@ OTAS = {
 
 
 def cmim_side_um(capacitance):
-    """Side of a square cap_cmim with area and fringe capacitance at typical."""
-    a, b = CMIM_AREA_F_UM2, 4 * CMIM_FRINGE_F_UM
-    return (-b + math.sqrt(b * b + 4 * a * capacitance)) / (2 * a)
+    return devices.cmim_side_um(capacitance * 1e15)
 
 
 def resistor_length_um(resistance, sheet, width_offset):

@@ -1,7 +1,6 @@
-import math
-
 from sizing import gmid, spice
 from sizing.delay import UNIT_NMOS_UM, UNIT_PMOS_UM, LENGTH_UM
+from sizing.devices import cmim_side_um
 
 # headroom at ss_cold
 VDD_MIN = spice.CORNERS["ss_cold"]["vdd"]
@@ -20,14 +19,10 @@ SECOND_GATE_OHM = 5000
 SECOND_TOP_OHM = 2000
 
 UNIT_CAP_FF = 400.0
-CAP_AREA_FF_UM2 = 1.5
-CAP_EDGE_FF_UM = 0.04
 
 
 def square_cap_side_um(capacitance_ff):
-    # area and fringe terms of cap_cmim at typical
-    a, b = CAP_AREA_FF_UM2, 4 * CAP_EDGE_FF_UM
-    return round((-b + math.sqrt(b * b + 4 * a * capacitance_ff)) / (2 * a), 2)
+    return round(cmim_side_um(capacitance_ff), 2)
 
 
 def size(width):
