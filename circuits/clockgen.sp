@@ -70,9 +70,7 @@ XNp1dguard3 p1d_guard3 p1d_guard2 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.1
 XPp1dguard3 p1d_guard3 p1d_guard2 VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel, strobe waits for the p1d switches to open
 XNp1dguard4 p1d_seen p1d_guard3 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel, strobe waits for the p1d switches to open
 XPp1dguard4 p1d_seen p1d_guard3 VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel, strobe waits for the p1d switches to open
-* the strobe ends a fixed time after it starts, before p2 resets the summing nodes; a strobe
-* still high in p2 let the reset step overturn decisions that had already regenerated
-XRhold strobe_enable hold_rc VSS rhigh w=0.5u l=50.62u b=0 ; 12 ns strobe into the cap below
+XRhold p2d hold_rc VSS rhigh w=0.5u l=10.6u b=0 ; 2.4 ns into the cap below
 XChold hold_rc VSS cap_cmim w=8u l=8u ; 97 fF delay cap
 XNholdrx hold_b hold_rc VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel keeps crowbar low on the slow rc edge
 XPholdrx hold_b hold_rc VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel keeps crowbar low on the slow rc edge

@@ -38,13 +38,27 @@ held off. The bench now drives the supply pin directly, uses reltol 2e-3 and a 5
 step, and gives its bias current sinks and latch presets a compliance limit, so that they do
 not force current into a node that cannot take it while the supply ramps.
 
-The remaining stops, a few per full-length run, named node vcm, vrefp or vdd. That name is only
-the first node in the solver's order that failed to converge: at one such stop vcm was cut off
-by open switches. The stop fell on a strobe, where the four comparators' tail nodes, which float
-between strobes, jumped while the tail-gate node sat bootstrapped 0.23 V above VDD. Raising
-abstol to 100 pA or gmin to 100 pS did not carry that run past the stop. A 1 nS shunt from every
-node to ground (rshunt) did, and the DC bench now uses it. It moves a comparator summing node by
-about 0.2 mV differential over a phase, against a threshold step of 65 mV.
+The remaining stops, a few per full-length run, named node vcm, vrefp, vdd or clk. That name is
+only the first node in the solver's order that failed to converge: at one such stop vcm was cut
+off by open switches. The stops fall on clock and strobe edges and move with any change of the
+run. Raising abstol to 100 pA or gmin to 100 pS did not carry a stopping run past its stop, and
+a 1 nS shunt on every node (rshunt) only moved the stop later. Trapezoidal integration ran
+through but gave wrong decisions. The KLU solver ran through the same stretch, and the DC bench
+now uses it. A run that still stops is repeated once with a 4 ns step.
+
+Decisions overturned in phase 2 (open)
+--------------------------------------
+
+In the full DC runs at tt, about one decision in 25 is wrong, once with all four comparators
+high for Y = -0.6 V, and each wrong code kicks X1 to about 0.9 V. Every decision is right when
+it regenerates, but the strobe stays high until a few nanoseconds after p2d rises. p2 resets
+the summing nodes to VCMI while the StrongArm latches are still evaluating, and that input step
+overturns latches that have already regenerated. The SR latches follow, and the DAC feeds the
+wrong code back. A strobe cut to a fixed 12 ns pulse ending in the gap was tried and made it
+worse: the SR latches then changed state when the strobe fell, and most decisions of a short
+run at tt were wrong or had bubbles. The clock generator keeps its original strobe, and the fix
+(an SR latch that ignores the comparator once it has captured a decision, or a comparator reset
+that cannot disturb the latch) is still to be made.
 
 Comparator benches and run time
 -------------------------------

@@ -45,9 +45,8 @@ def deck(header, netlist, dcin, preset):
              f".include {netlist}",
              # reltol 2e-3 keeps one run near a quarter of an hour; a looser truncation error let
              # the phase drivers' edges fall inside one step, where the solver then failed.
-             # rshunt gives the comparators' tail nodes, which float between strobes, a path to
-             # ground; without it the solver stopped at a strobe every few tens of cycles
-             ".option reltol=2e-3 abstol=1e-10 rshunt=1e9",
+             # with the sparse solver the run stopped at a strobe every few tens of cycles
+             ".option reltol=2e-3 abstol=1e-10 klu",
              f".include {ROOT / 'circuits' / 'inumo.sp'}",
              f".param dcin={dcin} cycles={CYCLES}",
              ".param " + " ".join(f"preset{k}={bit}" for k, bit in enumerate(preset))]

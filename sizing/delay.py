@@ -37,7 +37,7 @@ FANOUT = 4.0
 P1D_DELAY_NS = 3.35
 P2D_DELAY_NS = 3.6
 GAP_NS = 32.0
-STROBE_HOLD_NS = 12.0          # strobe width, ends well before p2 at every corner
+STROBE_HOLD_NS = 3.0
 
 # delay elements
 RESISTOR_WIDTH_UM = 0.5
