@@ -24,7 +24,25 @@ block a file in `circuits/`. Sizes come from the gm/ID, switch and delay tables 
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn yet), from the run of `signoff run
+signoff/inumo.toml` on commit 15ee48c. The DC figures are from the dc bench, 96 cycles after
+the preset start state. The pending list holds every row that is missed or not measured.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Run |
+|---|---|---|---|---|---|---|
+| DC error at -0.5, 0, +0.5 FS | 1% at tt, 2% at every corner | 0.03, 0, 14.8% | 0.37, 0, stopped | stopped, 0.46, 2.96% | stopped or pending | dc |
+| Supply power at -0.5, 0, +0.5 FS | 80 uW at tt | 45.1, 44.8, 37.7 uW | | | | dc |
+| Start-up at -0.5, 0, +0.5 FS | 16 cycles | 83, 2.5, 81.5 | 87.5, 0.5, stopped | stopped, 7, 95.5 | | dc |
+| ota1 phase margin, differential / common mode | 55 deg | 73.7 / 87.1 | 72.9 / 90.3 | 81.4 / 84.3 | 71.9 / 86.5 | ota1_loop |
+| ota2 phase margin, differential / common mode | 55 deg | 74.9 / 91.7 | 74.5 / 95.1 | 80.9 / 88.3 | 72.9 / 91.2 | ota2_loop |
+| ota1 / ota2 DC gain | | 58.7 / 56.6 dB | 57.5 / 55.2 dB | 59.5 / 57.9 dB | 59.3 / 56.9 dB | ota1_loop, ota2_loop |
+
+"Stopped" means that ngspice stopped with "timestep too small" twice in that run, so the row
+has no figure there (see the design notes). The DC runs that complete are disturbed by decisions
+overturned in phase 2, which is also the cause of the long start-up figures and of the 14.8% at
++0.5 of full scale. The comparator rows (offset sigma over 30 mismatch samples, decision time at
+the slow corners) and the clock generator rows are in the run's report
+(`build/signoff/inumo/spec/table.md`).
 
 ## Ports
 
