@@ -18,13 +18,13 @@ VCMIS vcmi_s 0 0.35
 RCMI vcmi_s vcmi 100
 CCMI vcmi 0 100p
 
-* phases: p2 falls at 10 ns, p1d is high from 15 to 45 ns, pc rises at 50 ns and p2 at 70 ns
+* phases: p2 falls at 10 ns, p1d is high from 15 to 45 ns, pc is high from 50 to 62 ns and p2 rises at 70 ns
 VP2 p2_s 0 PWL(0 {vdd} 10n {vdd} {10n+edge} 0 70n 0 {70n+edge} {vdd})
 VP2B p2b_s 0 PWL(0 0 10n 0 {10n+edge} {vdd} 70n {vdd} {70n+edge} 0)
 VP1D p1d_s 0 PWL(0 0 15n 0 {15n+edge} {vdd} 45n {vdd} {45n+edge} 0)
 VP1DB p1db_s 0 PWL(0 {vdd} 15n {vdd} {15n+edge} 0 45n 0 {45n+edge} {vdd})
-VPC pc_s 0 PWL(0 0 50n 0 {50n+edge} {vdd})
-VPCB pcb_s 0 PWL(0 {vdd} 50n {vdd} {50n+edge} 0)
+VPC pc_s 0 PWL(0 0 50n 0 {50n+edge} {vdd} 62n {vdd} {62n+edge} 0)
+VPCB pcb_s 0 PWL(0 {vdd} 50n {vdd} {50n+edge} 0 62n 0 {62n+edge} {vdd})
 RP1D p1d_s p1d 100
 RP1DB p1db_s p1db 100
 RPC pc_s pc 100

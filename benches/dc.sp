@@ -65,15 +65,25 @@ Bpreset2b 0 xdut.xquantizer.xs2.xsr.qb i={push*(1-preset2)}*min(max(({unpreset}+
 Bpreset3 0 xdut.xquantizer.xs3.xsr.q i={push*preset3}*min(max(({unpreset}+50n-time)/50n, 0), 1)*min(max((v(vdd)-v(xdut.xquantizer.xs3.xsr.q))/0.1, 0), 1)
 Bpreset3b 0 xdut.xquantizer.xs3.xsr.qb i={push*(1-preset3)}*min(max(({unpreset}+50n-time)/50n, 0), 1)*min(max((v(vdd)-v(xdut.xquantizer.xs3.xsr.qb))/0.1, 0), 1)
 
-.tran 1n {stop} 0 5n
+* t0 is where this run starts in the whole run: zero, or a quiet point before a solver stop
+.param t0=0
+.tran 1n {stop-t0} 0 5n
 
 .control
+* a run that stops on "timestep too small" writes every node voltage to dc_state.raw; the command
+* bench (inumo/dc_bench.py) then starts a new run from a quiet point before the stop, and fills in
+* END_TIME, the end of this run
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(d0) v(d1) v(d2) v(d3) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n) v(vdd) v(vcm) v(vcmi) i(vsupply)
+set filetype=binary
+save all
 run
-wrdata dc_waves.txt v(clk) v(d0) v(d1) v(d2) v(d3) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n) v(vdd) v(vcm) v(vcmi) i(vsupply)
+wrdata dc_part.txt v(clk) v(d0) v(d1) v(d2) v(d3) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n) v(vdd) v(vcm) v(vcmi) i(vsupply)
+let tend = time[length(time)-1]
+if tend < END_TIME
+  write dc_state.raw
+end
 quit
 .endc
 .end

@@ -55,7 +55,8 @@ XNp2drx phase2_late p2d_rc VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0
 XPp2drx phase2_late p2d_rc VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel keeps crowbar low on the slow rc edge
 
 * comparator strobe
-* the clock input keeps pc low from the end of phase 2 until p1d is high again
+* the strobe opens once p1d has fallen and closes a fixed time later, in the gap before p2, so p2 never
+* moves the summing nodes while a decision is regenerating; the clock input keeps it off through phase 1
 XNstrobea strobe_enable clock_t VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
 XNstrobeb strobe_enable p1d_seen VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
 XNstrobec strobe_enable reset_held VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
@@ -70,7 +71,7 @@ XNp1dguard3 p1d_guard3 p1d_guard2 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.1
 XPp1dguard3 p1d_guard3 p1d_guard2 VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel, strobe waits for the p1d switches to open
 XNp1dguard4 p1d_seen p1d_guard3 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel, strobe waits for the p1d switches to open
 XPp1dguard4 p1d_seen p1d_guard3 VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel, strobe waits for the p1d switches to open
-XRhold p2d hold_rc VSS rhigh w=0.5u l=10.6u b=0 ; 2.4 ns into the cap below
+XRhold strobe_enable hold_rc VSS rhigh w=0.5u l=50.62u b=0 ; 11.5 ns into the cap below, a 12 ns strobe that ends well before p2
 XChold hold_rc VSS cap_cmim w=8u l=8u ; 97 fF delay cap
 XNholdrx hold_b hold_rc VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel keeps crowbar low on the slow rc edge
 XPholdrx hold_b hold_rc VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel keeps crowbar low on the slow rc edge
@@ -157,8 +158,8 @@ XNp2db p2db p2db_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 XPp2db p2db p2db_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.5 ns edge into 130 fF at ss_cold
 XNpcpre pc_n strobe VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; unit size, the final stage is small
 XPpcpre pc_n strobe VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit size, the final stage is small
-XNpc pc pc_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 ns edge into 50 fF at ss_cold
-XPpc pc pc_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.5 ns edge into 50 fF at ss_cold
+XNpc pc pc_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 ns edge into 70 fF at ss_cold
+XPpc pc pc_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.5 ns edge into 70 fF at ss_cold
 XNpcbpre pcb_n pc_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; unit size, the final stage is small
 XPpcbpre pcb_n pc_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit size, the final stage is small
 XNpcb pcb pcb_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 ns edge into 50 fF at ss_cold

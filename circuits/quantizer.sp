@@ -5,7 +5,7 @@
 .subckt slice UP UN X1P X1N X2P X2N ARESET ATRACK BRESET BTRACK VCM VCMI p1d p1db p2 p2b pc pcb T VDD VSS
 xsum UP UN X1P X1N X2P X2N ARESET ATRACK BRESET BTRACK VCM VCMI p1d p1db p2 p2b sp sn VDD VSS summer
 xcmp sp sn outp outn pc pcb VDD VSS strongarm
-xsr outp outn T VDD VSS srlatch
+xsr outp outn T pc VDD VSS srlatch
 .ends slice
 
 .subckt quantizer UP UN X1P X1N X2P X2N VREFP VREFN VCM VCMI p1d p1db p2 p2b pc pcb T0 T1 T2 T3 VDD VSS

@@ -34,31 +34,65 @@ and stopped with "timestep too small", always a few tens of nanoseconds after a 
 the phase drivers switch dozens of gates at once. Loosening the truncation tolerance made the
 runs four times faster but let a driver's edge fall inside one 8 ns step; the solver then
 either failed or, worse, accepted a point where three SR latches had flipped with the strobe
-held off. The bench now drives the supply pin directly, uses reltol 2e-3 and a 5 ns maximum
-step, and gives its bias current sinks and latch presets a compliance limit, so that they do
-not force current into a node that cannot take it while the supply ramps.
+held off. The bench drives the supply pin directly, uses a 5 ns maximum step, and gives its
+bias current sinks and latch presets a compliance limit, so that they do not force current into
+a node that cannot take it while the supply ramps. Its tolerance is the configuration's reltol
+of 1e-4: a run at tt and +0.5 of full scale with reltol 2e-3 and KLU took a quarter of the time,
+but 46 of its 96 codes had thermometer bubbles, X1 reached 1.18 V and the DC error was 10.8%,
+where the same circuit at 1e-4 gives clean codes.
 
 The remaining stops, a few per full-length run, named node vcm, vrefp, vdd or clk. That name is
 only the first node in the solver's order that failed to converge: at one such stop vcm was cut
 off by open switches. The stops fall on clock and strobe edges and move with any change of the
 run. Raising abstol to 100 pA or gmin to 100 pS did not carry a stopping run past its stop, and
-a 1 nS shunt on every node (rshunt) only moved the stop later. Trapezoidal integration ran
-through but gave wrong decisions. The KLU solver ran through the same stretch, and the DC bench
-now uses it. A run that still stops is repeated once with a 4 ns step.
+a 1 nS shunt on every node (rshunt) only moved the stop later.
 
-Decisions overturned in phase 2 (open)
---------------------------------------
+With the strobe fix below, every full DC run at tt still stopped, once every 15 to 50 us of
+simulated time, and a retry from zero stopped again elsewhere. A deck of the clock generator and
+the quantizer alone, 100 cycles with sine inputs, reproduced it in about a minute, and a deck of
+the clock generator and two comparator slices (StrongArm and SR latch, no summing network) in
+under a minute. Each of these was run and still stopped: itl4 = 100 (the same stop, to the
+nanosecond), reltol 1e-4 with the sparse solver, reltol 1e-3 or trtol = 1, chgtol = 1e-16,
+abstol 1 pA or 0.1 pA, cshunt of 0.01 or 0.1 fF, maxord = 1, trapezoidal integration, ngspice's
+default options, a 1 ns or 2 ns maximum step, ideal resistors in place of the clock generator's
+rppd and rhigh, ideal capacitors in place of every cap_cmim, the StrongArm's long start device at
+minimum length, and the SR latch without its pc gate. The quantizer on ideal phase sources ran
+through, and so did the clock generator on capacitive loads; at the last accepted point the
+previous steps were normal (0.1 to 5 ns) and every smaller step failed, so the solver does not
+recover from the point it stopped at, at any step size. The cause inside the models or the
+solver is not found.
 
-In the full DC runs at tt, about one decision in 25 is wrong, once with all four comparators
-high for Y = -0.6 V, and each wrong code kicks X1 to about 0.9 V. Every decision is right when
-it regenerates, but the strobe stays high until a few nanoseconds after p2d rises. p2 resets
-the summing nodes to VCMI while the StrongArm latches are still evaluating, and that input step
-overturns latches that have already regenerated. The SR latches follow, and the DAC feeds the
-wrong code back. A strobe cut to a fixed 12 ns pulse ending in the gap was tried and made it
-worse: the SR latches then changed state when the strobe fell, and most decisions of a short
-run at tt were wrong or had bubbles. The clock generator keeps its original strobe, and the fix
-(an SR latch that ignores the comparator once it has captured a decision, or a comparator reset
-that cannot disturb the latch) is still to be made.
+A run cannot go on from where it stopped: ngspice's resume after such a stop starts the run
+again from time zero, and its snapshot commands (snsave, snload) crash on this netlist. The DC
+bench therefore saves every node voltage, and a run that stops writes them out. The bench then
+starts a new run from a quiet point before the stop, 300 ns into a phase 2 where the integrators
+have settled and the comparators are cleared: every netlist node is held at its voltage there
+while the operating point is found (.ic), each ramped source starts at its final value, the
+clock is shifted to keep its phase, and the relative tolerance changes between 1e-4 and 7e-5 so
+that the new run takes other steps. The waveforms of the runs are joined at that point. A stop
+before reset has ended starts again from zero; more than 12 stops fail the run. The bench prints
+the number of stops as solver_stops.
+
+Decisions overturned in phase 2
+-------------------------------
+
+In the full DC runs at tt, about one decision in 25 was wrong, once with all four comparators
+high for Y = -0.6 V, and each wrong code kicked X1 to about 0.9 V. Every decision was right when
+it regenerated, but the strobe stayed high until a few nanoseconds after p2d rose. p2 resets
+the summing nodes to VCMI while the StrongArm latches were still evaluating, and that input step
+overturned latches that had already regenerated. The SR latches followed, and the DAC fed the
+wrong code back. A strobe cut to a fixed 12 ns pulse ending in the gap was tried first and made
+it worse: when the strobe fell, the comparator clear put a glitch on the losing output, and the
+SR latches changed state.
+
+The fix has two parts. The strobe is now a pulse of about 12 ns from the rise of its enable
+(once p1d has fallen), set by an rhigh and cap_cmim delay, so it ends well inside the gap: the
+clockgen_timing bench gives 10.9 ns (ff_cold) to 23.6 ns (ss_cold) from the fall of pc to the
+rise of p2, kept as the project's row strobe_before_p2. And the SR latch listens only while pc
+is high: pc is in series with each set and reset input, and pc falls one gate before pcb starts
+the comparator clear, so the clear glitch cannot reach the latch. In the DC run at tt and
+-0.5 of full scale after the fix, the start-up took 2.5 cycles instead of 83 and X1 peaked at
+304 mV.
 
 Comparator benches and run time
 -------------------------------

@@ -3,14 +3,16 @@
 Signoff runs this once per corner, sample and dcin, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_DCIN set. It prints name = number lines.
 """
+import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from inumo import dcmean, stream
+from inumo import dcmean, rawfile, stream
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 781.25e-9
@@ -24,6 +26,12 @@ VCMI = 0.35
 CM_BAND = 0.010
 CODE_DELAY = 200e-9      # code sampled this long after the strobe, in phase 2
 HOLD_GUARD = 5e-9        # integrator states sampled this long before phase 2 ends
+MAX_STOPS = 12
+
+
+def stop_time():
+    """End of the transient, as .param stop in benches/dc.sp."""
+    return START + (RESET_CYCLES + CYCLES - 1) * PERIOD + PERIOD / 2 + 250e-9
 
 
 class BenchError(RuntimeError):
@@ -38,26 +46,88 @@ def start_code(dcin):
     return [1 if k < level else 0 for k in range(LEVELS - 1)]
 
 
-def deck(header, netlist, dcin, preset):
+def deck(header, netlist, dcin, preset, reltol="1e-4", t0=0.0, state=None):
+    """benches/dc.sp with its includes and parameters; from t0 > 0 on, a run that starts from the
+    node voltages in `state`, with every source at its value from that time on."""
     body = (ROOT / "benches" / "dc.sp").read_text().splitlines()
     lines = [body[0],
              f".include {header}",
              f".include {netlist}",
-             # reltol 2e-3 keeps one run near a quarter of an hour; a looser truncation error let
-             # the phase drivers' edges fall inside one step, where the solver then failed.
-             # with the sparse solver the run stopped at a strobe every few tens of cycles
-             ".option reltol=2e-3 abstol=1e-10 klu",
+             # the configuration's reltol of 1e-4 with the sparse solver: with 2e-3 (and KLU) a
+             # run at tt took a quarter of the time but gave thermometer bubbles in 44 of 96 codes;
+             # after a solver stop the new run takes 7e-5, so that its steps differ
+             f".option reltol={reltol}",
              f".include {ROOT / 'circuits' / 'inumo.sp'}",
              f".param dcin={dcin} cycles={CYCLES}",
              ".param " + " ".join(f"preset{k}={bit}" for k, bit in enumerate(preset))]
-    return "\n".join(lines + body[1:]) + "\n"
+    text = "\n".join(lines + body[1:]) + "\n"
+    text = text.replace("END_TIME", f"{stop_time() - t0 - 1e-9:.9e}")
+    if t0 > 0:
+        text = from_state(text, t0, state)
+    return text
+
+
+def replace_once(text, pattern, new):
+    found = re.findall(pattern, text, flags=re.M)
+    if len(found) != 1:
+        raise BenchError(f"benches/dc.sp: {len(found)} matches of {pattern!r}, expected one")
+    return re.sub(pattern, new, text, flags=re.M)
+
+
+def from_state(text, t0, state):
+    """The deck of a run that starts at t0, after the ramps, the presets and RST: each ramped
+    source at its final value, the clock shifted, and every node voltage held at its value at t0
+    while the operating point is found (.ic)."""
+    release = START + (RESET_CYCLES - 1) * PERIOD + PERIOD / 2 + 12e-9
+    if t0 < release + PERIOD:
+        raise BenchError(f"a run cannot start at {t0 * 1e6:.3f} us, before reset has ended")
+    for name in ("Vsupply", "Vvcm", "Vvcmi", "Vvrefp", "Vvrefn", "Vinp", "Vinn"):
+        text = replace_once(text, rf"^({name} \S+ \S+) pwl\(0 0 \{{ramp\}} \{{(\w+)\}}\)$", r"\1 dc {\2}")
+    text = replace_once(text, r"^(Vrst \S+ \S+) pwl\(.*\)$", r"\1 dc 0")
+    text = text.replace("*min(time/{ramp}, 1)*", "*")
+    text = re.sub(r"^Bpreset\w+ .*$", "", text, flags=re.M)
+    # the run starts in phase 2, so the clock is low there; it rises next where it would have
+    delay = (START - t0) % PERIOD
+    text = replace_once(text, r"^(Vclk \S+ \S+) pulse\(0 \{vdd\} \{start\} ", rf"\1 pulse(0 {{vdd}} {delay:.9e} ")
+    text = replace_once(text, r"^\.param t0=0$", f".param t0={t0:.9e}")
+    held = "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(state.items()))
+    return text.replace("\n.control", "\n" + held + "\n\n.control", 1)
+
+
+def restart_time(t_stop, t0):
+    """A quiet point before a solver stop: 300 ns into a phase 2 (the clock low), where the
+    integrators have settled and the comparators are cleared, at least 50 ns before the stop.
+    None if there is none after reset and after t0."""
+    release = START + (RESET_CYCLES - 1) * PERIOD + PERIOD / 2 + 12e-9
+    k = math.floor((t_stop - 50e-9 - START - PERIOD / 2 - 300e-9) / PERIOD)
+    when = START + k * PERIOD + PERIOD / 2 + 300e-9
+    if when < release + PERIOD or when <= t0:
+        return None
+    return when
 
 
 def read_waves(path):
+    """Waveforms of one run, as written by wrdata with the vector names on the first line."""
+    names, rows = None, []
+    last = -1.0
     with open(path) as handle:
-        names = handle.readline().split()
-        data = np.loadtxt(handle)
-    if data.ndim != 2 or data.shape[1] != len(names) or len(data) < 100:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            if words[0] == "time":
+                if names is not None and words != names:
+                    raise BenchError(f"{path}: parts with other vectors")
+                names = words
+                continue
+            if names is None or len(words) != len(names):
+                raise BenchError(f"{path}: unreadable line {line[:60]!r}")
+            row = [float(w) for w in words]
+            if row[0] > last:
+                rows.append(row)
+                last = row[0]
+    data = np.array(rows)
+    if names is None or data.ndim != 2 or len(data) < 100:
         raise BenchError(f"{path}: unreadable waveforms")
     return {name: data[:, i] for i, name in enumerate(names)}
 
@@ -136,27 +206,45 @@ def main():
     (folder / ".spiceinit").write_text(spiceinit.read_text() + "set num_threads=1\n")
     env = dict(os.environ, PDK="ihp-sg13g2")
 
-    # a stop on "timestep too small" is retried once with a shorter maximum step; the stops
-    # fall on comparator strobes at times that move with any change of the run, so a second
-    # run with other step points goes through
-    attempts = ("5n", "4n")
-    for number, step in enumerate(attempts, start=1):
-        text = deck(header, netlist, dcin, preset).replace(".tran 1n {stop} 0 5n", f".tran 1n {{stop}} 0 {step}")
-        (folder / "dc.sp").write_text(text)
-        (folder / "dc_waves.txt").unlink(missing_ok=True)
-        with open(folder / "dc.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)
-        output = (folder / "dc.log").read_text(errors="replace")
-        trouble = [line for line in output.splitlines() if "rror" in line or "too small" in line or "aborted" in line]
-        if done.returncode == 0 and not trouble and (folder / "dc_waves.txt").exists():
+    # ngspice stops now and then on "timestep too small" at a clock-generator or comparator edge,
+    # at every tolerance, solver and integration method tried (design notes, Whole-modulator
+    # transient too slow and stopping). A stopped run is taken up again from a quiet point before
+    # the stop, from every node voltage there, with the other tolerance; before reset has ended
+    # it starts again from zero. More than MAX_STOPS stops fail.
+    t0, state, stops, kept = 0.0, None, 0, None
+    reltols = ("1e-4", "7e-5")
+    while True:
+        (folder / "dc.sp").write_text(deck(header, netlist, dcin, preset, reltols[stops % 2], t0, state))
+        for old in ("dc_part.txt", "dc_state.raw"):
+            (folder / old).unlink(missing_ok=True)
+        with open(folder / f"dc_{stops}.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, env=env,
+                                  stdout=log, stderr=subprocess.STDOUT)
+        output = (folder / f"dc_{stops}.log").read_text(errors="replace").replace("\r", "\n")
+        other = [line for line in output.splitlines() if "rror" in line]
+        if done.returncode != 0 or other or not (folder / "dc_part.txt").exists():
+            sys.exit(f"dc bench: ngspice failed (exit {done.returncode}):\n" + "\n".join(other)[-2000:])
+        part = read_waves(folder / "dc_part.txt")
+        part["time"] = part["time"] + t0
+        kept = part if kept is None else {name: np.concatenate([kept[name][kept["time"] < t0], part[name]])
+                                         for name in kept}
+        if not (folder / "dc_state.raw").exists():
             break
-        stopped = any("too small" in line for line in trouble)
-        print(f"dc bench: run {number} with a {step} step stopped: " + " ".join(trouble)[-300:], file=sys.stderr)
-        if not stopped or number == len(attempts):
-            sys.exit(f"dc bench: ngspice failed (exit {done.returncode}):\n" + "\n".join(trouble)[-2000:])
+        stops += 1
+        reached = float(part["time"][-1])
+        print(f"dc bench: solver stop {stops} at {reached * 1e6:.4f} us", file=sys.stderr)
+        if stops > MAX_STOPS:
+            sys.exit(f"dc bench: {stops} solver stops, more than {MAX_STOPS}")
+        start = restart_time(reached, t0)
+        if start is None:
+            t0, state, kept = 0.0, None, None
+        else:
+            state = rawfile.node_voltages_at(folder / "dc_state.raw", start - t0)
+            t0 = start
+        (folder / "dc_state.raw").unlink()
 
-    codes, figures = measure(read_waves(folder / "dc_waves.txt"), vdd, dcin)
-    figures["runs"] = number
+    codes, figures = measure(kept, vdd, dcin)
+    figures["solver_stops"] = stops
     stream.write(folder / "codes.txt", codes, LEVELS)
     values = stream.values(folder / "codes.txt")
     figures["dc_error_pct"] = dcmean.dc_error_pct(values, dcin, FIRST, LAST)

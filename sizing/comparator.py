@@ -90,6 +90,9 @@ def latch_sizes():
     return {
         "nor_n": (0.3, 0.13),
         "nor_p": (1.2, 0.13),
+        # the pc gate in series with the small input nmos, twice its width so the stack writes about as fast
+        "gate_n": (0.6, 0.13),
+        "gate_p": (1.2, 0.13),
         "out_n": (0.5, 0.13),
         "out_p": (1.0, 0.13),
     }
@@ -162,6 +165,8 @@ def srlatch_devices():
         devices[f"XN{gate}2"] = {"w": s["nor_n"][0], "l": s["nor_n"][1]}
         devices[f"XP{gate}1"] = {"w": s["nor_p"][0], "l": s["nor_p"][1]}
         devices[f"XP{gate}2"] = {"w": s["nor_p"][0], "l": s["nor_p"][1]}
+        devices[f"XN{gate}3"] = {"w": s["gate_n"][0], "l": s["gate_n"][1]}
+        devices[f"XP{gate}3"] = {"w": s["gate_p"][0], "l": s["gate_p"][1]}
     devices["XNOUT"] = {"w": s["out_n"][0], "l": s["out_n"][1]}
     devices["XPOUT"] = {"w": s["out_p"][0], "l": s["out_p"][1]}
     return devices

@@ -25,7 +25,7 @@ LINE_LOADS_FF = {
     "p1d": 250, "p1db": 250,
     "p2": 200, "p2b": 200,
     "p2d": 120, "p2db": 120,
-    "pc": 40, "pcb": 40,
+    "pc": 60, "pcb": 40,  # pc also gates the four SR latches
     "p1r": 60, "p1rb": 60, "p2r": 60, "p2rb": 60,
     "rs": 60, "rsb": 60,
 }
@@ -37,7 +37,8 @@ FANOUT = 4.0
 P1D_DELAY_NS = 3.35
 P2D_DELAY_NS = 3.6
 GAP_NS = 32.0
-STROBE_HOLD_NS = 3.0
+# strobe width from the rise of its enable: decided and latched, and over before p2 rises
+STROBE_HOLD_NS = 12.0
 
 # delay elements
 RESISTOR_WIDTH_UM = 0.5

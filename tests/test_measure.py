@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from inumo import corners, dcmean, sndr, stream
-from tests.cases import streams
+from inumo import corners, dcmean, rawfile, sndr, stream
+from tests.cases import rawfiles, streams
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -137,3 +137,27 @@ def test_thermometer_bubble_fails():
     assert stream.thermometer_code([1, 1, 0, 0]) == 2
     with pytest.raises(stream.StreamError):
         stream.thermometer_code([1, 0, 1, 0])
+
+
+# binary raw files
+
+def test_raw_node_voltages_are_interpolated_and_internal_nodes_left_out(tmp_path):
+    path = tmp_path / "state.raw"
+    names = ["time", "v(a)", "v(x1.b)", "v(n.x1.m1#gp)", "i(vsupply)", "tend"]
+    rawfiles.write(path, names, [[0.0, 0.0, 1.0, 0.5, 1e-6, 3.0], [2e-9, 1.0, 0.0, 0.5, 1e-6, 3.0]])
+    voltages = rawfile.node_voltages_at(path, 0.5e-9)
+    assert voltages == pytest.approx({"a": 0.25, "x1.b": 0.75})
+
+
+def test_raw_without_binary_section_is_refused(tmp_path):
+    path = tmp_path / "state.raw"
+    rawfiles.write(path, ["time", "v(a)"], [[0.0, 0.0], [1e-9, 1.0]], binary=False)
+    with pytest.raises(rawfile.RawError):
+        rawfile.read(path)
+
+
+def test_raw_time_outside_the_run_is_refused(tmp_path):
+    path = tmp_path / "state.raw"
+    rawfiles.write(path, ["time", "v(a)"], [[0.0, 0.0], [1e-9, 1.0]])
+    with pytest.raises(rawfile.RawError):
+        rawfile.node_voltages_at(path, 2e-9)

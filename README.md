@@ -78,7 +78,7 @@ It runs the Python tests, then `signoff run signoff/inumo.toml`, then prints `si
 
 | Bench | Kind | What it runs |
 |---|---|---|
-| dc | command, `python3 -m inumo.dc_bench` | the whole modulator on transistors for one DC input from the preset start state: DC error, supply power, start-up, peak X1 |
+| dc | command, `python3 -m inumo.dc_bench` | the whole modulator on transistors for one DC input from the preset start state: DC error, supply power, start-up, peak X1; a run that ngspice stops with "timestep too small" is taken up again from every node voltage at a quiet point before the stop, and the count is printed as solver_stops |
 | ota1_loop, ota2_loop | plain deck | loop gain of each OTA with the real neighbouring cells as its switched-capacitor load, in the phase-1 hold, phase 2 and reset, differential and common mode |
 | comp_offset | plain deck | trip points of the four comparators through the summing networks, found by bisection |
 | comp_delay | plain deck | decision time at 10 mV of overdrive at the summing node |
