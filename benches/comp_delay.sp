@@ -82,7 +82,9 @@ CT3 t3 0 10f
 .control
 set num_threads=1
 save vdd pc t0 t1 t2 t3 i(vq) xq.xs0.sp xq.xs0.sn xq.xs1.sp xq.xs1.sn xq.xs2.sp xq.xs2.sn xq.xs3.sp xq.xs3.sn
-tran 2n 1390n
+* a 0.5 ns maximum step: with the default step the run at ss_cold stopped on "timestep too small"
+* at its sixth strobe (design notes, Whole-modulator transient too slow and stopping)
+tran 0.1n 1390n 0 0.5n
 let supply = v(vdd)[length(v(vdd))-1]
 let level = supply/2
 let early = 0.2*level

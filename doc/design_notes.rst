@@ -94,6 +94,15 @@ the comparator clear, so the clear glitch cannot reach the latch. In the DC run 
 -0.5 of full scale after the fix, the start-up took 2.5 cycles instead of 83 and X1 peaked at
 304 mV.
 
+ota2 common mode at ff_cold (open)
+----------------------------------
+
+In the DC run at ff_cold and 0 of full scale, made while designing, the conversion was right
+(0% DC error) but the start-up never ended: ota2's output common mode stayed 5 to 12 mV below
+VCM through every cycle, and X1's 4 to 8 mV, against a band of 10 mV. The start-up row is
+missed there and listed as pending. The CMFB's loop gain at ff_cold, or a systematic offset of
+its switched-capacitor sense against VCM, is the likely cause; neither is measured yet.
+
 Comparator benches and run time
 -------------------------------
 

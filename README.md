@@ -24,25 +24,31 @@ block a file in `circuits/`. Sizes come from the gm/ID, switch and delay tables 
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from the run of `signoff run
-signoff/inumo.toml` on commit 15ee48c. The DC figures are from the dc bench, 96 cycles after
-the preset start state. The pending list holds every row that is missed or not measured.
+All figures are from the schematic (no block is drawn yet). Unless the table says otherwise they
+are from the CI run of `signoff run signoff/inumo.toml` on commit b1ffabf (a clean clone, run
+once). The DC figures are from the dc bench, 96 cycles after the preset start state. The pending
+list holds every row that is missed or not measured.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|---|
-| DC error at -0.5, 0, +0.5 FS | 1% at tt, 2% at every corner | 0.03, 0, 14.8% | 0.37, 0, stopped | stopped, 0.46, 2.96% | stopped or pending | dc |
-| Supply power at -0.5, 0, +0.5 FS | 80 uW at tt | 45.1, 44.8, 37.7 uW | | | | dc |
-| Start-up at -0.5, 0, +0.5 FS | 16 cycles | 83, 2.5, 81.5 | 87.5, 0.5, stopped | stopped, 7, 95.5 | | dc |
-| ota1 phase margin, differential / common mode | 55 deg | 73.7 / 87.1 | 72.9 / 90.3 | 81.4 / 84.3 | 71.9 / 86.5 | ota1_loop |
-| ota2 phase margin, differential / common mode | 55 deg | 74.9 / 91.7 | 74.5 / 95.1 | 80.9 / 88.3 | 72.9 / 91.2 | ota2_loop |
-| ota1 / ota2 DC gain | | 58.7 / 56.6 dB | 57.5 / 55.2 dB | 59.5 / 57.9 dB | 59.3 / 56.9 dB | ota1_loop, ota2_loop |
+| DC error at -0.5, 0, +0.5 FS | 1% at tt, 2% at every corner | 0.03, 0, 0.03% | 0, 0, 0.03% | 0.03, 0, 0% | 0, 0, 0% | dc |
+| DC error, 3 mismatch samples at tt | 2% | MISMATCH | | | | dc |
+| Supply power at -0.5, 0, +0.5 FS | 80 uW at tt | 45.4, 45.4, 45.4 uW | 41.4 uW | 40.6 to 40.7 uW | 53.9 uW | dc |
+| Start-up at -0.5, 0, +0.5 FS | 16 cycles | 2.5, 2.5, 2.5 | 0.5, 0.5, 0.5 | 1.5, 1.5, 1.5 | 100.5 (missed) | dc |
+| Integrator common mode at the end of reset | 10 mV (own row) | 3.7 to 3.8 mV | 4.3 mV | 2.7 mV | 5.9 to 6.0 mV | dc |
+| ota1 phase margin, differential / common mode | 55 deg | 73.7 / 87.1 | 72.9 / 90.3 | 79.0 / 74.4 | 71.9 / 86.5 | ota1_loop |
+| ota2 phase margin, differential / common mode | 55 deg | 74.9 / 91.7 | 74.5 / 95.1 | 79.7 / 82.8 | 72.9 / 91.2 | ota2_loop |
+| ota1 / ota2 DC gain | | 58.7 / 56.6 dB | 57.5 / 55.2 dB | 60.1 / 58.3 dB | 59.3 / 56.9 dB | ota1_loop, ota2_loop |
+| Comparator offset sigma, 30 samples, comparators 1 to 4 | 12 mV | 4.3, 3.9, 5.0, 4.6 mV (means -6.6, -2.0, 2.2, 5.6 mV) | | | | comp_offset |
+| Comparator decision time at 10 mV | 10 ns at the slow corners | | 2.37 ns | 2.13 ns | | comp_delay, see below |
+| Gap from p1d falling to p2d rising | 20 to 60 ns (own row) | 36.1 ns | 42.9 ns | 51.7 ns | 26.3 ns | clockgen_timing |
+| Strobe end to p2 rising | 5 ns (own row) | 15.6 ns | 17.8 ns | 23.6 ns | 10.9 ns | clockgen_timing |
 
-"Stopped" means that ngspice stopped with "timestep too small" twice in that run, so the row
-has no figure there (see the design notes). The DC runs that complete are disturbed by decisions
-overturned in phase 2, which is also the cause of the long start-up figures and of the 14.8% at
-+0.5 of full scale. The comparator rows (offset sigma over 30 mismatch samples, decision time at
-the slow corners) and the clock generator rows are in the run's report
-(`build/signoff/inumo/spec/table.md`).
+The decision time is from `signoff sim signoff/inumo.toml comp_delay` at each slow corner on the
+commit that gave the bench a 0.5 ns maximum step: in the CI run ngspice stopped the ss_cold run
+with "timestep too small" at its sixth strobe, so that row had no figure there (2.37 ns at
+ss_hot). The DC runs at ff_cold convert correctly, but ota2's output common mode stays 5 to
+12 mV below VCM, outside the 10 mV band of the start-up figure (see the design notes).
 
 ## Ports
 
