@@ -26,13 +26,13 @@ block a file in `circuits/`. Sizes come from the gm/ID, switch and delay tables 
 
 All figures are from the schematic (no block is drawn yet). Unless the table says otherwise they
 are from the CI run of `signoff run signoff/inumo.toml` on commit b1ffabf (a clean clone, run
-once). The DC figures are from the dc bench, 96 cycles after the preset start state. The pending
+once), whose spec group failed only on comp_delay at ss_cold and on pending rows. The DC figures are from the dc bench, 96 cycles after the preset start state. The pending
 list holds every row that is missed or not measured.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|---|
 | DC error at -0.5, 0, +0.5 FS | 1% at tt, 2% at every corner | 0.03, 0, 0.03% | 0, 0, 0.03% | 0.03, 0, 0% | 0, 0, 0% | dc |
-| DC error, 3 mismatch samples at tt | 2% | MISMATCH | | | | dc |
+| DC error, 3 mismatch samples at tt, at -0.5, 0, +0.5 FS | 2% | 0.06 to 0.21, 0.06 to 0.24, 0.09 to 0.21% | | | | dc |
 | Supply power at -0.5, 0, +0.5 FS | 80 uW at tt | 45.4, 45.4, 45.4 uW | 41.4 uW | 40.6 to 40.7 uW | 53.9 uW | dc |
 | Start-up at -0.5, 0, +0.5 FS | 16 cycles | 2.5, 2.5, 2.5 | 0.5, 0.5, 0.5 | 1.5, 1.5, 1.5 | 100.5 (missed) | dc |
 | Integrator common mode at the end of reset | 10 mV (own row) | 3.7 to 3.8 mV | 4.3 mV | 2.7 mV | 5.9 to 6.0 mV | dc |
