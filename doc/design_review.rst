@@ -24,8 +24,8 @@ the case, or says why none does yet.
        level above the input, and RST is released at the start of a phase 2, so the first
        integration steps X1 by half of full scale.
      - dc bench (x1_first_mv near -300 mV, x1_peak_mv), row dc_error_typ, planted fault
-       x2_feedforward_inverted. The fault cannot catch anything until dc_error_typ passes
-       without it, and stands in the pending list until then.
+       x2_feedforward_inverted: in the CI run of b1ffabf the fault gave 1.80% at +0.5 of full
+       scale (0.03% at -0.5), against 0.03% without it, so dc_error_typ fails under it.
    * - R2
      - The OTAs have their least phase margin in the phase-1 hold (feedback factor about
        0.93 with the next stage as load) and under RST, not in phase 2. The loop benches'
