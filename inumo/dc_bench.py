@@ -29,6 +29,11 @@ HOLD_GUARD = 5e-9        # integrator states sampled this long before phase 2 en
 MAX_STOPS = 12
 
 
+def release_time():
+    """RST falls 12 ns after the clock falls in the last reset cycle, as .param release in benches/dc.sp."""
+    return START + (RESET_CYCLES - 1) * PERIOD + PERIOD / 2 + 12e-9
+
+
 def stop_time():
     """End of the transient, as .param stop in benches/dc.sp."""
     return START + (RESET_CYCLES + CYCLES - 1) * PERIOD + PERIOD / 2 + 250e-9
@@ -78,7 +83,7 @@ def from_state(text, t0, state):
     """The deck of a run that starts at t0, after the ramps, the presets and RST: each ramped
     source at its final value, the clock shifted, and every node voltage held at its value at t0
     while the operating point is found (.ic)."""
-    release = START + (RESET_CYCLES - 1) * PERIOD + PERIOD / 2 + 12e-9
+    release = release_time()
     if t0 < release + PERIOD:
         raise BenchError(f"a run cannot start at {t0 * 1e6:.3f} us, before reset has ended")
     for name in ("Vsupply", "Vvcm", "Vvcmi", "Vvrefp", "Vvrefn", "Vinp", "Vinn"):
@@ -98,7 +103,7 @@ def restart_time(t_stop, t0):
     """A quiet point before a solver stop: 300 ns into a phase 2 (the clock low), where the
     integrators have settled and the comparators are cleared, at least 50 ns before the stop.
     None if there is none after reset and after t0."""
-    release = START + (RESET_CYCLES - 1) * PERIOD + PERIOD / 2 + 12e-9
+    release = release_time()
     k = math.floor((t_stop - 50e-9 - START - PERIOD / 2 - 300e-9) / PERIOD)
     when = START + k * PERIOD + PERIOD / 2 + 300e-9
     if when < release + PERIOD or when <= t0:
@@ -139,7 +144,7 @@ def at(waves, name, times):
 def measure(waves, vdd, dcin):
     time = waves["time"]
     falls = START + (np.arange(RESET_CYCLES + CYCLES) + 0.5) * PERIOD
-    release = START + (RESET_CYCLES - 1) * PERIOD + PERIOD / 2 + 12e-9
+    release = release_time()
     if time[-1] < falls[-1] + CODE_DELAY:
         raise BenchError(f"run stopped at {time[-1] * 1e6:.2f} us")
 
