@@ -73,6 +73,10 @@ that the new run takes other steps. The waveforms of the runs are joined at that
 before reset has ended starts again from zero; more than 12 stops fail the run. The bench prints
 the number of stops as solver_stops.
 
+The plain comp_delay deck has no such restart: in the CI run of b1ffabf its ss_cold run stopped
+at the sixth strobe and the row had no value there. With a 0.5 ns maximum step it ran through at
+both slow corners (2.13 ns at ss_cold, 2.37 ns at ss_hot, signoff sim on commit 69daeca).
+
 Decisions overturned in phase 2
 -------------------------------
 
