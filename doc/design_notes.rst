@@ -115,3 +115,26 @@ With the quantizer's phases taken from the real clock generator, one comp_offset
 phases from sources with the clock generator's order and gaps (p1d falling, the strobe 5 ns
 later, p2 20 ns after that), one strobe a run, at about 100 s a sample. comp_delay, which runs
 at the two slow corners only, keeps the real clock generator.
+
+
+DC bench run time and the CI limit (reltol 3e-4)
+------------------------------------------------
+
+The CI run of 559e1e0 did not finish within CI's 7200 s: the DC runs (21 in the specification
+group, 3 more for the planted X2 fault) cost about 25 min of CPU each. In a 10-cycle DC deck at
+tt and +0.5 of full scale (12,227 accepted time points, 190 s of CPU, 88% of it device
+evaluation), 80% of the points lie within 20 ns after a clock edge and 60 ns after the strobe,
+at steps of 10 to 30 ps; the 5 ns maximum step sets the rest. Full runs at tt and +0.5 took
+1499, 1401, 1441 and 1415 s of CPU with a maximum step of 5, 10, 20 and 40 ns (all 0.030% DC
+error), so the maximum step is not the lever. The same 10-cycle deck, against the run at reltol
+1e-4 with gear:
+
+* reltol 3e-4, gear: 145 s, same codes, X1 and X2 within 0.03 and 0.27 mV;
+* trapezoidal at 1e-4: 153 s, same codes, within 0.04 mV; with trtol = 10: 148 s, same codes;
+* gear at 1e-4 with trtol = 20: 122 s, another first code, so a different trajectory;
+* trapezoidal at 3e-4 or 5e-4, gear at 5e-4 (which also stopped) and gear at 1e-3: other codes
+  from the second cycle on, X1 up to 1.16 V away.
+
+The DC bench now runs at reltol 3e-4 with gear (2e-4 after a solver stop). It sits close to the
+tolerance at which the trajectory breaks, so a full run at each corner is the check of it; that
+had not been run when this was written.
