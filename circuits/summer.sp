@@ -1,4 +1,4 @@
-.subckt summer UP UN X1P X1N X2P X2N ARESET ATRACK BRESET BTRACK VCM VCMI p1d p1db p2 p2b SP SN VDD VSS
+.subckt summer UP UN X1P X1N X2P X2N VREFP VREFN GA GAB GB GBB VCM VCMI p1d p1db p2 p2b SP SN VDD VSS
 
 * positive side
 XC_UP SP plate_up cap_cmim w=5.11u l=5.11u ; Cu, 40 fF
@@ -26,14 +26,12 @@ XN_RESET_X2P plate_x2p p2 VCM VSS sg13_lv_nmos w=1.41u l=0.13u ng=1 as=0.4794p a
 XP_RESET_X2P plate_x2p p2b VCM VDD sg13_lv_pmos w=2.81u l=0.13u ng=1 as=0.9554p ad=0.9554p ps=6.3u pd=6.3u ; twice the nmos
 
 * threshold branches
-XN_TRACK_AP plate_ap p2b ATRACK VSS sg13_lv_nmos w=0.23u l=0.13u ng=1 as=0.0782p ad=0.0782p ps=1.14u pd=1.14u ; 10 kohm with the pmos at VREFN or VREFP, ss_cold
-XP_TRACK_AP plate_ap p2 ATRACK VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; twice the nmos
-XN_RESET_AP plate_ap p2 ARESET VSS sg13_lv_nmos w=0.23u l=0.13u ng=1 as=0.0782p ad=0.0782p ps=1.14u pd=1.14u ; as the track switch
-XP_RESET_AP plate_ap p2b ARESET VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; as the track switch
-XN_TRACK_BP plate_bp p2b BTRACK VSS sg13_lv_nmos w=0.23u l=0.13u ng=1 as=0.0782p ad=0.0782p ps=1.14u pd=1.14u ; 10 kohm with the pmos at VREFN or VREFP, ss_cold
-XP_TRACK_BP plate_bp p2 BTRACK VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; twice the nmos
-XN_RESET_BP plate_bp p2 BRESET VSS sg13_lv_nmos w=0.23u l=0.13u ng=1 as=0.0782p ad=0.0782p ps=1.14u pd=1.14u ; as the track switch
-XP_RESET_BP plate_bp p2b BRESET VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; as the track switch
+* each plate only ever sits on VREFP or VREFN, so one pmos and one nmos switch it, and the gate
+* (p2 or p2b) sets which reference it tracks in phase 1
+XP_AP plate_ap GA VREFP VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; 10 kohm at VREFP, ss_cold
+XN_AP plate_ap GA VREFN VSS sg13_lv_nmos w=0.19u l=0.13u ng=1 as=0.0646p ad=0.0646p ps=1.06u pd=1.06u ; 10 kohm at VREFN, ss_cold
+XP_BP plate_bp GB VREFP VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; as XP_AP
+XN_BP plate_bp GB VREFN VSS sg13_lv_nmos w=0.19u l=0.13u ng=1 as=0.0646p ad=0.0646p ps=1.06u pd=1.06u ; as XN_AP
 
 * summing node reset
 XN_TOP_P SP p2 VCMI VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 20 kohm at VCMI, ss_cold, 4 ns against Ctot
@@ -63,15 +61,11 @@ XP_TRACK_X2N plate_x2n p2 X2N VDD sg13_lv_pmos w=5.63u l=0.13u ng=1 as=1.914p ad
 XN_RESET_X2N plate_x2n p2 VCM VSS sg13_lv_nmos w=1.41u l=0.13u ng=1 as=0.4794p ad=0.4794p ps=3.5u pd=3.5u ; 20 kohm with the pmos at VCM, ss_cold
 XP_RESET_X2N plate_x2n p2b VCM VDD sg13_lv_pmos w=2.81u l=0.13u ng=1 as=0.9554p ad=0.9554p ps=6.3u pd=6.3u ; twice the nmos
 
-* threshold branches
-XN_TRACK_AN plate_an p2b ARESET VSS sg13_lv_nmos w=0.23u l=0.13u ng=1 as=0.0782p ad=0.0782p ps=1.14u pd=1.14u ; 10 kohm with the pmos at VREFN or VREFP, ss_cold
-XP_TRACK_AN plate_an p2 ARESET VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; twice the nmos
-XN_RESET_AN plate_an p2 ATRACK VSS sg13_lv_nmos w=0.23u l=0.13u ng=1 as=0.0782p ad=0.0782p ps=1.14u pd=1.14u ; as the track switch
-XP_RESET_AN plate_an p2b ATRACK VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; as the track switch
-XN_TRACK_BN plate_bn p2b BRESET VSS sg13_lv_nmos w=0.23u l=0.13u ng=1 as=0.0782p ad=0.0782p ps=1.14u pd=1.14u ; 10 kohm with the pmos at VREFN or VREFP, ss_cold
-XP_TRACK_BN plate_bn p2 BRESET VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; twice the nmos
-XN_RESET_BN plate_bn p2 BTRACK VSS sg13_lv_nmos w=0.23u l=0.13u ng=1 as=0.0782p ad=0.0782p ps=1.14u pd=1.14u ; as the track switch
-XP_RESET_BN plate_bn p2b BTRACK VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; as the track switch
+* threshold branches, opposite polarity
+XP_AN plate_an GAB VREFP VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; as XP_AP
+XN_AN plate_an GAB VREFN VSS sg13_lv_nmos w=0.19u l=0.13u ng=1 as=0.0646p ad=0.0646p ps=1.06u pd=1.06u ; as XN_AP
+XP_BN plate_bn GBB VREFP VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; as XP_AP
+XN_BN plate_bn GBB VREFN VSS sg13_lv_nmos w=0.19u l=0.13u ng=1 as=0.0646p ad=0.0646p ps=1.06u pd=1.06u ; as XN_AP
 
 * summing node reset
 XN_TOP_N SN p2 VCMI VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 20 kohm at VCMI, ss_cold, 4 ns against Ctot

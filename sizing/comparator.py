@@ -55,11 +55,6 @@ def tgate(ron, low, high):
     return rounded(wn), rounded(wp)
 
 
-def tgate_at_references(ron):
-    widths = [gmid.tgate_widths_um(ron, (v, v)) for v in VREF_SLOW]
-    return rounded(max(w[0] for w in widths)), rounded(max(w[1] for w in widths))
-
-
 def comparator_sizes():
     # input pair: 3 of its 7 mV to the threshold term, the rest left to the current factor and to
     # the regeneration pairs, whose share grows at ff_cold where the pair integrates for less time
@@ -103,7 +98,9 @@ def summer_sizes():
     # the input switch opens before the strobe, so its signal-dependent charge counts
     follow = tgate(INPUT_RON_OHM, VREF_SLOW[0], VREF_SLOW[1])
     reset = tgate(RESET_RON_OHM, VCM_SLOW, VCM_SLOW)
-    reference = tgate_at_references(TRACK_RON_OHM)
+    # a threshold plate sits on VREFN through its nmos or on VREFP through its pmos, never between
+    reference = (rounded(gmid.switch_width_um("nmos", TRACK_RON_OHM, (VREF_SLOW[0], VREF_SLOW[0]))),
+                 rounded(gmid.switch_width_um("pmos", TRACK_RON_OHM, (VREF_SLOW[1], VREF_SLOW[1]))))
     top = rounded(gmid.switch_width_um("nmos", TOP_RESET_RON_OHM, (VCMI, VCMI)))
     return {
         "unit": round(cmim_side_um(UNIT_FF), 2),
@@ -127,9 +124,8 @@ def summer_devices():
             devices[f"XN_RESET_{branch}{side}"] = {"w": s["reset"][0], "l": SWITCH_L_UM}
             devices[f"XP_RESET_{branch}{side}"] = {"w": s["reset"][1], "l": SWITCH_L_UM}
         for branch in ("A", "B"):
-            for use in ("TRACK", "RESET"):
-                devices[f"XN_{use}_{branch}{side}"] = {"w": s["reference"][0], "l": SWITCH_L_UM}
-                devices[f"XP_{use}_{branch}{side}"] = {"w": s["reference"][1], "l": SWITCH_L_UM}
+            devices[f"XN_{branch}{side}"] = {"w": s["reference"][0], "l": SWITCH_L_UM}
+            devices[f"XP_{branch}{side}"] = {"w": s["reference"][1], "l": SWITCH_L_UM}
         devices[f"XN_TOP_{side}"] = {"w": s["top"], "l": SWITCH_L_UM}
         unit = {"w": s["unit"], "l": s["unit"]}
         threshold = {"w": s["threshold"], "l": s["threshold"]}
