@@ -3,13 +3,16 @@ CONFIG := signoff/inumo.toml
 CORNER ?= tt
 DCIN ?= 0.0
 
-.PHONY: dc bench tables limits pytest signoff pending test
+.PHONY: dc bench cost tables limits pytest signoff pending test
 
 dc:
 	signoff sim $(CONFIG) dc --corner $(CORNER) --at dcin=$(DCIN)
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+cost:
+	$(PYTHON) -m inumo.cost
 
 tables:
 	$(PYTHON) -m sizing.gmid build

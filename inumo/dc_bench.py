@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from inumo import dcmean, rawfile, stream
+from inumo import dcmean, decisions, rawfile, stream
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 781.25e-9
@@ -23,10 +23,13 @@ FIRST, LAST = 17, 96
 LEVELS = 5
 FULL_SCALE = 0.6
 VCMI = 0.35
-CM_BAND = 0.010
+SETTLE_BAND = 0.003
+FINAL_CYCLES = 16
 CODE_DELAY = 200e-9      # code sampled this long after the strobe, in phase 2
 HOLD_GUARD = 5e-9        # integrator states sampled this long before phase 2 ends
 MAX_STOPS = 12
+HELD_AFTER_STROBE = 100e-9   # latched bits read here, after p2d has risen, and at the end of phase 2
+DECISION_SIGN = 1            # a bit is one where its summing node SP is above SN
 
 
 def release_time():
@@ -34,9 +37,9 @@ def release_time():
     return START + (RESET_CYCLES - 1) * PERIOD + PERIOD / 2 + 12e-9
 
 
-def stop_time():
+def stop_time(cycles=CYCLES):
     """End of the transient, as .param stop in benches/dc.sp."""
-    return START + (RESET_CYCLES + CYCLES - 1) * PERIOD + PERIOD / 2 + 250e-9
+    return START + (RESET_CYCLES + cycles - 1) * PERIOD + PERIOD / 2 + 250e-9
 
 
 class BenchError(RuntimeError):
@@ -51,7 +54,7 @@ def start_code(dcin):
     return [1 if k < level else 0 for k in range(LEVELS - 1)]
 
 
-def deck(header, netlist, dcin, preset, reltol="3e-4", t0=0.0, state=None):
+def deck(header, netlist, dcin, preset, reltol="3e-4", t0=0.0, state=None, cycles=CYCLES):
     """benches/dc.sp with its includes and parameters; from t0 > 0 on, a run that starts from the
     node voltages in `state`, with every source at its value from that time on."""
     body = (ROOT / "benches" / "dc.sp").read_text().splitlines()
@@ -64,10 +67,10 @@ def deck(header, netlist, dcin, preset, reltol="3e-4", t0=0.0, state=None):
              # after a solver stop the new run takes 2e-4, so that its steps differ
              f".option reltol={reltol}",
              f".include {ROOT / 'circuits' / 'inumo.sp'}",
-             f".param dcin={dcin} cycles={CYCLES}",
+             f".param dcin={dcin} cycles={cycles}",
              ".param " + " ".join(f"preset{k}={bit}" for k, bit in enumerate(preset))]
     text = "\n".join(lines + body[1:]) + "\n"
-    text = text.replace("END_TIME", f"{stop_time() - t0 - 1e-9:.9e}")
+    text = text.replace("END_TIME", f"{stop_time(cycles) - t0 - 1e-9:.9e}")
     if t0 > 0:
         text = from_state(text, t0, state)
     return text
@@ -165,13 +168,29 @@ def measure(waves, vdd, dcin):
     span = time[window][-1] - time[window][0]
     power = -vdd * np.trapezoid(waves["i(vsupply)"][window], time[window]) / span
 
-    # start-up: output common modes at every phase end from the first clock edge
+    # start-up: output common modes at every phase end from the first clock edge, against their
+    # final value, the mean over the last FINAL_CYCLES cycles
     edges = START + np.arange(0, 2 * (RESET_CYCLES + CYCLES) - 1) * PERIOD / 2 - HOLD_GUARD + PERIOD / 2
     vcm = at(waves, "v(vcm)", edges)
     cm1 = (at(waves, "v(xdut.x1p)", edges) + at(waves, "v(xdut.x1n)", edges)) / 2 - vcm
     cm2 = (at(waves, "v(xdut.x2p)", edges) + at(waves, "v(xdut.x2n)", edges)) / 2 - vcm
-    outside = np.nonzero((np.abs(cm1) > CM_BAND) | (np.abs(cm2) > CM_BAND))[0]
+    final1 = float(np.mean(cm1[-2 * FINAL_CYCLES:]))
+    final2 = float(np.mean(cm2[-2 * FINAL_CYCLES:]))
+    outside = np.nonzero((np.abs(cm1 - final1) > SETTLE_BAND) | (np.abs(cm2 - final2) > SETTLE_BAND))[0]
     startup = 0.0 if len(outside) == 0 else (outside[-1] + 1) / 2
+
+    # decisions against the summing-node signs at each strobe after reset
+    strobes_seen = decisions.rising_edges(time, waves["v(xdut.pc)"], vdd / 2)
+    strobes_seen = strobes_seen[strobes_seen > release]
+    if len(strobes_seen) != CYCLES:
+        raise BenchError(f"{len(strobes_seen)} strobes after reset, expected {CYCLES}")
+    differential = np.stack([at(waves, f"v(xdut.xquantizer.xs{k}.sp)", strobes_seen)
+                             - at(waves, f"v(xdut.xquantizer.xs{k}.sn)", strobes_seen)
+                             for k in range(4)], axis=1) * DECISION_SIGN
+    next_rise = START + np.ceil((strobes_seen - START) / PERIOD) * PERIOD
+    held = [np.stack([at(waves, f"v(d{k})", instants) > vdd / 2 for k in range(4)], axis=1)
+            for instants in (strobes_seen + HELD_AFTER_STROBE, next_rise - HOLD_GUARD)]
+    wrong = decisions.wrong_decisions(differential, held)
 
     # operating point at the end of reset
     before = release - HOLD_GUARD
@@ -187,6 +206,8 @@ def measure(waves, vdd, dcin):
 
     return codes, {
         "bubbles": bubbles,
+        "wrong_decisions": wrong,
+        "output_cm_error_mv": max(abs(final1), abs(final2)) * 1e3,
         "power_uw": power * 1e6,
         "startup_cycles": startup,
         "x1_peak_mv": float(np.max(np.abs(x1))) * 1e3,

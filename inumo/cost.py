@@ -1,0 +1,90 @@
+"""Cost of the whole-modulator transient: a short DC run at tt on one thread, with ngspice's
+statistics and the MOS count of the top cell."""
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+from inumo import dc_bench
+from sizing import spice
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ["sampler1", "dac", "ota1", "ota2", "sampler2", "quantizer", "clockgen"]
+CYCLES = 10
+DCIN = 0.5
+STATISTICS = {
+    "accepted_points": "Transient timepoints",
+    "rejected_points": "Transient rejected timepoints",
+    "newton_iterations": "Transient iterations",
+}
+
+
+def subcircuits():
+    """Devices and instances of every subcircuit in circuits/, by name."""
+    found, current = {}, None
+    for path in sorted((ROOT / "circuits").glob("*.sp")):
+        for line in path.read_text().splitlines():
+            words = line.split(";")[0].split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt":
+                current = found.setdefault(words[1], [])
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current is not None and words[0][0] in "Xx":
+                cell = [w for w in words[1:] if "=" not in w][-1]
+                current.append(cell)
+    return found
+
+
+def mos_count(cell, cells):
+    count = 0
+    for child in cells.get(cell, []):
+        if child.startswith("sg13_lv_"):
+            count += 1
+        else:
+            count += mos_count(child, cells)
+    return count
+
+
+def main():
+    folder = ROOT / "build" / "cost"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(spice.header("tt") + ".option abstol=1e-10 method=gear seed=1\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(f".include {ROOT / 'circuits' / cell}.sp\n" for cell in CELLS))
+    spiceinit = spice.KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    (folder / ".spiceinit").write_text(spiceinit.read_text() + "set num_threads=1\n")
+
+    reltol = os.environ.get("RELTOL", "1e-4")
+    text = dc_bench.deck(header, netlist, DCIN, dc_bench.start_code(DCIN), reltol, cycles=CYCLES)
+    text = text.replace("\nquit\n", "\nrusage all\nquit\n", 1)
+    (folder / "dc.sp").write_text(text)
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / "dc.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              env=dict(os.environ, PDK="ihp-sg13g2"))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    output = (folder / "dc.log").read_text(errors="replace")
+    if done.returncode != 0:
+        sys.exit(f"cost: ngspice failed (exit {done.returncode}), see {folder / 'dc.log'}")
+    if (folder / "dc_state.raw").exists():
+        sys.exit("cost: the run stopped on a solver failure before its end")
+
+    print(f"mos = {mos_count('inumo', subcircuits())}")
+    print(f"cycles = {CYCLES}")
+    print(f"reltol = {reltol}")
+    print(f"cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
+    for name, label in STATISTICS.items():
+        match = re.search(rf"^{label}\s*=\s*(\d+)", output, flags=re.M)
+        if not match:
+            sys.exit(f"cost: no '{label}' in the ngspice statistics")
+        print(f"{name} = {match.group(1)}")
+
+
+if __name__ == "__main__":
+    main()
