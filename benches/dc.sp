@@ -8,7 +8,7 @@ Inumo DC transfer, whole modulator on transistors
 .param vinp={vdd/2+0.3*dcin} vinn={vdd/2-0.3*dcin}
 .param release={start+(reset_cycles-1)*period+period/2+12n}
 .param unpreset={release-2*period}
-.param stop={start+(reset_cycles+cycles-1)*period+period/2+250n}
+.param stop={start+(reset_cycles+cycles-1)*period+period/2+360n}
 
 * supply, ramped from zero
 Vsupply vdd 0 pwl(0 0 {ramp} {vdd})

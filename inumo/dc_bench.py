@@ -28,7 +28,7 @@ FINAL_CYCLES = 16
 CODE_DELAY = 200e-9      # code sampled this long after the strobe, in phase 2
 HOLD_GUARD = 5e-9        # integrator states sampled this long before phase 2 ends
 MAX_STOPS = 12
-HELD_AFTER_STROBE = 100e-9   # latched bits read here, after p2d has risen, and at the end of phase 2
+READ_DELAYS = (100e-9, 300e-9)   # latched bits read after p2d has risen and late in phase 2
 DECISION_SIGN = 1            # a bit is one where its summing node SP is above SN
 
 
@@ -39,7 +39,7 @@ def release_time():
 
 def stop_time(cycles=CYCLES):
     """End of the transient, as .param stop in benches/dc.sp."""
-    return START + (RESET_CYCLES + cycles - 1) * PERIOD + PERIOD / 2 + 250e-9
+    return START + (RESET_CYCLES + cycles - 1) * PERIOD + PERIOD / 2 + 360e-9
 
 
 class BenchError(RuntimeError):
@@ -180,17 +180,13 @@ def measure(waves, vdd, dcin):
     startup = 0.0 if len(outside) == 0 else (outside[-1] + 1) / 2
 
     # decisions against the summing-node signs at each strobe after reset
-    strobes_seen = decisions.rising_edges(time, waves["v(xdut.pc)"], vdd / 2)
-    strobes_seen = strobes_seen[strobes_seen > release]
+    differentials = [DECISION_SIGN * (waves[f"v(xdut.xquantizer.xs{k}.sp)"] - waves[f"v(xdut.xquantizer.xs{k}.sn)"])
+                     for k in range(4)]
+    outputs = [waves[f"v(d{k})"] for k in range(4)]
+    strobes_seen, wrong = decisions.judge(time, waves["v(xdut.pc)"], differentials, outputs, vdd / 2,
+                                          READ_DELAYS, after=release)
     if len(strobes_seen) != CYCLES:
         raise BenchError(f"{len(strobes_seen)} strobes after reset, expected {CYCLES}")
-    differential = np.stack([at(waves, f"v(xdut.xquantizer.xs{k}.sp)", strobes_seen)
-                             - at(waves, f"v(xdut.xquantizer.xs{k}.sn)", strobes_seen)
-                             for k in range(4)], axis=1) * DECISION_SIGN
-    next_rise = START + np.ceil((strobes_seen - START) / PERIOD) * PERIOD
-    held = [np.stack([at(waves, f"v(d{k})", instants) > vdd / 2 for k in range(4)], axis=1)
-            for instants in (strobes_seen + HELD_AFTER_STROBE, next_rise - HOLD_GUARD)]
-    wrong = decisions.wrong_decisions(differential, held)
 
     # operating point at the end of reset
     before = release - HOLD_GUARD

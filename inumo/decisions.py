@@ -43,3 +43,24 @@ def wrong_decisions(differential, held, margin=MARGIN):
             raise DecisionError(f"latched bits of shape {bits.shape} for strobes of shape {differential.shape}")
         wrong |= bits != expected
     return int(np.count_nonzero(wrong & judged))
+
+
+def judge(time, strobe, differentials, bits, level, read_delays, after=0.0, margin=MARGIN):
+    """Strobe instants after `after` and the count of wrong decisions among them.
+
+    strobe: the strobe waveform, whose rising crossings of `level` are the strobes.
+    differentials: one summing-node differential waveform per comparator. bits: one latched
+    output waveform per comparator, read at each strobe plus every delay of `read_delays`."""
+    time = np.asarray(time, dtype=float)
+    if len(differentials) != len(bits) or not differentials:
+        raise DecisionError("one summing-node waveform and one output waveform per comparator")
+    strobes = rising_edges(time, strobe, level)
+    strobes = strobes[strobes > after]
+    if len(strobes) == 0:
+        raise DecisionError("no strobe in the run")
+    if strobes[-1] + max(read_delays) > time[-1]:
+        raise DecisionError("the run ends before the last decision is read")
+    differential = np.stack([np.interp(strobes, time, wave) for wave in differentials], axis=1)
+    held = [np.stack([np.interp(strobes + delay, time, wave) > level for wave in bits], axis=1)
+            for delay in read_delays]
+    return strobes, wrong_decisions(differential, held, margin)
