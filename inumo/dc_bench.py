@@ -54,17 +54,15 @@ def start_code(dcin):
     return [1 if k < level else 0 for k in range(LEVELS - 1)]
 
 
-def deck(header, netlist, dcin, preset, reltol="3e-4", t0=0.0, state=None, cycles=CYCLES):
+def deck(header, netlist, dcin, preset, reltol="1e-4", t0=0.0, state=None, cycles=CYCLES):
     """benches/dc.sp with its includes and parameters; from t0 > 0 on, a run that starts from the
     node voltages in `state`, with every source at its value from that time on."""
     body = (ROOT / "benches" / "dc.sp").read_text().splitlines()
     lines = [body[0],
              f".include {header}",
              f".include {netlist}",
-             # reltol 3e-4 with gear: over 10 cycles at tt it kept X1 and X2 within 0.3 mV of
-             # the run at 1e-4 with the same codes, at 1.3 times the speed; 5e-4, 1e-3 and trap at
-             # 3e-4 gave other codes, and 2e-3 (with KLU) bubbles in 46 of 96 codes (design notes);
-             # after a solver stop the new run takes 2e-4, so that its steps differ
+             # reltol 3e-4 accepted a step that swapped two regenerated comparator outputs, so the
+             # decisions are judged at every strobe and the run keeps 1e-4 (design notes)
              f".option reltol={reltol}",
              f".include {ROOT / 'circuits' / 'inumo.sp'}",
              f".param dcin={dcin} cycles={cycles}",
@@ -235,7 +233,7 @@ def main():
     # the stop, from every node voltage there, with the other tolerance; before reset has ended
     # it starts again from zero. More than MAX_STOPS stops fail.
     t0, state, stops, kept = 0.0, None, 0, None
-    reltols = ("3e-4", "2e-4")
+    reltols = ("1e-4", "7e-5")
     while True:
         (folder / "dc.sp").write_text(deck(header, netlist, dcin, preset, reltols[stops % 2], t0, state))
         for old in ("dc_part.txt", "dc_state.raw"):
