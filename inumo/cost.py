@@ -15,8 +15,9 @@ CELLS = ["sampler1", "dac", "ota1", "ota2", "sampler2", "quantizer", "clockgen"]
 CYCLES = 10
 DCIN = 0.5
 STATISTICS = {
-    "accepted_points": "Transient timepoints",
-    "rejected_points": "Transient rejected timepoints",
+    "attempted_points": "Transient timepoints",
+    "accepted_points": "Accepted timepoints",
+    "rejected_points": "Rejected timepoints",
     "newton_iterations": "Transient iterations",
 }
 
