@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from inumo import corners, dcmean, rawfile, sndr, stream
+from inumo import corners, dcmean, decisions, rawfile, sndr, stream
+from tests.cases import decisions as decision_cases
 from tests.cases import rawfiles, streams
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -161,3 +162,61 @@ def test_raw_time_outside_the_run_is_refused(tmp_path):
     rawfiles.write(path, ["time", "v(a)"], [[0.0, 0.0], [1e-9, 1.0]])
     with pytest.raises(rawfile.RawError):
         rawfile.node_voltages_at(path, 2e-9)
+
+
+# comparator decisions against the summing-node sign
+
+def judge(time, strobe, differentials, bits, **options):
+    return decisions.judge(time, strobe, differentials, bits, decision_cases.LEVEL, (100e-9, 300e-9), **options)
+
+
+def test_right_decisions_count_none():
+    strobes, wrong = judge(*decision_cases.waveforms())
+    assert len(strobes) == decision_cases.STROBES
+    assert wrong == 0
+
+
+def test_one_wrong_comparator_counts_once():
+    strobes, wrong = judge(*decision_cases.waveforms(wrong=[(1, 2)]))
+    assert wrong == 1
+
+
+def test_a_decision_that_flips_after_the_strobe_counts():
+    strobes, wrong = judge(*decision_cases.waveforms(late=(3, 1)))
+    assert wrong == 1
+
+
+def test_a_swap_that_keeps_the_thermometer_sum_counts_twice():
+    strobes, wrong = judge(*decision_cases.waveforms(wrong=[(1, 2), (1, 3)]))
+    assert wrong == 2
+
+
+def test_decisions_within_the_margin_are_not_judged():
+    # strobe 2 holds 40 mV and -40 mV, strobe 3 holds 20 mV: wrong bits there are offsets
+    strobes, wrong = judge(*decision_cases.waveforms(wrong=[(2, 1), (2, 2), (3, 3)]), margin=0.045)
+    assert wrong == 0
+    strobes, wrong = judge(*decision_cases.waveforms(wrong=[(2, 1), (2, 2), (3, 3)]))
+    assert wrong == 2
+
+
+def test_strobes_before_release_are_left_out():
+    time, strobe, differentials, bits = decision_cases.waveforms(wrong=[(0, 0)])
+    strobes, wrong = judge(time, strobe, differentials, bits, after=decision_cases.PERIOD)
+    assert len(strobes) == decision_cases.STROBES - 1
+    assert wrong == 0
+
+
+def test_decisions_refuse_bad_input():
+    time, strobe, differentials, bits = decision_cases.waveforms()
+    with pytest.raises(decisions.DecisionError):
+        judge(time, strobe, differentials, bits[:3])
+    with pytest.raises(decisions.DecisionError):
+        judge(time, np.zeros_like(strobe), differentials, bits)
+    with pytest.raises(decisions.DecisionError):
+        judge(time[:-1000], strobe[:-1000], [d[:-1000] for d in differentials], [b[:-1000] for b in bits])
+    with pytest.raises(decisions.DecisionError):
+        judge(time, strobe[:-1], differentials, bits)
+    with pytest.raises(decisions.DecisionError):
+        decisions.wrong_decisions(np.full((2, 4), np.nan), [np.zeros((2, 4), dtype=bool)])
+    with pytest.raises(decisions.DecisionError):
+        decisions.wrong_decisions(np.ones((2, 4)), [np.zeros((2, 3), dtype=bool)])
