@@ -33,4 +33,7 @@ pending:
 	@cat signoff/pending
 
 test: pytest
-	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/quantizer.toml || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
