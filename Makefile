@@ -3,7 +3,7 @@ CONFIG := signoff/inumo.toml
 CORNER ?= tt
 DCIN ?= 0.0
 
-.PHONY: dc bench cost tables limits pytest signoff pending test
+.PHONY: dc bench cost crossings tables limits pytest signoff pending test
 
 dc:
 	signoff sim $(CONFIG) dc --corner $(CORNER) --at dcin=$(DCIN)
@@ -13,6 +13,19 @@ bench:
 
 cost:
 	$(PYTHON) -m inumo.cost
+
+CROSSINGS := ff_hot_low ss_cold_fastpassives ff_cold_slowpassives
+CROSSING_BENCHES := ota1_loop ota2_loop ota_noise comp_delay clockgen_timing
+
+crossings:
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$corner.$$bench.txt 2>&1; \
+	  done; \
+	  signoff sim benches/crossings.toml dc --corner $$corner --at dcin=0.5 > build/crossings/$$corner.dc.txt 2>&1; \
+	done
+	grep -H " = " build/crossings/*.txt
 
 tables:
 	$(PYTHON) -m sizing.gmid build
