@@ -3,7 +3,7 @@ CONFIG := signoff/inumo.toml
 CORNER ?= tt
 DCIN ?= 0.0
 
-.PHONY: dc bench cost tables limits pytest signoff pending test
+.PHONY: dc bench cost tables limits pytest signoff pending test layout
 
 dc:
 	signoff sim $(CONFIG) dc --corner $(CORNER) --at dcin=$(DCIN)
@@ -21,6 +21,9 @@ tables:
 
 limits:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+layout:
+	$(PYTHON) layout/quantizer.py build/layout/quantizer.gds
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,530 @@
+import hashlib
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "layout"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+
+# layers
+ACTIV, POLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+LABEL = 25
+
+# device generation
+PCELL_SCRIPT = """
+import json
+import pya
+
+spec = json.loads(spec)
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+top = layout.create_cell("top")
+library = pya.Library.library_by_name("SG13_dev", "sg13g2")
+declaration = library.layout().pcell_declaration(spec["pcell"])
+values = {p.name: p.default for p in declaration.get_parameters()}
+values.update(spec["values"])
+device = layout.create_cell(spec["pcell"], "SG13_dev", values)
+top.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
+layout.write(out)
+"""
+
+
+def pcell(pcell_name, **values):
+    spec = {"pcell": pcell_name, "values": values}
+    key = pcell_name + "_" + "_".join(f"{k}{v}" for k, v in sorted(values.items()))
+    key = re.sub(r"[^A-Za-z0-9_]", "p", key)
+    folder = BUILD / "devices"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{key}.gds"
+    stamp = folder / f"{key}.json"
+    if not path.exists() or not stamp.exists() or stamp.read_text() != json.dumps(spec):
+        script = folder / "pcell.py"
+        script.write_text(PCELL_SCRIPT)
+        environment = dict(os.environ, KLAYOUT_PATH=str(KIT))
+        subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"spec={json.dumps(spec)}", "-rd", f"out={path}"],
+                       env=environment, check=True, stdout=subprocess.DEVNULL)
+        if not path.exists():
+            sys.exit(f"klayout made no {path.name}")
+        stamp.write_text(json.dumps(spec))
+    found = gdstk.read_gds(str(path))
+    cell = next(c for c in found.cells if c.name == pcell_name)
+    cell.name = key
+    return cell
+
+
+def box(cell, layer):
+    shapes = [p for p in cell.polygons if (p.layer, p.datatype) == layer]
+    points = [point for p in shapes for point in p.points]
+    xs, ys = [p[0] for p in points], [p[1] for p in points]
+    return min(xs), min(ys), max(xs), max(ys)
+
+
+def boxes(cell, layer):
+    found = []
+    for p in cell.polygons:
+        if (p.layer, p.datatype) == layer:
+            (x0, y0), (x1, y1) = p.bounding_box()
+            found.append((x0, y0, x1, y1))
+    return sorted(set(found))
+
+
+# schematic sizes
+def schematic_sizes():
+    sizes = {}
+    for name in ("summer", "strongarm", "srlatch"):
+        for line in (ROOT / "circuits" / f"{name}.sp").read_text().splitlines():
+            if line[:1] in "Xx" and ("sg13_lv" in line or "cap_cmim" in line):
+                words = line.split(";")[0].split()
+                parameters = dict(w.split("=") for w in words if "=" in w)
+                sizes[words[0]] = parameters
+    return sizes
+
+
+def micron(text):
+    return float(text.rstrip("u"))
+
+
+def fmt(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+# drawing helpers
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, size):
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via(cell, level, x, y):
+    """A via from metal level to level + 1 with its landing pads."""
+    square(cell, VIA[level], x, y, 0.19)
+    square(cell, METAL[level], x, y, 0.3 if level > 1 else 0.3)
+    square(cell, METAL[level + 1], x, y, 0.3)
+
+
+def stack(cell, x, y, low, high):
+    for level in range(low, high):
+        via(cell, level, x, y)
+    for level in range(low + 1, high):
+        square(cell, METAL[level], x, y, 0.4)
+
+
+def label(cell, level, x, y, text):
+    cell.add(gdstk.Label(text, (x, y), layer=METAL[level][0], texttype=LABEL))
+
+
+# wiring pitches
+TRACK = 0.3
+PITCH = 0.6
+STUB = 0.2
+
+
+class Channel:
+    """Horizontal metal3 tracks, one for each net, fed by metal2 stubs."""
+
+    def __init__(self, name):
+        self.name = name
+        self.pins = []
+        self.tracks = {}
+        self.names = []
+        self.y = None
+
+    def nets(self):
+        return sorted({net for net, _, _ in self.pins}, key=net_order)
+
+    def place(self, y):
+        self.y = y
+        for index, net in enumerate(self.names):
+            self.tracks[net] = y + 0.45 + index * PITCH
+        return y + 0.3 + PITCH * len(self.tracks)
+
+    def draw(self, cell, spines):
+        for net, x, y_from in self.pins:
+            y_to = self.tracks[net]
+            rect(cell, METAL[2], x - STUB / 2, y_from, x + STUB / 2, y_to)
+            via(cell, 2, x, y_to)
+        for net, y in self.tracks.items():
+            xs = [x for n, x, _ in self.pins if n == net]
+            if net in spines:
+                xs.append(spines[net].x)
+            rect(cell, METAL[3], min(xs) - 0.15, y - TRACK / 2, max(xs) + 0.15, y + TRACK / 2)
+
+
+class Spine:
+    def __init__(self, net, x):
+        self.net = net
+        self.x = x
+        self.ys = []
+
+
+# slice netlist as drawn
+SLICE_PORTS = ["UP", "UN", "X1P", "X1N", "X2P", "X2N", "VREFP", "VREFN", "GA", "GAB", "GB", "GBB", "VCM", "VCMI",
+               "p1d", "p1db", "p2", "p2b", "pc", "pcb", "T", "VDD", "VSS"]
+INNER = ["sp", "sn", "plate_up", "plate_x1p", "plate_x2p", "plate_ap", "plate_bp",
+         "plate_un", "plate_x1n", "plate_x2n", "plate_an", "plate_bn",
+         "outp", "outn", "drainp", "drainn", "start", "tail", "q", "qb", "stackq", "stackqb", "gateq", "gateqb"]
+ORDER = SLICE_PORTS + INNER
+
+
+def net_order(net):
+    return ORDER.index(net)
+
+
+# rows as (instance, left, gate, right); "tap" places a substrate or well tie
+LATCH_N = [
+    "tap",
+    ("xsr.XNOUT", "T", "qb", "VSS"),
+    ("xsr.XNQB2", "qb", "q", "VSS"),
+    ("xsr.XNQB1", "qb", "outp", "gateqb"),
+    ("xsr.XNQB3", "gateqb", "pc", "VSS"),
+    "tap",
+    ("xsr.XNQ3", "VSS", "pc", "gateq"),
+    ("xsr.XNQ1", "gateq", "outn", "q"),
+    ("xsr.XNQ2", "VSS", "qb", "q"),
+    "tap",
+    ("xcmp.XCLEARP", "outp", "pcb", "VSS"),
+    ("xcmp.XLOWERN", "outn", "outp", "VSS"),
+    ("xcmp.XLOWERP", "VSS", "outn", "outp"),
+    ("xcmp.XCLEARN", "VSS", "pcb", "outn"),
+    "tap",
+    ("xcmp.XCLEARDP", "drainp", "pcb", "VSS"),
+    ("xcmp.XCLEARDN", "VSS", "pcb", "drainn"),
+    ("xcmp.XNSTART", "start", "pc", "VSS"),
+    "tap",
+]
+LATCH_P = [
+    "tap",
+    ("xsr.XPOUT", "T", "qb", "VDD"),
+    ("xsr.XPQB1", "stackqb", "outp", "VDD"),
+    ("xsr.XPQB3", "VDD", "pc", "stackqb"),
+    ("xsr.XPQB2", "stackqb", "q", "qb"),
+    "tap",
+    ("xsr.XPQ2", "q", "qb", "stackq"),
+    ("xsr.XPQ3", "stackq", "pc", "VDD"),
+    ("xsr.XPQ1", "VDD", "outn", "stackq"),
+    "tap",
+    ("xcmp.XPSTART", "start", "pc", "VDD"),
+    ("xcmp.XUPPERN", "outn", "outp", "drainp"),
+    "tap",
+    ("xcmp.XTAIL", "VDD", "start", "tail"),
+    ("xcmp.XINP/a", "drainp", "sp", "tail"),
+    ("xcmp.XINN/a", "tail", "sn", "drainn"),
+    ("xcmp.XINN/b", "drainn", "sn", "tail"),
+    ("xcmp.XINP/b", "tail", "sp", "drainp"),
+    "tap",
+    ("xcmp.XUPPERP", "drainn", "outn", "outp"),
+    "tap",
+]
+SUMMER_N = [
+    "tap",
+    ("xsum.XN_TRACK_UP", "UP", "p1d", "plate_up"),
+    ("xsum.XN_RESET_UP", "plate_up", "p2", "VCM"),
+    ("xsum.XN_TRACK_X1P", "X1P", "p2b", "plate_x1p"),
+    ("xsum.XN_RESET_X1P", "plate_x1p", "p2", "VCM"),
+    "tap",
+    ("xsum.XN_TRACK_X2P", "X2P", "p2b", "plate_x2p"),
+    ("xsum.XN_RESET_X2P", "plate_x2p", "p2", "VCM"),
+    ("xsum.XN_AP", "VREFN", "GA", "plate_ap"),
+    ("xsum.XN_BP", "plate_bp", "GB", "VREFN"),
+    ("xsum.XN_TOP_P", "VCMI", "p2", "sp"),
+    "tap",
+    ("xsum.XN_TOP_N", "sn", "p2", "VCMI"),
+    ("xsum.XN_BN", "VREFN", "GBB", "plate_bn"),
+    ("xsum.XN_AN", "plate_an", "GAB", "VREFN"),
+    ("xsum.XN_RESET_X2N", "VCM", "p2", "plate_x2n"),
+    ("xsum.XN_TRACK_X2N", "plate_x2n", "p2b", "X2N"),
+    "tap",
+    ("xsum.XN_RESET_X1N", "VCM", "p2", "plate_x1n"),
+    ("xsum.XN_TRACK_X1N", "plate_x1n", "p2b", "X1N"),
+    ("xsum.XN_RESET_UN", "VCM", "p2", "plate_un"),
+    ("xsum.XN_TRACK_UN", "plate_un", "p1d", "UN"),
+    "tap",
+]
+SUMMER_P = [
+    "tap",
+    ("xsum.XP_TRACK_UP", "UP", "p1db", "plate_up"),
+    ("xsum.XP_RESET_UP", "plate_up", "p2b", "VCM"),
+    ("xsum.XP_TRACK_X1P", "X1P", "p2", "plate_x1p"),
+    "tap",
+    ("xsum.XP_RESET_X1P", "plate_x1p", "p2b", "VCM"),
+    ("xsum.XP_TRACK_X2P", "X2P", "p2", "plate_x2p"),
+    ("xsum.XP_RESET_X2P", "plate_x2p", "p2b", "VCM"),
+    "tap",
+    ("xsum.XP_AP", "VREFP", "GA", "plate_ap"),
+    ("xsum.XP_BP", "plate_bp", "GB", "VREFP"),
+    ("xsum.XP_BN", "VREFP", "GBB", "plate_bn"),
+    ("xsum.XP_AN", "plate_an", "GAB", "VREFP"),
+    "tap",
+    ("xsum.XP_RESET_X2N", "VCM", "p2b", "plate_x2n"),
+    ("xsum.XP_TRACK_X2N", "plate_x2n", "p2", "X2N"),
+    ("xsum.XP_RESET_X1N", "VCM", "p2b", "plate_x1n"),
+    "tap",
+    ("xsum.XP_TRACK_X1N", "plate_x1n", "p2", "X1N"),
+    ("xsum.XP_RESET_UN", "VCM", "p2b", "plate_un"),
+    ("xsum.XP_TRACK_UN", "plate_un", "p1db", "UN"),
+    "tap",
+]
+ROWS = [("nmos", LATCH_N), ("pmos", LATCH_P), ("nmos", SUMMER_N), ("pmos", SUMMER_P)]
+
+# capacitor array, bottom row first; the core is point-symmetric about its centre and the ring is dummies
+# a core entry is (instance, plate net, summing node)
+CORE = [
+    [("XC_X1N1", "plate_x1n", "sn"), ("XC_X2N", "plate_x2n", "sn"), ("XC_UN", "plate_un", "sn"), ("XC_X1P2", "plate_x1p", "sp")],
+    [("dummy", None, "sn"), ("XC_AN1", "plate_an", "sn"), ("XC_AP1", "plate_ap", "sp"), ("XC_BN", "plate_bn", "sn")],
+    [("XC_BP", "plate_bp", "sp"), ("XC_AP2", "plate_ap", "sp"), ("XC_AN2", "plate_an", "sn"), ("dummy", None, "sp")],
+    [("XC_X1P1", "plate_x1p", "sp"), ("XC_UP", "plate_up", "sp"), ("XC_X2P", "plate_x2p", "sp"), ("XC_X1N2", "plate_x1n", "sn")],
+]
+UNIT = 5.11
+CELL_X = UNIT + 1.8
+CELL_Y = 13.3
+TM1 = 1.64
+
+
+def device_geometry(cell):
+    strips = boxes(cell, METAL[1])
+    poly = box(cell, POLY)
+    return strips[0], strips[-1], poly, box(cell, ACTIV)
+
+
+def draw_mos(slice_cell, device, x, y, kind, w, l, left, gate, right, channels, below, above):
+    geometry = device_geometry(device)
+    (lx0, ly0, lx1, ly1), (rx0, ry0, rx1, ry1), (px0, py0, px1, py1), (ax0, ay0, ax1, ay1) = geometry
+    slice_cell.add(gdstk.Reference(device, (x - ax0, y - ay0)))
+    dx, dy = x - ax0, y - ay0
+
+    # source and drain up
+    for net, (sx0, sy0, sx1, sy1) in ((left, (lx0, ly0, lx1, ly1)), (right, (rx0, ry0, rx1, ry1))):
+        cx, top = dx + (sx0 + sx1) / 2, dy + sy1
+        rect(slice_cell, METAL[1], cx - 0.15, top - 0.3, cx + 0.15, top)
+        via(slice_cell, 1, cx, top - 0.15)
+        above.pins.append((net, cx, top - 0.15))
+
+    # gate contact below the active
+    gx = dx + (px0 + px1) / 2
+    gy = y - 0.40
+    half = max(0.15, (px1 - px0) / 2)
+    rect(slice_cell, POLY, gx - half, gy - 0.15, gx + half, gy + 0.15)
+    rect(slice_cell, POLY, dx + px0, gy, dx + px1, dy + py0 + 0.01)
+    square(slice_cell, CONT, gx, gy, 0.16)
+    rect(slice_cell, METAL[1], gx - 0.15, gy - 0.18, gx + 0.15, gy + 0.18)
+    via(slice_cell, 1, gx, gy)
+    below.pins.append((gate, gx, gy))
+    return x + (ax1 - ax0)
+
+
+def build_slice(library):
+    sizes = schematic_sizes()
+    cell = gdstk.Cell("slice")
+    library.add(cell)
+    devices = {}
+
+    def device(kind, w, l):
+        key = (kind, w, l)
+        if key not in devices:
+            devices[key] = pcell(kind, w=fmt(w), l=fmt(l), ng="1")
+            library.add(devices[key])
+        return devices[key]
+
+    ptap = pcell("ptap1", w="0.78u", l="0.78u")
+    ntap = pcell("ntap1", w="1u", l="0.78u")
+    library.add(ptap, ntap)
+
+    # channels: gate channel under each row, source and drain channel over it, and the plate channel
+    channels = []
+    rows = []
+    for kind, entries in ROWS:
+        gates, drains = Channel(f"gate{len(rows)}"), Channel(f"drain{len(rows)}")
+        channels += [gates, drains]
+        rows.append((kind, entries, gates, drains))
+    plates = Channel("plates")
+    channels.append(plates)
+
+    # pins of each channel, first by net alone
+    for kind, entries, gates, drains in rows:
+        for entry in entries:
+            if entry == "tap":
+                drains.pins.append(("VSS" if kind == "nmos" else "VDD", 0.0, 0.0))
+                continue
+            name, left, gate, right = entry
+            drains.pins += [(left, 0, 0), (right, 0, 0)]
+            gates.pins.append((gate, 0, 0))
+    for row in CORE:
+        for name, plate, _ in row:
+            if plate:
+                plates.pins.append((plate, 0, 0))
+
+    # spines: ports and nets that span channels
+    seen = {}
+    for channel in channels:
+        for net in channel.nets():
+            seen.setdefault(net, set()).add(channel.name)
+    spine_nets = [n for n in ORDER if n in SLICE_PORTS or len(seen.get(n, ())) > 1 or n in ("sp", "sn")]
+    spines = {net: Spine(net, 0.6 + index * PITCH) for index, net in enumerate(spine_nets)}
+    x_start = 0.6 + len(spine_nets) * PITCH + 1.5
+    for channel in channels:
+        channel.names = channel.nets()
+        channel.pins = []
+
+    # rows bottom up
+    y = 0.6
+    for kind, entries, gates, drains in rows:
+        y = gates.place(y) + 1.0
+        y_row = y
+        x = x_start
+        tallest = 0.0
+        for entry in entries:
+            if entry == "tap":
+                tap = ptap if kind == "nmos" else ntap
+                tx0, ty0, tx1, ty1 = box(tap, ACTIV)
+                cell.add(gdstk.Reference(tap, (x - tx0, y_row - ty0)))
+                mx0, my0, mx1, my1 = box(tap, METAL[1])
+                cx, cy = x - tx0 + (mx0 + mx1) / 2, y_row - ty0 + (my0 + my1) / 2
+                via(cell, 1, cx, cy)
+                drains.pins.append(("VSS" if kind == "nmos" else "VDD", cx, cy))
+                x += (tx1 - tx0) + 0.9
+                tallest = max(tallest, ty1 - ty0)
+                continue
+            name, left, gate, right = entry
+            base = name.split(".")[1].split("/")[0]
+            w, l = micron(sizes[base]["w"]), micron(sizes[base]["l"])
+            if "/" in name:
+                w = w / 2
+            mos = device("nmos" if kind == "nmos" else "pmos", w, l)
+            x = draw_mos(cell, mos, x, y_row, kind, w, l, left, gate, right, channels, gates, drains) + 0.9
+            tallest = max(tallest, w)
+        if kind == "pmos":
+            rect(cell, NWELL, x_start - 0.6, y_row - 0.6, x - 0.3, y_row + tallest + 0.6)
+        y = drains.place(y_row + tallest + 1.0) + 0.6
+
+    # capacitor array
+    y = plates.place(y)
+    big = pcell("cmim", w=fmt(UNIT), l=fmt(UNIT))
+    small_size = micron(sizes["XC_AP1"]["w"])
+    small = pcell("cmim", w=fmt(small_size), l=fmt(small_size))
+    library.add(big, small)
+    x0 = x_start
+    y0 = y + 1.0 + 0.6 + UNIT / 2
+    offsets = [-0.9, -0.3, 0.3, 0.9]
+
+    def centre(row, column):
+        return x0 + (column + 0.5) * CELL_X, y0 + row * CELL_Y
+
+    gaps = {}
+    for gap in range(1, 6):
+        below = y0 + (gap - 1) * CELL_Y
+        gaps[gap] = {"sp": below + UNIT / 2 - 0.035 + TM1 + TM1 / 2}
+        gaps[gap]["sn"] = gaps[gap]["sp"] + 2 * TM1
+    used = {"sp": set(), "sn": set()}
+
+    for row in range(6):
+        for column in range(6):
+            core = 1 <= row <= 4 and 1 <= column <= 4
+            if core:
+                name, plate, node = CORE[row - 1][column - 1]
+                unit = small if name.startswith(("XC_A", "XC_B")) or (name == "dummy") else big
+                size = small_size if unit is small else UNIT
+            else:
+                name, plate, unit, size = "dummy", None, big, UNIT
+                if row == 0:
+                    node = "sp"
+                elif row == 5:
+                    node = "sn"
+                else:
+                    node = "sp" if (row + (column == 5)) % 2 else "sn"
+            cx, cy = centre(row, column)
+            cell.add(gdstk.Reference(unit, (cx - size / 2, cy - size / 2)))
+
+            # top plate to its summing node track: sp over the cell, sn under it
+            gap = row + 1 if node == "sp" else row
+            track = gaps[gap][node]
+            used[node].add(gap)
+            # the strap covers a small unit's whole pad, which alone is narrower than the metal's minimum width
+            edge = cy - size / 2 + 0.2 if node == "sp" else cy + size / 2 - 0.2
+            rect(cell, METAL[6], cx - TM1 / 2, edge, cx + TM1 / 2, track)
+
+            if plate:
+                # bottom plate down to the plate channel
+                px = cx + offsets[row - 1]
+                py = cy - size / 2 - 0.3
+                stack(cell, px, py, 2, 5)
+                plates.pins.append((plate, px, py))
+            else:
+                # a dummy's bottom plate joins its top plate, so the pair is shorted
+                reach = track + 0.5 if node == "sp" else track - 0.5
+                start = cy + size / 2 + 0.5 if node == "sp" else cy - size / 2 - 0.5
+                rect(cell, METAL[5], cx - 0.4, start, cx + 0.4, reach)
+                square(cell, VIA[5], cx, track, 0.42)
+
+    # summing node tracks to their spines
+    right = centre(0, 5)[0] + TM1 / 2
+    for node in ("sp", "sn"):
+        spine = spines[node]
+        for gap in sorted(used[node]):
+            track = gaps[gap][node]
+            rect(cell, METAL[6], spine.x - TM1 / 2, track - TM1 / 2, right, track + TM1 / 2)
+            square(cell, VIA[5], spine.x, track, 0.42)
+            square(cell, METAL[5], spine.x, track, 0.8)
+            via(cell, 4, spine.x, track)
+            spine.ys.append(track)
+
+    # channel wiring
+    for channel in channels:
+        channel.draw(cell, spines)
+        for net, track in channel.tracks.items():
+            if net in spines:
+                via(cell, 3, spines[net].x, track)
+                spines[net].ys.append(track)
+    for net, spine in spines.items():
+        low = 0.0 if net in SLICE_PORTS else min(spine.ys)
+        rect(cell, METAL[4], spine.x - TRACK / 2, low - 0.15 * (low > 0), spine.x + TRACK / 2, max(spine.ys) + 0.15)
+    return cell, spines
+
+
+def build(path):
+    library = gdstk.Library("quantizer", unit=1e-6, precision=1e-9)
+    slice_cell, spines = build_slice(library)
+    top = gdstk.Cell("quantizer")
+    library.add(top)
+    width = max(x for x, _ in slice_cell.bounding_box()) + 3.0
+
+    # shared buses under the slices
+    shared = ["VSS", "VDD", "UP", "UN", "X1P", "X1N", "X2P", "X2N", "VREFP", "VREFN", "VCM", "VCMI",
+              "p1d", "p1db", "p2", "p2b", "pc", "pcb"]
+    bus_y = {net: -1.5 - index * PITCH for index, net in enumerate(shared)}
+    bottom = min(bus_y.values()) - 1.5
+    gates = [("p2", "p2b", "p2", "p2b"), ("p2", "p2b", "p2b", "p2"), ("p2b", "p2", "p2", "p2b"), ("p2b", "p2", "p2b", "p2")]
+    for index, tie in enumerate(gates):
+        x = index * width
+        top.add(gdstk.Reference(slice_cell, (x, 0)))
+        local = dict(zip(("GA", "GAB", "GB", "GBB"), tie))
+        for net in SLICE_PORTS:
+            spine_x = x + spines[net].x
+            if net == "T":
+                rect(top, METAL[4], spine_x - TRACK / 2, bottom, spine_x + TRACK / 2, 0.0)
+                square(top, METAL[4], spine_x, bottom + 0.3, 0.6)
+                label(top, 4, spine_x, bottom + 0.3, f"T{index}")
+                continue
+            target = bus_y[local.get(net, net)]
+            rect(top, METAL[4], spine_x - TRACK / 2, target - 0.15, spine_x + TRACK / 2, 0.0)
+            via(top, 3, spine_x, target)
+    left, right = -1.0, 3 * width + max(s.x for s in spines.values()) + 0.5
+    for net, y in bus_y.items():
+        rect(top, METAL[3], left, y - TRACK / 2, right, y + TRACK / 2)
+        label(top, 3, left + 0.3, y, net)
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+
+
+if __name__ == "__main__":
+    build(Path(sys.argv[1]) if len(sys.argv) > 1 else BUILD / "quantizer.gds")
