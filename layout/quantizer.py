@@ -143,10 +143,14 @@ class Channel:
         return sorted({net for net, _, _ in self.pins}, key=net_order)
 
     def place(self, y):
+        # the summing nodes keep two empty tracks from their neighbours, against coupled kickback
         self.y = y
-        for index, net in enumerate(self.names):
-            self.tracks[net] = y + 0.45 + index * PITCH
-        return y + 0.3 + PITCH * len(self.tracks)
+        slot = 0
+        for net in self.names:
+            slot += 2 if net == "sn" and slot else 0
+            self.tracks[net] = y + 0.45 + slot * PITCH
+            slot += 3 if net == "sp" else 1
+        return y + 0.3 + PITCH * slot
 
     def draw(self, cell, spines):
         for net, x, y_from in self.pins:
@@ -156,7 +160,7 @@ class Channel:
         for net, y in self.tracks.items():
             xs = [x for n, x, _ in self.pins if n == net]
             if net in spines:
-                xs.append(spines[net].x)
+                xs.append(spines[net])
             rect(cell, METAL[3], min(xs) - 0.15, y - TRACK / 2, max(xs) + 0.15, y + TRACK / 2)
 
 
@@ -170,10 +174,10 @@ class Spine:
 # slice netlist as drawn
 SLICE_PORTS = ["UP", "UN", "X1P", "X1N", "X2P", "X2N", "VREFP", "VREFN", "GA", "GAB", "GB", "GBB", "VCM", "VCMI",
                "p1d", "p1db", "p2", "p2b", "pc", "pcb", "T", "VDD", "VSS"]
-INNER = ["sp", "sn", "plate_up", "plate_x1p", "plate_x2p", "plate_ap", "plate_bp",
+INNER = ["plate_up", "plate_x1p", "plate_x2p", "plate_ap", "plate_bp",
          "plate_un", "plate_x1n", "plate_x2n", "plate_an", "plate_bn",
          "outp", "outn", "drainp", "drainn", "start", "tail", "q", "qb", "stackq", "stackqb", "gateq", "gateqb"]
-ORDER = SLICE_PORTS + INNER
+ORDER = ["sp"] + SLICE_PORTS + INNER + ["sn"]
 
 
 def net_order(net):
@@ -182,6 +186,8 @@ def net_order(net):
 
 # rows as (instance, left, gate, right); "tap" places a substrate or well tie
 LATCH_N = [
+    "tap",
+    ("xsum.XN_TOP_P", "VCMI", "p2", "sp"),
     "tap",
     ("xsr.XNOUT", "T", "qb", "VSS"),
     ("xsr.XNQB2", "qb", "q", "VSS"),
@@ -200,6 +206,8 @@ LATCH_N = [
     ("xcmp.XCLEARDP", "drainp", "pcb", "VSS"),
     ("xcmp.XCLEARDN", "VSS", "pcb", "drainn"),
     ("xcmp.XNSTART", "start", "pc", "VSS"),
+    "tap",
+    ("xsum.XN_TOP_N", "sn", "p2", "VCMI"),
     "tap",
 ]
 LATCH_P = [
@@ -236,9 +244,7 @@ SUMMER_N = [
     ("xsum.XN_RESET_X2P", "plate_x2p", "p2", "VCM"),
     ("xsum.XN_AP", "VREFN", "GA", "plate_ap"),
     ("xsum.XN_BP", "plate_bp", "GB", "VREFN"),
-    ("xsum.XN_TOP_P", "VCMI", "p2", "sp"),
     "tap",
-    ("xsum.XN_TOP_N", "sn", "p2", "VCMI"),
     ("xsum.XN_BN", "VREFN", "GBB", "plate_bn"),
     ("xsum.XN_AN", "plate_an", "GAB", "VREFN"),
     ("xsum.XN_RESET_X2N", "VCM", "p2", "plate_x2n"),
@@ -274,19 +280,19 @@ SUMMER_P = [
     ("xsum.XP_TRACK_UN", "plate_un", "p1db", "UN"),
     "tap",
 ]
-ROWS = [("nmos", LATCH_N), ("pmos", LATCH_P), ("nmos", SUMMER_N), ("pmos", SUMMER_P)]
+ROWS = [("nmos", SUMMER_N), ("pmos", SUMMER_P), ("nmos", LATCH_N), ("pmos", LATCH_P)]
 
 # capacitor array, bottom row first; the core is point-symmetric about its centre and the ring is dummies
 # a core entry is (instance, plate net, summing node)
 CORE = [
     [("XC_X1N1", "plate_x1n", "sn"), ("XC_X2N", "plate_x2n", "sn"), ("XC_UN", "plate_un", "sn"), ("XC_X1P2", "plate_x1p", "sp")],
-    [("dummy", None, "sn"), ("XC_AN1", "plate_an", "sn"), ("XC_AP1", "plate_ap", "sp"), ("XC_BN", "plate_bn", "sn")],
-    [("XC_BP", "plate_bp", "sp"), ("XC_AP2", "plate_ap", "sp"), ("XC_AN2", "plate_an", "sn"), ("dummy", None, "sp")],
+    [("dummy", "VSS", None), ("XC_AN1", "plate_an", "sn"), ("XC_AP1", "plate_ap", "sp"), ("XC_BN", "plate_bn", "sn")],
+    [("XC_BP", "plate_bp", "sp"), ("XC_AP2", "plate_ap", "sp"), ("XC_AN2", "plate_an", "sn"), ("dummy", "VSS", None)],
     [("XC_X1P1", "plate_x1p", "sp"), ("XC_UP", "plate_up", "sp"), ("XC_X2P", "plate_x2p", "sp"), ("XC_X1N2", "plate_x1n", "sn")],
 ]
 UNIT = 5.11
 CELL_X = UNIT + 1.8
-CELL_Y = 13.3
+CELL_Y = 11.7
 TM1 = 1.64
 
 
@@ -363,14 +369,16 @@ def build_slice(library):
             if plate:
                 plates.pins.append((plate, 0, 0))
 
-    # spines: ports and nets that span channels
+    # spines: ports and nets that span channels; the summing nodes have bars of their own
     seen = {}
     for channel in channels:
         for net in channel.nets():
             seen.setdefault(net, set()).add(channel.name)
-    spine_nets = [n for n in ORDER if n in SLICE_PORTS or len(seen.get(n, ())) > 1 or n in ("sp", "sn")]
+    plates.pins.append(("VSS", 0, 0))
+    spine_nets = [n for n in ORDER if (n in SLICE_PORTS or len(seen.get(n, ())) > 1) and n not in ("sp", "sn")]
     spines = {net: Spine(net, 0.6 + index * PITCH) for index, net in enumerate(spine_nets)}
-    x_start = 0.6 + len(spine_nets) * PITCH + 1.5
+    bar_left = 0.6 + len(spine_nets) * PITCH + 1.5
+    x_start = bar_left + 4.6 - (CELL_X - UNIT) / 2
     for channel in channels:
         channel.names = channel.nets()
         channel.pins = []
@@ -419,12 +427,11 @@ def build_slice(library):
     def centre(row, column):
         return x0 + (column + 0.5) * CELL_X, y0 + row * CELL_Y
 
-    gaps = {}
-    for gap in range(1, 6):
-        below = y0 + (gap - 1) * CELL_Y
-        gaps[gap] = {"sp": below + UNIT / 2 - 0.035 + TM1 + TM1 / 2}
-        gaps[gap]["sn"] = gaps[gap]["sp"] + 2 * TM1
-    used = {"sp": set(), "sn": set()}
+    # one summing node track in each gap between rows, sn in the odd gaps and sp in the even ones
+    gaps = {gap: (centre(gap - 1, 0)[1] + centre(gap, 0)[1]) / 2 for gap in range(1, 6)}
+    reach = {gap: [] for gap in gaps}
+    bar_right = centre(0, 5)[0] + UNIT / 2 + 4.6
+    ends = {"sp": bar_left, "sn": bar_right}
 
     for row in range(6):
         for column in range(6):
@@ -433,53 +440,69 @@ def build_slice(library):
                 name, plate, node = CORE[row - 1][column - 1]
                 unit = small if name.startswith(("XC_A", "XC_B")) or (name == "dummy") else big
                 size = small_size if unit is small else UNIT
+                offset = offsets[row - 1]
             else:
-                name, plate, unit, size = "dummy", None, big, UNIT
-                if row == 0:
-                    node = "sp"
-                elif row == 5:
-                    node = "sn"
-                else:
-                    node = "sp" if (row + (column == 5)) % 2 else "sn"
+                name, plate, node, unit, size = "dummy", "VSS", None, big, UNIT
+                offset = 0.0 if column in (0, 5) else 1.5
             cx, cy = centre(row, column)
             cell.add(gdstk.Reference(unit, (cx - size / 2, cy - size / 2)))
 
-            # top plate to its summing node track: sp over the cell, sn under it
-            gap = row + 1 if node == "sp" else row
-            track = gaps[gap][node]
-            used[node].add(gap)
-            # the strap covers a small unit's whole pad, which alone is narrower than the metal's minimum width
-            edge = cy - size / 2 + 0.2 if node == "sp" else cy + size / 2 - 0.2
-            rect(cell, METAL[6], cx - TM1 / 2, edge, cx + TM1 / 2, track)
+            # bottom plate down to the plate channel
+            px, py = cx + offset, cy - size / 2 - 0.3
+            stack(cell, px, py, 2, 5)
+            plates.pins.append((plate, px, py))
 
-            if plate:
-                # bottom plate down to the plate channel
-                px = cx + offsets[row - 1]
-                py = cy - size / 2 - 0.3
-                stack(cell, px, py, 2, 5)
-                plates.pins.append((plate, px, py))
+            if node:
+                # top plate to the summing node track over or under it
+                gap = row if (row % 2 == 0) == (node == "sp") else row + 1
+                toward = 1 if gap > row else -1
+                # the strap covers a small unit's whole pad, which alone is narrower than the metal's minimum width
+                rect(cell, METAL[6], cx - TM1 / 2, cy - toward * (size / 2 - 0.2), cx + TM1 / 2, gaps[gap])
+                reach[gap].append(cx)
+                continue
+
+            # a dummy's top plate is shorted to its bottom plate on the outer side, away from the tracks
+            if column == 0:
+                dx, dy = -1, 0
+            elif column == 5:
+                dx, dy = 1, 0
+            elif row == 0:
+                dx, dy = 0, -1
+            elif row == 5:
+                dx, dy = 0, 1
             else:
-                # a dummy's bottom plate joins its top plate, so the pair is shorted
-                reach = track + 0.5 if node == "sp" else track - 0.5
-                start = cy + size / 2 + 0.5 if node == "sp" else cy - size / 2 - 0.5
-                rect(cell, METAL[5], cx - 0.4, start, cx + 0.4, reach)
-                square(cell, VIA[5], cx, track, 0.42)
+                dx, dy = (-1 if column <= 2 else 1), 0
+            edge_x, edge_y = cx + dx * size / 2, cy + dy * size / 2
+            vx, vy = edge_x + dx * 1.0, edge_y + dy * 1.0
+            rect(cell, METAL[6], cx - TM1 / 2 if dx == 0 else cx - dx * (size / 2 - 0.2),
+                 cy - TM1 / 2 if dy == 0 else cy - dy * (size / 2 - 0.2),
+                 cx + TM1 / 2 if dx == 0 else vx + dx * 0.63, cy + TM1 / 2 if dy == 0 else vy + dy * 0.63)
+            rect(cell, METAL[5], cx - 0.4 if dx == 0 else edge_x, cy - 0.4 if dy == 0 else edge_y,
+                 cx + 0.4 if dx == 0 else vx + dx * 0.4, cy + 0.4 if dy == 0 else vy + dy * 0.4)
+            square(cell, VIA[5], vx, vy, 0.42)
 
-    # summing node tracks to their spines
-    right = centre(0, 5)[0] + TM1 / 2
-    for node in ("sp", "sn"):
-        spine = spines[node]
-        for gap in sorted(used[node]):
-            track = gaps[gap][node]
-            rect(cell, METAL[6], spine.x - TM1 / 2, track - TM1 / 2, right, track + TM1 / 2)
-            square(cell, VIA[5], spine.x, track, 0.42)
-            square(cell, METAL[5], spine.x, track, 0.8)
-            via(cell, 4, spine.x, track)
-            spine.ys.append(track)
+    # summing node tracks and their bars at the two sides
+    low = {"sp": [], "sn": []}
+    for gap, track in gaps.items():
+        node = "sn" if gap % 2 else "sp"
+        xs = reach[gap] + [ends[node]]
+        rect(cell, METAL[6], min(xs) - TM1 / 2, track - TM1 / 2, max(xs) + TM1 / 2, track + TM1 / 2)
+        low[node].append(track)
+    for channel in channels:
+        for node in ("sp", "sn"):
+            if node in channel.tracks:
+                track = channel.tracks[node]
+                stack(cell, ends[node], track, 3, 5)
+                square(cell, VIA[5], ends[node], track, 0.42)
+                square(cell, METAL[5], ends[node], track, 0.8)
+                low[node].append(track)
+    for node, ys in low.items():
+        rect(cell, METAL[6], ends[node] - TM1 / 2, min(ys) - TM1 / 2, ends[node] + TM1 / 2, max(ys) + TM1 / 2)
 
     # channel wiring
+    anchors = {net: spine.x for net, spine in spines.items()} | ends
     for channel in channels:
-        channel.draw(cell, spines)
+        channel.draw(cell, anchors)
         for net, track in channel.tracks.items():
             if net in spines:
                 via(cell, 3, spines[net].x, track)
