@@ -37,8 +37,13 @@ layout.write(out)
 """
 
 
+MADE = {}
+
+
 def pcell(pcell_name, **values):
     spec = {"pcell": pcell_name, "values": values}
+    if json.dumps(spec) in MADE:
+        return MADE[json.dumps(spec)]
     key = pcell_name + "_" + "_".join(f"{k}{v}" for k, v in sorted(values.items()))
     key = re.sub(r"[^A-Za-z0-9_]", "p", key)
     folder = BUILD / "devices"
@@ -57,6 +62,7 @@ def pcell(pcell_name, **values):
     found = gdstk.read_gds(str(path))
     cell = next(c for c in found.cells if c.name == pcell_name)
     cell.name = key
+    MADE[json.dumps(spec)] = cell
     return cell
 
 
@@ -161,7 +167,8 @@ class Channel:
             xs = [x for n, x, _ in self.pins if n == net]
             if net in spines:
                 xs.append(spines[net])
-            rect(cell, METAL[3], min(xs) - 0.15, y - TRACK / 2, max(xs) + 0.15, y + TRACK / 2)
+            middle, half = (min(xs) + max(xs)) / 2, max((max(xs) - min(xs)) / 2 + 0.15, 0.3)
+            rect(cell, METAL[3], middle - half, y - TRACK / 2, middle + half, y + TRACK / 2)
 
 
 class Spine:
@@ -172,6 +179,8 @@ class Spine:
 
 
 # slice netlist as drawn
+# ports that stay local and meet the level above over the slice, because their loads are timed
+LOCAL_PORTS = ["pc", "pcb", "T"]
 SLICE_PORTS = ["UP", "UN", "X1P", "X1N", "X2P", "X2N", "VREFP", "VREFN", "GA", "GAB", "GB", "GBB", "VCM", "VCMI",
                "p1d", "p1db", "p2", "p2b", "pc", "pcb", "T", "VDD", "VSS"]
 INNER = ["plate_up", "plate_x1p", "plate_x2p", "plate_ap", "plate_bp",
@@ -345,187 +354,215 @@ def build_slice(library):
     ntap = pcell("ntap1", w="1u", l="0.78u")
     library.add(ptap, ntap)
 
-    # channels: gate channel under each row, source and drain channel over it, and the plate channel
-    channels = []
-    rows = []
-    for kind, entries in ROWS:
-        gates, drains = Channel(f"gate{len(rows)}"), Channel(f"drain{len(rows)}")
-        channels += [gates, drains]
-        rows.append((kind, entries, gates, drains))
-    plates = Channel("plates")
-    channels.append(plates)
+    def lay(cell, local):
+        # channels: gate channel under each row, source and drain channel over it, and the plate channel
+        channels = []
+        rows = []
+        for kind, entries in ROWS:
+            gates, drains = Channel(f"gate{len(rows)}"), Channel(f"drain{len(rows)}")
+            channels += [gates, drains]
+            rows.append((kind, entries, gates, drains))
+        plates = Channel("plates")
+        channels.append(plates)
 
-    # pins of each channel, first by net alone
-    for kind, entries, gates, drains in rows:
-        for entry in entries:
-            if entry == "tap":
-                drains.pins.append(("VSS" if kind == "nmos" else "VDD", 0.0, 0.0))
-                continue
-            name, left, gate, right = entry
-            drains.pins += [(left, 0, 0), (right, 0, 0)]
-            gates.pins.append((gate, 0, 0))
-    for row in CORE:
-        for name, plate, _ in row:
-            if plate:
-                plates.pins.append((plate, 0, 0))
+        # pins of each channel, first by net alone
+        for kind, entries, gates, drains in rows:
+            for entry in entries:
+                if entry == "tap":
+                    drains.pins.append(("VSS" if kind == "nmos" else "VDD", 0.0, 0.0))
+                    continue
+                name, left, gate, right = entry
+                drains.pins += [(left, 0, 0), (right, 0, 0)]
+                gates.pins.append((gate, 0, 0))
+        for row in CORE:
+            for name, plate, _ in row:
+                if plate:
+                    plates.pins.append((plate, 0, 0))
 
-    # spines: ports and nets that span channels; the summing nodes have bars of their own
-    seen = {}
-    for channel in channels:
-        for net in channel.nets():
-            seen.setdefault(net, set()).add(channel.name)
-    plates.pins.append(("VSS", 0, 0))
-    spine_nets = [n for n in ORDER if (n in SLICE_PORTS or len(seen.get(n, ())) > 1) and n not in ("sp", "sn")]
-    spines = {net: Spine(net, 0.6 + index * PITCH) for index, net in enumerate(spine_nets)}
-    bar_left = 0.6 + len(spine_nets) * PITCH + 1.5
-    x_start = bar_left + 4.6 - (CELL_X - UNIT) / 2
-    for channel in channels:
-        channel.names = channel.nets()
-        channel.pins = []
+        # spines: ports and nets that span channels; the summing nodes have bars of their own
+        seen = {}
+        for channel in channels:
+            for net in channel.nets():
+                seen.setdefault(net, set()).add(channel.name)
+        plates.pins.append(("VSS", 0, 0))
+        left_nets = [n for n in ORDER if n in SLICE_PORTS and n not in LOCAL_PORTS]
+        local_nets = [n for n in ORDER if n not in left_nets and n not in ("sp", "sn")
+                      and (len(seen.get(n, ())) > 1 or n in LOCAL_PORTS)]
+        spines = {net: Spine(net, 0.6 + index * PITCH) for index, net in enumerate(left_nets)}
+        bar_left = 0.6 + len(left_nets) * PITCH + 1.5
+        spines |= {net: Spine(net, local.get(net, bar_left)) for net in local_nets}
+        x_start = bar_left + 4.6 - (CELL_X - UNIT) / 2
+        for channel in channels:
+            channel.names = channel.nets()
+            channel.pins = []
 
-    # rows bottom up
-    y = 0.6
-    for kind, entries, gates, drains in rows:
-        y = gates.place(y) + 1.0
-        y_row = y
-        x = x_start
-        tallest = 0.0
-        for entry in entries:
-            if entry == "tap":
-                tap = ptap if kind == "nmos" else ntap
-                tx0, ty0, tx1, ty1 = box(tap, ACTIV)
-                cell.add(gdstk.Reference(tap, (x - tx0, y_row - ty0)))
-                mx0, my0, mx1, my1 = box(tap, METAL[1])
-                cx, cy = x - tx0 + (mx0 + mx1) / 2, y_row - ty0 + (my0 + my1) / 2
-                via(cell, 1, cx, cy)
-                drains.pins.append(("VSS" if kind == "nmos" else "VDD", cx, cy))
-                x += (tx1 - tx0) + 0.9
-                tallest = max(tallest, ty1 - ty0)
-                continue
-            name, left, gate, right = entry
-            base = name.split(".")[1].split("/")[0]
-            w, l = micron(sizes[base]["w"]), micron(sizes[base]["l"])
-            if "/" in name:
-                w = w / 2
-            mos = device("nmos" if kind == "nmos" else "pmos", w, l)
-            x = draw_mos(cell, mos, x, y_row, kind, w, l, left, gate, right, channels, gates, drains) + 0.9
-            tallest = max(tallest, w)
-        if kind == "pmos":
-            rect(cell, NWELL, x_start - 0.6, y_row - 0.6, x - 0.3, y_row + tallest + 0.6)
-        y = drains.place(y_row + tallest + 1.0) + 0.6
+        # rows bottom up
+        y = 0.6
+        for kind, entries, gates, drains in rows:
+            y = gates.place(y) + 1.0
+            y_row = y
+            x = x_start
+            tallest = 0.0
+            for entry in entries:
+                if entry == "tap":
+                    tap = ptap if kind == "nmos" else ntap
+                    tx0, ty0, tx1, ty1 = box(tap, ACTIV)
+                    cell.add(gdstk.Reference(tap, (x - tx0, y_row - ty0)))
+                    mx0, my0, mx1, my1 = box(tap, METAL[1])
+                    cx, cy = x - tx0 + (mx0 + mx1) / 2, y_row - ty0 + (my0 + my1) / 2
+                    via(cell, 1, cx, cy)
+                    drains.pins.append(("VSS" if kind == "nmos" else "VDD", cx, cy))
+                    x += (tx1 - tx0) + 0.9
+                    tallest = max(tallest, ty1 - ty0)
+                    continue
+                name, left, gate, right = entry
+                base = name.split(".")[1].split("/")[0]
+                w, l = micron(sizes[base]["w"]), micron(sizes[base]["l"])
+                if "/" in name:
+                    w = w / 2
+                mos = device("nmos" if kind == "nmos" else "pmos", w, l)
+                x = draw_mos(cell, mos, x, y_row, kind, w, l, left, gate, right, channels, gates, drains) + 0.9
+                tallest = max(tallest, w)
+            if kind == "pmos":
+                rect(cell, NWELL, x_start - 0.6, y_row - 0.6, x - 0.3, y_row + tallest + 0.6)
+            y = drains.place(y_row + tallest + 1.0) + 0.6
 
-    # capacitor array
-    y = plates.place(y)
-    big = pcell("cmim", w=fmt(UNIT), l=fmt(UNIT))
-    small_size = micron(sizes["XC_AP1"]["w"])
-    small = pcell("cmim", w=fmt(small_size), l=fmt(small_size))
-    library.add(big, small)
-    x0 = x_start
-    y0 = y + 1.0 + 0.6 + UNIT / 2
-    offsets = [-0.9, -0.3, 0.3, 0.9]
+        # capacitor array
+        y = plates.place(y)
+        big = pcell("cmim", w=fmt(UNIT), l=fmt(UNIT))
+        small_size = micron(sizes["XC_AP1"]["w"])
+        small = pcell("cmim", w=fmt(small_size), l=fmt(small_size))
+        for unit in (big, small):
+            if unit not in library.cells:
+                library.add(unit)
+        x0 = x_start
+        y0 = y + 1.0 + 0.6 + UNIT / 2
+        offsets = [-0.9, -0.3, 0.3, 0.9]
 
-    def centre(row, column):
-        return x0 + (column + 0.5) * CELL_X, y0 + row * CELL_Y
+        def centre(row, column):
+            return x0 + (column + 0.5) * CELL_X, y0 + row * CELL_Y
 
-    # one summing node track in each gap between rows, sn in the odd gaps and sp in the even ones
-    gaps = {gap: (centre(gap - 1, 0)[1] + centre(gap, 0)[1]) / 2 for gap in range(1, 6)}
-    reach = {gap: [] for gap in gaps}
-    bar_right = centre(0, 5)[0] + UNIT / 2 + 4.6
-    ends = {"sp": bar_left, "sn": bar_right}
+        # one summing node track in each gap between rows, sn in the odd gaps and sp in the even ones
+        gaps = {gap: (centre(gap - 1, 0)[1] + centre(gap, 0)[1]) / 2 for gap in range(1, 6)}
+        reach = {gap: [] for gap in gaps}
+        bar_right = centre(0, 5)[0] + UNIT / 2 + 4.6
+        ends = {"sp": bar_left, "sn": bar_right}
 
-    for row in range(6):
-        for column in range(6):
-            core = 1 <= row <= 4 and 1 <= column <= 4
-            if core:
-                name, plate, node = CORE[row - 1][column - 1]
-                unit = small if name.startswith(("XC_A", "XC_B")) or (name == "dummy") else big
-                size = small_size if unit is small else UNIT
-                offset = offsets[row - 1]
-            else:
-                name, plate, node, unit, size = "dummy", "VSS", None, big, UNIT
-                offset = 0.0 if column in (0, 5) else 1.5
-            cx, cy = centre(row, column)
-            cell.add(gdstk.Reference(unit, (cx - size / 2, cy - size / 2)))
+        for row in range(6):
+            for column in range(6):
+                core = 1 <= row <= 4 and 1 <= column <= 4
+                if core:
+                    name, plate, node = CORE[row - 1][column - 1]
+                    unit = small if name.startswith(("XC_A", "XC_B")) or (name == "dummy") else big
+                    size = small_size if unit is small else UNIT
+                    offset = offsets[row - 1]
+                else:
+                    name, plate, node, unit, size = "dummy", "VSS", None, big, UNIT
+                    offset = 0.0 if column in (0, 5) else 1.5
+                cx, cy = centre(row, column)
+                cell.add(gdstk.Reference(unit, (cx - size / 2, cy - size / 2)))
 
-            # bottom plate down to the plate channel
-            px, py = cx + offset, cy - size / 2 - 0.3
-            stack(cell, px, py, 2, 5)
-            plates.pins.append((plate, px, py))
+                # bottom plate down to the plate channel
+                px, py = cx + offset, cy - size / 2 - 0.3
+                stack(cell, px, py, 2, 5)
+                plates.pins.append((plate, px, py))
 
-            if node:
-                # top plate to the summing node track over or under it
-                gap = row if (row % 2 == 0) == (node == "sp") else row + 1
-                toward = 1 if gap > row else -1
-                # the strap covers a small unit's whole pad, which alone is narrower than the metal's minimum width
-                rect(cell, METAL[6], cx - TM1 / 2, cy - toward * (size / 2 - 0.2), cx + TM1 / 2, gaps[gap])
-                reach[gap].append(cx)
-                continue
+                if node:
+                    # top plate to the summing node track over or under it
+                    gap = row if (row % 2 == 0) == (node == "sp") else row + 1
+                    toward = 1 if gap > row else -1
+                    # the strap covers a small unit's whole pad, which alone is narrower than the metal's minimum width
+                    rect(cell, METAL[6], cx - TM1 / 2, cy - toward * (size / 2 - 0.2), cx + TM1 / 2, gaps[gap])
+                    reach[gap].append(cx)
+                    continue
 
-            # a dummy's top plate is shorted to its bottom plate on the outer side, away from the tracks
-            if column == 0:
-                dx, dy = -1, 0
-            elif column == 5:
-                dx, dy = 1, 0
-            elif row == 0:
-                dx, dy = 0, -1
-            elif row == 5:
-                dx, dy = 0, 1
-            else:
-                dx, dy = (-1 if column <= 2 else 1), 0
-            edge_x, edge_y = cx + dx * size / 2, cy + dy * size / 2
-            vx, vy = edge_x + dx * 1.0, edge_y + dy * 1.0
-            rect(cell, METAL[6], cx - TM1 / 2 if dx == 0 else cx - dx * (size / 2 - 0.2),
-                 cy - TM1 / 2 if dy == 0 else cy - dy * (size / 2 - 0.2),
-                 cx + TM1 / 2 if dx == 0 else vx + dx * 0.63, cy + TM1 / 2 if dy == 0 else vy + dy * 0.63)
-            rect(cell, METAL[5], cx - 0.4 if dx == 0 else edge_x, cy - 0.4 if dy == 0 else edge_y,
-                 cx + 0.4 if dx == 0 else vx + dx * 0.4, cy + 0.4 if dy == 0 else vy + dy * 0.4)
-            square(cell, VIA[5], vx, vy, 0.42)
+                # a dummy's top plate is shorted to its bottom plate on the outer side, away from the tracks
+                if column == 0:
+                    dx, dy = -1, 0
+                elif column == 5:
+                    dx, dy = 1, 0
+                elif row == 0:
+                    dx, dy = 0, -1
+                elif row == 5:
+                    dx, dy = 0, 1
+                else:
+                    dx, dy = (-1 if column <= 2 else 1), 0
+                edge_x, edge_y = cx + dx * size / 2, cy + dy * size / 2
+                vx, vy = edge_x + dx * 1.0, edge_y + dy * 1.0
+                rect(cell, METAL[6], cx - TM1 / 2 if dx == 0 else cx - dx * (size / 2 - 0.2),
+                     cy - TM1 / 2 if dy == 0 else cy - dy * (size / 2 - 0.2),
+                     cx + TM1 / 2 if dx == 0 else vx + dx * 0.63, cy + TM1 / 2 if dy == 0 else vy + dy * 0.63)
+                rect(cell, METAL[5], cx - 0.4 if dx == 0 else edge_x, cy - 0.4 if dy == 0 else edge_y,
+                     cx + 0.4 if dx == 0 else vx + dx * 0.4, cy + 0.4 if dy == 0 else vy + dy * 0.4)
+                square(cell, VIA[5], vx, vy, 0.42)
 
-    # summing node tracks and their bars at the two sides
-    low = {"sp": [], "sn": []}
-    for gap, track in gaps.items():
-        node = "sn" if gap % 2 else "sp"
-        xs = reach[gap] + [ends[node]]
-        rect(cell, METAL[6], min(xs) - TM1 / 2, track - TM1 / 2, max(xs) + TM1 / 2, track + TM1 / 2)
-        low[node].append(track)
-    for channel in channels:
-        for node in ("sp", "sn"):
-            if node in channel.tracks:
-                track = channel.tracks[node]
-                stack(cell, ends[node], track, 3, 5)
-                square(cell, VIA[5], ends[node], track, 0.42)
-                square(cell, METAL[5], ends[node], track, 0.8)
-                low[node].append(track)
-    for node, ys in low.items():
-        rect(cell, METAL[6], ends[node] - TM1 / 2, min(ys) - TM1 / 2, ends[node] + TM1 / 2, max(ys) + TM1 / 2)
+        # summing node tracks and their bars at the two sides
+        low = {"sp": [], "sn": []}
+        for gap, track in gaps.items():
+            node = "sn" if gap % 2 else "sp"
+            xs = reach[gap] + [ends[node]]
+            rect(cell, METAL[6], min(xs) - TM1 / 2, track - TM1 / 2, max(xs) + TM1 / 2, track + TM1 / 2)
+            low[node].append(track)
+        for channel in channels:
+            for node in ("sp", "sn"):
+                if node in channel.tracks:
+                    track = channel.tracks[node]
+                    stack(cell, ends[node], track, 3, 5)
+                    square(cell, VIA[5], ends[node], track, 0.42)
+                    square(cell, METAL[5], ends[node], track, 0.8)
+                    low[node].append(track)
+        for node, ys in low.items():
+            rect(cell, METAL[6], ends[node] - TM1 / 2, min(ys) - TM1 / 2, ends[node] + TM1 / 2, max(ys) + TM1 / 2)
 
-    # channel wiring
-    anchors = {net: spine.x for net, spine in spines.items()} | ends
-    for channel in channels:
-        channel.draw(cell, anchors)
-        for net, track in channel.tracks.items():
-            if net in spines:
-                via(cell, 3, spines[net].x, track)
-                spines[net].ys.append(track)
+        # channel wiring
+        anchors = {net: spine.x for net, spine in spines.items()} | ends
+        for channel in channels:
+            channel.draw(cell, anchors)
+            for net, track in channel.tracks.items():
+                if net in spines:
+                    via(cell, 3, spines[net].x, track)
+                    spines[net].ys.append(track)
+        for net, spine in spines.items():
+            low = 0.0 if net in left_nets else min(spine.ys) - 0.3
+            rect(cell, METAL[4], spine.x - TRACK / 2, low, spine.x + TRACK / 2, max(spine.ys) + 0.3)
+        return spines, channels
+
+    # nets inside the slice get their vertical wire over their own pins, found from a first drawing
+    spines, channels = lay(gdstk.Cell("draft"), {})
+    local = {}
+    taken = []
+    wanted = {}
     for net, spine in spines.items():
-        low = 0.0 if net in SLICE_PORTS else min(spine.ys)
-        rect(cell, METAL[4], spine.x - TRACK / 2, low - 0.15 * (low > 0), spine.x + TRACK / 2, max(spine.ys) + 0.15)
-    return cell, spines
+        if net in SLICE_PORTS and net not in LOCAL_PORTS:
+            continue
+        xs = sorted(x for c in channels for n, x, _ in c.pins if n == net)
+        ys = [c.tracks[net] for c in channels if net in c.tracks]
+        wanted[net] = (xs[len(xs) // 2], min(ys) - 0.6, max(ys) + 0.6)
+    for net, (x, low, high) in sorted(wanted.items(), key=lambda item: item[1][0]):
+        for step in range(200):
+            candidate = x + (step + 1) // 2 * PITCH * (1 if step % 2 else -1)
+            if all(abs(candidate - other) >= PITCH or high < other_low or low > other_high
+                   for other, other_low, other_high in taken):
+                break
+        local[net] = candidate
+        taken.append((candidate, low, high))
+    spines, channels = lay(cell, local)
+    return cell, spines, channels
 
 
 def build(path):
     library = gdstk.Library("quantizer", unit=1e-6, precision=1e-9)
-    slice_cell, spines = build_slice(library)
+    slice_cell, spines, channels = build_slice(library)
     top = gdstk.Cell("quantizer")
     library.add(top)
     width = max(x for x, _ in slice_cell.bounding_box()) + 3.0
-
-    # shared buses under the slices
-    shared = ["VSS", "VDD", "UP", "UN", "X1P", "X1N", "X2P", "X2N", "VREFP", "VREFN", "VCM", "VCMI",
-              "p1d", "p1db", "p2", "p2b", "pc", "pcb"]
-    bus_y = {net: -1.5 - index * PITCH for index, net in enumerate(shared)}
-    bottom = min(bus_y.values()) - 1.5
     gates = [("p2", "p2b", "p2", "p2b"), ("p2", "p2b", "p2b", "p2"), ("p2b", "p2", "p2", "p2b"), ("p2b", "p2", "p2b", "p2")]
+
+    # shared buses under the slices, and the strobes on metal5 across them at the comparators
+    shared = ["VSS", "VDD", "UP", "UN", "X1P", "X1N", "X2P", "X2N", "VREFP", "VREFN", "VCM", "VCMI",
+              "p1d", "p1db", "p2", "p2b"]
+    bus_y = {net: -1.5 - index * PITCH for index, net in enumerate(shared)}
+    strobe_y = {net: next(c.tracks[net] for c in channels if c.name == "gate2") for net in ("pc", "pcb")}
     for index, tie in enumerate(gates):
         x = index * width
         top.add(gdstk.Reference(slice_cell, (x, 0)))
@@ -533,17 +570,22 @@ def build(path):
         for net in SLICE_PORTS:
             spine_x = x + spines[net].x
             if net == "T":
-                rect(top, METAL[4], spine_x - TRACK / 2, bottom, spine_x + TRACK / 2, 0.0)
-                square(top, METAL[4], spine_x, bottom + 0.3, 0.6)
-                label(top, 4, spine_x, bottom + 0.3, f"T{index}")
-                continue
-            target = bus_y[local.get(net, net)]
-            rect(top, METAL[4], spine_x - TRACK / 2, target - 0.15, spine_x + TRACK / 2, 0.0)
-            via(top, 3, spine_x, target)
+                y = min(spines[net].ys)
+                square(top, METAL[4], spine_x, y, 0.3)
+                label(top, 4, spine_x, y, f"T{index}")
+            elif net in strobe_y:
+                via(top, 4, spine_x, strobe_y[net])
+            else:
+                target = bus_y[local.get(net, net)]
+                rect(top, METAL[4], spine_x - TRACK / 2, target - 0.15, spine_x + TRACK / 2, 0.0)
+                via(top, 3, spine_x, target)
     left, right = -1.0, 3 * width + max(s.x for s in spines.values()) + 0.5
     for net, y in bus_y.items():
         rect(top, METAL[3], left, y - TRACK / 2, right, y + TRACK / 2)
         label(top, 3, left + 0.3, y, net)
+    for net, y in strobe_y.items():
+        rect(top, METAL[5], left, y - TRACK / 2, right, y + TRACK / 2)
+        label(top, 5, left + 0.3, y, net)
 
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))
