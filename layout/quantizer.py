@@ -198,48 +198,49 @@ LATCH_N = [
     "tap",
     ("xsum.XN_TOP_P", "VCMI", "p2", "sp"),
     "tap",
+    ("xcmp.XNSTART", "start", "pc", "VSS"),
     ("xsr.XNOUT", "T", "qb", "VSS"),
-    ("xsr.XNQB2", "qb", "q", "VSS"),
+    "tap",
+    ("xsr.XNQB2", "VSS", "q", "qb"),
     ("xsr.XNQB1", "qb", "outp", "gateqb"),
     ("xsr.XNQB3", "gateqb", "pc", "VSS"),
     "tap",
+    ("xcmp.XCLEARDP", "drainp", "pcb", "VSS"),
+    ("xcmp.XCLEARP", "VSS", "pcb", "outp"),
+    ("xcmp.XLOWERN", "outn", "outp", "VSS"),
+    "axis",
+    ("xcmp.XLOWERP", "VSS", "outn", "outp"),
+    ("xcmp.XCLEARN", "outn", "pcb", "VSS"),
+    ("xcmp.XCLEARDN", "VSS", "pcb", "drainn"),
+    "tap",
     ("xsr.XNQ3", "VSS", "pc", "gateq"),
     ("xsr.XNQ1", "gateq", "outn", "q"),
-    ("xsr.XNQ2", "VSS", "qb", "q"),
-    "tap",
-    ("xcmp.XCLEARP", "outp", "pcb", "VSS"),
-    ("xcmp.XLOWERN", "outn", "outp", "VSS"),
-    ("xcmp.XLOWERP", "VSS", "outn", "outp"),
-    ("xcmp.XCLEARN", "VSS", "pcb", "outn"),
-    "tap",
-    ("xcmp.XCLEARDP", "drainp", "pcb", "VSS"),
-    ("xcmp.XCLEARDN", "VSS", "pcb", "drainn"),
-    ("xcmp.XNSTART", "start", "pc", "VSS"),
+    ("xsr.XNQ2", "q", "qb", "VSS"),
     "tap",
     ("xsum.XN_TOP_N", "sn", "p2", "VCMI"),
     "tap",
 ]
 LATCH_P = [
     "tap",
-    ("xsr.XPOUT", "T", "qb", "VDD"),
-    ("xsr.XPQB1", "stackqb", "outp", "VDD"),
-    ("xsr.XPQB3", "VDD", "pc", "stackqb"),
-    ("xsr.XPQB2", "stackqb", "q", "qb"),
-    "tap",
-    ("xsr.XPQ2", "q", "qb", "stackq"),
-    ("xsr.XPQ3", "stackq", "pc", "VDD"),
-    ("xsr.XPQ1", "VDD", "outn", "stackq"),
-    "tap",
-    ("xcmp.XPSTART", "start", "pc", "VDD"),
-    ("xcmp.XUPPERN", "outn", "outp", "drainp"),
-    "tap",
     ("xcmp.XTAIL", "VDD", "start", "tail"),
+    ("xcmp.XPSTART", "start", "pc", "VDD"),
+    ("xsr.XPOUT", "T", "qb", "VDD"),
+    "tap",
+    ("xsr.XPQB2", "qb", "q", "stackqb"),
+    ("xsr.XPQB3", "stackqb", "pc", "VDD"),
+    ("xsr.XPQB1", "VDD", "outp", "stackqb"),
+    "tap",
+    ("xcmp.XUPPERN", "outn", "outp", "drainp"),
     ("xcmp.XINP/a", "drainp", "sp", "tail"),
     ("xcmp.XINN/a", "tail", "sn", "drainn"),
+    "axis",
     ("xcmp.XINN/b", "drainn", "sn", "tail"),
     ("xcmp.XINP/b", "tail", "sp", "drainp"),
-    "tap",
     ("xcmp.XUPPERP", "drainn", "outn", "outp"),
+    "tap",
+    ("xsr.XPQ1", "stackq", "outn", "VDD"),
+    ("xsr.XPQ3", "VDD", "pc", "stackq"),
+    ("xsr.XPQ2", "stackq", "qb", "q"),
     "tap",
 ]
 SUMMER_N = [
@@ -289,6 +290,7 @@ SUMMER_P = [
     ("xsum.XP_TRACK_UN", "plate_un", "p1db", "UN"),
     "tap",
 ]
+PAIRS = [("outp", "outn"), ("drainp", "drainn"), ("qb", "q")]
 ROWS = [("nmos", SUMMER_N), ("pmos", SUMMER_P), ("nmos", LATCH_N), ("pmos", LATCH_P)]
 
 # capacitor array, bottom row first; the core is point-symmetric about its centre and the ring is dummies
@@ -354,7 +356,7 @@ def build_slice(library):
     ntap = pcell("ntap1", w="1u", l="0.78u")
     library.add(ptap, ntap)
 
-    def lay(cell, local):
+    def lay(cell, local, align):
         # channels: gate channel under each row, source and drain channel over it, and the plate channel
         channels = []
         rows = []
@@ -368,6 +370,8 @@ def build_slice(library):
         # pins of each channel, first by net alone
         for kind, entries, gates, drains in rows:
             for entry in entries:
+                if entry == "axis":
+                    continue
                 if entry == "tap":
                     drains.pins.append(("VSS" if kind == "nmos" else "VDD", 0.0, 0.0))
                     continue
@@ -385,7 +389,8 @@ def build_slice(library):
             for net in channel.nets():
                 seen.setdefault(net, set()).add(channel.name)
         plates.pins.append(("VSS", 0, 0))
-        left_nets = [n for n in ORDER if n in SLICE_PORTS and n not in LOCAL_PORTS]
+        # plate nets pass the comparator rows, so they keep to the side with the ports
+        left_nets = [n for n in ORDER if (n in SLICE_PORTS and n not in LOCAL_PORTS) or n.startswith("plate_")]
         local_nets = [n for n in ORDER if n not in left_nets and n not in ("sp", "sn")
                       and (len(seen.get(n, ())) > 1 or n in LOCAL_PORTS)]
         spines = {net: Spine(net, 0.6 + index * PITCH) for index, net in enumerate(left_nets)}
@@ -396,14 +401,18 @@ def build_slice(library):
             channel.names = channel.nets()
             channel.pins = []
 
-        # rows bottom up
+        # rows bottom up, the comparator's two rows on one axis
         y = 0.6
-        for kind, entries, gates, drains in rows:
+        axes = {}
+        for index, (kind, entries, gates, drains) in enumerate(rows):
             y = gates.place(y) + 1.0
             y_row = y
-            x = x_start
+            x = x_start + align.get(index, 0.0)
             tallest = 0.0
             for entry in entries:
+                if entry == "axis":
+                    axes[index] = x - 0.45
+                    continue
                 if entry == "tap":
                     tap = ptap if kind == "nmos" else ntap
                     tx0, ty0, tx1, ty1 = box(tap, ACTIV)
@@ -424,7 +433,7 @@ def build_slice(library):
                 x = draw_mos(cell, mos, x, y_row, kind, w, l, left, gate, right, channels, gates, drains) + 0.9
                 tallest = max(tallest, w)
             if kind == "pmos":
-                rect(cell, NWELL, x_start - 0.6, y_row - 0.6, x - 0.3, y_row + tallest + 0.6)
+                rect(cell, NWELL, x_start + align.get(index, 0.0) - 0.6, y_row - 0.6, x - 0.3, y_row + tallest + 0.6)
             y = drains.place(y_row + tallest + 1.0) + 0.6
 
         # capacitor array
@@ -525,19 +534,34 @@ def build_slice(library):
         for net, spine in spines.items():
             low = 0.0 if net in left_nets else min(spine.ys) - 0.3
             rect(cell, METAL[4], spine.x - TRACK / 2, low, spine.x + TRACK / 2, max(spine.ys) + 0.3)
-        return spines, channels
+        return spines, channels, axes
 
-    # nets inside the slice get their vertical wire over their own pins, found from a first drawing
-    spines, channels = lay(gdstk.Cell("draft"), {})
+    # nets inside the slice get their vertical wire over their own pins, found from drafts
+    _, _, axes = lay(gdstk.Cell("draft"), {}, {})
+    align = {index: max(axes.values()) - x for index, x in axes.items()}
+    spines, channels, axes = lay(gdstk.Cell("draft"), {}, align)
+    axis = max(axes.values())
     local = {}
     taken = []
     wanted = {}
     for net, spine in spines.items():
-        if net in SLICE_PORTS and net not in LOCAL_PORTS:
+        if (net in SLICE_PORTS and net not in LOCAL_PORTS) or net.startswith("plate_"):
             continue
         xs = sorted(x for c in channels for n, x, _ in c.pins if n == net)
         ys = [c.tracks[net] for c in channels if net in c.tracks]
         wanted[net] = (xs[len(xs) // 2], min(ys) - 0.6, max(ys) + 0.6)
+    # the comparator's differential nets mirror each other about the axis
+    for pair in PAIRS:
+        low, high = min(wanted[n][1] for n in pair), max(wanted[n][2] for n in pair)
+        distance = (axis - wanted[pair[0]][0] + wanted[pair[1]][0] - axis) / 2
+        distance = max(distance, PITCH / 2)
+        while not all(abs(axis + distance - other) >= PITCH or high < other_low or low > other_high
+                      for other, other_low, other_high in taken):
+            distance += PITCH
+        for sign, net in zip((-1, 1), pair):
+            local[net] = axis + sign * distance
+            taken.append((local[net], low, high))
+            del wanted[net]
     for net, (x, low, high) in sorted(wanted.items(), key=lambda item: item[1][0]):
         for step in range(200):
             candidate = x + (step + 1) // 2 * PITCH * (1 if step % 2 else -1)
@@ -546,7 +570,7 @@ def build_slice(library):
                 break
         local[net] = candidate
         taken.append((candidate, low, high))
-    spines, channels = lay(cell, local)
+    spines, channels, _ = lay(cell, local, align)
     return cell, spines, channels
 
 
