@@ -150,12 +150,16 @@ class Channel:
 
     def place(self, y):
         # the summing nodes keep two empty tracks from their neighbours, against coupled kickback
+        # and two phases never run side by side
         self.y = y
         slot = 0
+        previous = None
         for net in self.names:
             slot += 2 if net == "sn" and slot else 0
+            slot += 1 if net in PHASES and previous in PHASES else 0
             self.tracks[net] = y + 0.45 + slot * PITCH
             slot += 3 if net == "sp" else 1
+            previous = net
         return y + 0.3 + PITCH * slot
 
     def draw(self, cell, spines):
@@ -186,7 +190,15 @@ SLICE_PORTS = ["UP", "UN", "X1P", "X1N", "X2P", "X2N", "VREFP", "VREFN", "GA", "
 INNER = ["plate_up", "plate_x1p", "plate_x2p", "plate_ap", "plate_bp",
          "plate_un", "plate_x1n", "plate_x2n", "plate_an", "plate_bn",
          "outp", "outn", "drainp", "drainn", "start", "tail", "q", "qb", "stackq", "stackqb", "gateq", "gateqb"]
-ORDER = ["sp"] + SLICE_PORTS + INNER + ["sn"]
+# wire order across the side and in every channel: quiet nets between the phases, which swing in opposite senses
+ORDER = ["sp", "UP", "UN", "X1P", "X1N", "X2P", "X2N", "VREFP",
+         "plate_up", "plate_x1p", "plate_x2p", "plate_ap", "plate_bp", "VCM",
+         "plate_un", "plate_x1n", "plate_x2n", "plate_an", "plate_bn", "VREFN",
+         "p1d", "VDD", "p1db", "VCMI", "p2", "VSS", "p2b", "GA", "GAB", "GB", "GBB",
+         "pc", "T", "pcb", "outp", "outn", "drainp", "drainn", "start", "tail", "q", "qb",
+         "stackq", "stackqb", "gateq", "gateqb", "sn"]
+SIDE_PITCH = 0.9
+PHASES = {"p1d", "p1db", "p2", "p2b", "GA", "GAB", "GB", "GBB", "pc", "pcb"}
 
 
 def net_order(net):
@@ -393,8 +405,13 @@ def build_slice(library):
         left_nets = [n for n in ORDER if (n in SLICE_PORTS and n not in LOCAL_PORTS) or n.startswith("plate_")]
         local_nets = [n for n in ORDER if n not in left_nets and n not in ("sp", "sn")
                       and (len(seen.get(n, ())) > 1 or n in LOCAL_PORTS)]
-        spines = {net: Spine(net, 0.6 + index * PITCH) for index, net in enumerate(left_nets)}
-        bar_left = 0.6 + len(left_nets) * PITCH + 1.5
+        spines = {}
+        x = 0.6
+        for index, net in enumerate(left_nets):
+            x += SIDE_PITCH if index and net in PHASES and left_nets[index - 1] in PHASES else 0.0
+            spines[net] = Spine(net, x)
+            x += SIDE_PITCH
+        bar_left = x + 1.5
         spines |= {net: Spine(net, local.get(net, bar_left)) for net in local_nets}
         x_start = bar_left + 4.6 - (CELL_X - UNIT) / 2
         for channel in channels:
@@ -583,10 +600,11 @@ def build(path):
     gates = [("p2", "p2b", "p2", "p2b"), ("p2", "p2b", "p2b", "p2"), ("p2b", "p2", "p2", "p2b"), ("p2b", "p2", "p2b", "p2")]
 
     # shared buses under the slices, and the strobes on metal5 across them at the comparators
-    shared = ["VSS", "VDD", "UP", "UN", "X1P", "X1N", "X2P", "X2N", "VREFP", "VREFN", "VCM", "VCMI",
-              "p1d", "p1db", "p2", "p2b"]
-    bus_y = {net: -1.5 - index * PITCH for index, net in enumerate(shared)}
-    strobe_y = {net: next(c.tracks[net] for c in channels if c.name == "gate2") for net in ("pc", "pcb")}
+    shared = ["UP", "UN", "X1P", "X1N", "X2P", "X2N", "VREFP", "VCM", "VREFN",
+              "p1d", "VDD", "p1db", "VCMI", "p2", "VSS", "p2b"]
+    bus_y = {net: -1.5 - index * SIDE_PITCH for index, net in enumerate(shared)}
+    strobe_y = {"pc": next(c.tracks["pc"] for c in channels if c.name == "gate3"),
+                "pcb": next(c.tracks["pcb"] for c in channels if c.name == "gate2")}
     for index, tie in enumerate(gates):
         x = index * width
         top.add(gdstk.Reference(slice_cell, (x, 0)))
