@@ -150,13 +150,13 @@ class Channel:
 
     def place(self, y):
         # the summing nodes keep two empty tracks from their neighbours, against coupled kickback
-        # and two phases never run side by side
+        # and two phases or two inputs never run side by side
         self.y = y
         slot = 0
         previous = None
         for net in self.names:
             slot += 2 if net == "sn" and slot else 0
-            slot += 1 if net in PHASES and previous in PHASES else 0
+            slot += 1 if net in APART and previous in APART else 0
             self.tracks[net] = y + 0.45 + slot * PITCH
             slot += 3 if net == "sp" else 1
             previous = net
@@ -199,6 +199,7 @@ ORDER = ["sp", "UP", "UN", "X1P", "X1N", "X2P", "X2N", "VREFP",
          "stackq", "stackqb", "gateq", "gateqb", "sn"]
 SIDE_PITCH = 0.9
 PHASES = {"p1d", "p1db", "p2", "p2b", "GA", "GAB", "GB", "GBB", "pc", "pcb"}
+APART = PHASES | {"UP", "UN", "X1P", "X1N", "X2P", "X2N"}
 
 
 def net_order(net):
@@ -408,7 +409,7 @@ def build_slice(library):
         spines = {}
         x = 0.6
         for index, net in enumerate(left_nets):
-            x += SIDE_PITCH if index and net in PHASES and left_nets[index - 1] in PHASES else 0.0
+            x += SIDE_PITCH if index and net in APART and left_nets[index - 1] in APART else 0.0
             spines[net] = Spine(net, x)
             x += SIDE_PITCH
         bar_left = x + 1.5
@@ -602,7 +603,12 @@ def build(path):
     # shared buses under the slices, and the strobes on metal5 across them at the comparators
     shared = ["UP", "UN", "X1P", "X1N", "X2P", "X2N", "VREFP", "VCM", "VREFN",
               "p1d", "VDD", "p1db", "VCMI", "p2", "VSS", "p2b"]
-    bus_y = {net: -1.5 - index * SIDE_PITCH for index, net in enumerate(shared)}
+    bus_y = {}
+    y = -1.5
+    for index, net in enumerate(shared):
+        y -= SIDE_PITCH if index and net in APART and shared[index - 1] in APART else 0.0
+        bus_y[net] = y
+        y -= SIDE_PITCH
     strobe_y = {"pc": next(c.tracks["pc"] for c in channels if c.name == "gate3"),
                 "pcb": next(c.tracks["pcb"] for c in channels if c.name == "gate2")}
     for index, tie in enumerate(gates):
