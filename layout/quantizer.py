@@ -1,4 +1,3 @@
-import hashlib
 import json
 import os
 import re
@@ -98,7 +97,7 @@ def micron(text):
     return float(text.rstrip("u"))
 
 
-def fmt(value):
+def as_microns(value):
     return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
 
 
@@ -112,9 +111,8 @@ def square(cell, layer, x, y, size):
 
 
 def via(cell, level, x, y):
-    """A via from metal level to level + 1 with its landing pads."""
     square(cell, VIA[level], x, y, 0.19)
-    square(cell, METAL[level], x, y, 0.3 if level > 1 else 0.3)
+    square(cell, METAL[level], x, y, 0.3)
     square(cell, METAL[level + 1], x, y, 0.3)
 
 
@@ -135,15 +133,13 @@ PITCH = 0.6
 STUB = 0.2
 
 
+# a channel holds one metal3 track for each net, fed by metal2 stubs from the pins
 class Channel:
-    """Horizontal metal3 tracks, one for each net, fed by metal2 stubs."""
-
     def __init__(self, name):
         self.name = name
         self.pins = []
         self.tracks = {}
         self.names = []
-        self.y = None
 
     def nets(self):
         return sorted({net for net, _, _ in self.pins}, key=net_order)
@@ -151,7 +147,6 @@ class Channel:
     def place(self, y):
         # the summing nodes keep two empty tracks from their neighbours, against coupled kickback
         # and two phases or two inputs never run side by side
-        self.y = y
         slot = 0
         previous = None
         for net in self.names:
@@ -182,7 +177,7 @@ class Spine:
         self.ys = []
 
 
-# slice netlist as drawn
+# slice nets
 # ports that stay local and meet the level above over the slice, because their loads are timed
 LOCAL_PORTS = ["pc", "pcb", "T"]
 SLICE_PORTS = ["UP", "UN", "X1P", "X1N", "X2P", "X2N", "VREFP", "VREFN", "GA", "GAB", "GB", "GBB", "VCM", "VCMI",
@@ -206,7 +201,8 @@ def net_order(net):
     return ORDER.index(net)
 
 
-# rows as (instance, left, gate, right); "tap" places a substrate or well tie
+# device rows, each entry an instance with its left diffusion, gate and right diffusion, or a tie
+# the input pair is drawn as two halves of each device (a and b), in the order a b b a
 LATCH_N = [
     "tap",
     ("xsum.XN_TOP_P", "VCMI", "p2", "sp"),
@@ -306,8 +302,8 @@ SUMMER_P = [
 PAIRS = [("outp", "outn"), ("drainp", "drainn"), ("qb", "q")]
 ROWS = [("nmos", SUMMER_N), ("pmos", SUMMER_P), ("nmos", LATCH_N), ("pmos", LATCH_P)]
 
-# capacitor array, bottom row first; the core is point-symmetric about its centre and the ring is dummies
-# a core entry is (instance, plate net, summing node)
+# summing capacitors, bottom row first, with each entry an instance, its plate net and its summing node
+# every unit of the core has its partner point-symmetric about the centre, and a ring of dummies surrounds it
 CORE = [
     [("XC_X1N1", "plate_x1n", "sn"), ("XC_X2N", "plate_x2n", "sn"), ("XC_UN", "plate_un", "sn"), ("XC_X1P2", "plate_x1p", "sp")],
     [("dummy", "VSS", None), ("XC_AN1", "plate_an", "sn"), ("XC_AP1", "plate_ap", "sp"), ("XC_BN", "plate_bn", "sn")],
@@ -326,7 +322,7 @@ def device_geometry(cell):
     return strips[0], strips[-1], poly, box(cell, ACTIV)
 
 
-def draw_mos(slice_cell, device, x, y, kind, w, l, left, gate, right, channels, below, above):
+def draw_mos(slice_cell, device, x, y, left, gate, right, below, above):
     geometry = device_geometry(device)
     (lx0, ly0, lx1, ly1), (rx0, ry0, rx1, ry1), (px0, py0, px1, py1), (ax0, ay0, ax1, ay1) = geometry
     slice_cell.add(gdstk.Reference(device, (x - ax0, y - ay0)))
@@ -361,7 +357,7 @@ def build_slice(library):
     def device(kind, w, l):
         key = (kind, w, l)
         if key not in devices:
-            devices[key] = pcell(kind, w=fmt(w), l=fmt(l), ng="1")
+            devices[key] = pcell(kind, w=as_microns(w), l=as_microns(l), ng="1")
             library.add(devices[key])
         return devices[key]
 
@@ -448,7 +444,7 @@ def build_slice(library):
                 if "/" in name:
                     w = w / 2
                 mos = device("nmos" if kind == "nmos" else "pmos", w, l)
-                x = draw_mos(cell, mos, x, y_row, kind, w, l, left, gate, right, channels, gates, drains) + 0.9
+                x = draw_mos(cell, mos, x, y_row, left, gate, right, gates, drains) + 0.9
                 tallest = max(tallest, w)
             if kind == "pmos":
                 rect(cell, NWELL, x_start + align.get(index, 0.0) - 0.6, y_row - 0.6, x - 0.3, y_row + tallest + 0.6)
@@ -456,9 +452,9 @@ def build_slice(library):
 
         # capacitor array
         y = plates.place(y)
-        big = pcell("cmim", w=fmt(UNIT), l=fmt(UNIT))
+        big = pcell("cmim", w=as_microns(UNIT), l=as_microns(UNIT))
         small_size = micron(sizes["XC_AP1"]["w"])
-        small = pcell("cmim", w=fmt(small_size), l=fmt(small_size))
+        small = pcell("cmim", w=as_microns(small_size), l=as_microns(small_size))
         for unit in (big, small):
             if unit not in library.cells:
                 library.add(unit)
@@ -480,8 +476,8 @@ def build_slice(library):
                 core = 1 <= row <= 4 and 1 <= column <= 4
                 if core:
                     name, plate, node = CORE[row - 1][column - 1]
-                    unit = small if name.startswith(("XC_A", "XC_B")) or (name == "dummy") else big
-                    size = small_size if unit is small else UNIT
+                    size = micron(sizes[name]["w"]) if name in sizes else small_size
+                    unit = small if size == small_size else big
                     offset = offsets[row - 1]
                 else:
                     name, plate, node, unit, size = "dummy", "VSS", None, big, UNIT
@@ -598,6 +594,7 @@ def build(path):
     top = gdstk.Cell("quantizer")
     library.add(top)
     width = max(x for x, _ in slice_cell.bounding_box()) + 3.0
+    # threshold gates of each slice, as in the schematic
     gates = [("p2", "p2b", "p2", "p2b"), ("p2", "p2b", "p2b", "p2"), ("p2b", "p2", "p2", "p2b"), ("p2b", "p2", "p2b", "p2")]
 
     # shared buses under the slices, and the strobes on metal5 across them at the comparators
@@ -614,7 +611,7 @@ def build(path):
     for index, tie in enumerate(gates):
         x = index * width
         top.add(gdstk.Reference(slice_cell, (x, 0)))
-        local = dict(zip(("GA", "GAB", "GB", "GBB"), tie))
+        ties = dict(zip(("GA", "GAB", "GB", "GBB"), tie))
         for net in SLICE_PORTS:
             spine_x = x + spines[net].x
             if net == "T":
@@ -624,7 +621,7 @@ def build(path):
             elif net in strobe_y:
                 via(top, 4, spine_x, strobe_y[net])
             else:
-                target = bus_y[local.get(net, net)]
+                target = bus_y[ties.get(net, net)]
                 rect(top, METAL[4], spine_x - TRACK / 2, target - 0.15, spine_x + TRACK / 2, 0.0)
                 via(top, 3, spine_x, target)
     left, right = -1.0, 3 * width + max(s.x for s in spines.values()) + 0.5
