@@ -3,7 +3,7 @@ CONFIG := signoff/inumo.toml
 CORNER ?= tt
 DCIN ?= 0.0
 
-.PHONY: dc bench cost crossings tables limits pytest signoff pending test
+.PHONY: dc bench cost crossings layout tables limits pytest signoff pending test
 
 dc:
 	signoff sim $(CONFIG) dc --corner $(CORNER) --at dcin=$(DCIN)
@@ -35,6 +35,9 @@ tables:
 limits:
 	rsync -rl --exclude pending ../shared/lock/ .
 
+layout:
+	$(PYTHON) layout/quantizer.py build/layout/quantizer.gds
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -45,7 +48,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest
+test: pytest layout
 	status=0; \
 	signoff run $(CONFIG) || status=1; \
 	signoff run signoff/quantizer.toml || status=1; \
