@@ -50,18 +50,16 @@ Cw_x1n X1N VSS 15f
 Cw_x2p X2P VSS 15f
 Cw_x2n X2N VSS 15f
 
-* phase lines across the block
-Cw_p1d p1d VSS 30f
-Cw_p1db p1db VSS 30f
-Cw_p2 p2 VSS 30f
-Cw_p2b p2b VSS 30f
-* phase lines to one or two blocks
+* phase lines to the integrators and the dac
+* the quantizer's own wiring, 89 to 291 fF a phase line, comes with its extracted netlist
+Cw_p1d p1d VSS 10f
+Cw_p1db p1db VSS 10f
+Cw_p2 p2 VSS 10f
+Cw_p2b p2b VSS 10f
 Cw_p1 p1 VSS 10f
 Cw_p1b p1b VSS 10f
 Cw_p2d p2d VSS 10f
 Cw_p2db p2db VSS 10f
-Cw_pc pc VSS 10f
-Cw_pcb pcb VSS 10f
 Cw_p1r p1r VSS 10f
 Cw_p1rb p1rb VSS 10f
 Cw_p2r p2r VSS 10f

@@ -69,9 +69,33 @@ def deck(header, netlist, dcin, preset, reltol="1e-4", t0=0.0, state=None, cycle
              ".param " + " ".join(f"preset{k}={bit}" for k, bit in enumerate(preset))]
     text = "\n".join(lines + body[1:]) + "\n"
     text = text.replace("END_TIME", f"{stop_time(cycles) - t0 - 1e-9:.9e}")
+    if flat_quantizer(netlist):
+        text = flatten_probes(text)
     if t0 > 0:
         text = from_state(text, t0, state)
     return text
+
+
+def flat_quantizer(netlist):
+    """True where the netlist holds the extracted quantizer, whose inner nets are flat (xs0_sp)."""
+    text = Path(netlist).read_text(errors="replace")
+    for included in re.findall(r"^\.include\s+(\S+)", text, flags=re.M | re.I):
+        path = Path(included.strip("'\""))
+        if not path.is_absolute():
+            path = Path(netlist).parent / path
+        if path.exists() and path.stat().st_size < 50_000_000:
+            text += path.read_text(errors="replace")
+    flat = re.search(r"\bxs0_xsr_q\b", text) is not None
+    nested = re.search(r"^\s*\.subckt\s+slice\b", text, flags=re.M | re.I) is not None
+    if flat == nested:
+        raise BenchError(f"{netlist}: the quantizer is neither the schematic nor an extracted netlist")
+    return flat
+
+
+def flatten_probes(text):
+    """Probes and presets on the quantizer's inner nets, named as in its extracted netlist."""
+    text = re.sub(r"xquantizer\.xs(\d)\.xsr\.(qb?)\b", r"xquantizer.xs\1_xsr_\2", text)
+    return re.sub(r"xquantizer\.xs(\d)\.(s[pn])\b", r"xquantizer.xs\1_\2", text)
 
 
 def replace_once(text, pattern, new):
@@ -136,6 +160,7 @@ def read_waves(path):
     data = np.array(rows)
     if names is None or data.ndim != 2 or len(data) < 100:
         raise BenchError(f"{path}: unreadable waveforms")
+    names = [re.sub(r"xquantizer\.xs(\d)_(s[pn])\)", r"xquantizer.xs\1.\2)", name) for name in names]
     return {name: data[:, i] for i, name in enumerate(names)}
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from inumo import corners, dcmean, decisions, rawfile, sndr, stream
+from inumo import corners, dc_bench, dcmean, decisions, rawfile, sndr, stream
 from tests.cases import decisions as decision_cases
 from tests.cases import rawfiles, streams
 
@@ -220,3 +220,24 @@ def test_decisions_refuse_bad_input():
         decisions.wrong_decisions(np.full((2, 4), np.nan), [np.zeros((2, 4), dtype=bool)])
     with pytest.raises(decisions.DecisionError):
         decisions.wrong_decisions(np.ones((2, 4)), [np.zeros((2, 3), dtype=bool)])
+
+
+# dc bench probes on the schematic and the extracted quantizer
+
+def test_probes_follow_the_extracted_quantizer(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt slice UP UN T\n.ends slice\n.subckt quantizer UP UN T0\nxs0 UP UN T0 slice\n.ends\n")
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt quantizer UP UN T0\nX1 VDD xs0_xsr_q xs0_sp VDD sg13_lv_pmos w=1u l=0.13u\n.ends\n")
+    top = tmp_path / "top.spice"
+    top.write_text(f".include {flat}\n")
+    neither = tmp_path / "neither.spice"
+    neither.write_text(".subckt quantizer UP UN T0\n.ends\n")
+    assert not dc_bench.flat_quantizer(schematic)
+    assert dc_bench.flat_quantizer(flat)
+    assert dc_bench.flat_quantizer(top)
+    with pytest.raises(dc_bench.BenchError):
+        dc_bench.flat_quantizer(neither)
+    deck = "v(xdut.xquantizer.xs3.sn) Bpreset0 0 xdut.xquantizer.xs0.xsr.qb i=v(xdut.xquantizer.xs0.xsr.q)"
+    assert dc_bench.flatten_probes(deck) == ("v(xdut.xquantizer.xs3_sn) Bpreset0 0 xdut.xquantizer.xs0_xsr_qb "
+                                             "i=v(xdut.xquantizer.xs0_xsr_q)")
