@@ -9,8 +9,8 @@ ota1 loop gain under its switched-capacitor load
 * one configuration of ota1 with its load, loop breaks at the input gates and at the cmfb output
 .subckt ota1_harness VDD VDDLOAD VSS VCM VCMI VREFP VREFN IB1 USOURCE XSOURCE E0 E1 E2 E3
 + p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb p2r p2rb pc pcb rs rsb dm=0 cm=0
-XCORE gn gp OUTP OUTN ctrlcore IB1 VDD VSS ota1_core
-XCMFB OUTP OUTN ctrlcmfb VCM IB1 p1 p1b p2 p2b VDD VSS ota1_cmfb
+XCORE gn gp OUTP OUTN ctrlcore vbias VCM IB1 VDD VSS ota1_core
+XCMFB OUTP OUTN ctrlcmfb VCM vbias p1 p1b p2 p2b VDD VSS ota1_cmfb
 
 * differential probe, summing node to gate
 Vdp sp gp dc 0 ac {0.5*dm*vinj}
@@ -29,7 +29,7 @@ Lsp sp VCMI {coil}
 Lsn sn VCMI {coil}
 Lop OUTP VCM {coil}
 Lon OUTN VCM {coil}
-Lctrl ctrlcore IB1 {coil}
+Lctrl ctrlcore vbias {coil}
 * the comparator summing nodes float while p2 is low
 Lq0p Xquantizer.xs0.sp VCMI {coil}
 Lq0n Xquantizer.xs0.sn VCMI {coil}
@@ -148,6 +148,9 @@ Xrst2   vdd     vdd     0   vcm vcmi vrefp vrefn ibrst2   usource xsource vdd vd
 .endif
 
 * start-up under reset, wrapper as in the top cell, supply ramp and running phases
+* the unpowered copy has no operating point of its own and sent every .op of the loops to
+* the transient fallback, so it exists only in the start-up run, which starts from zero
+.if (loops == 0)
 Vramp vrampsource 0 pwl(0 0 1u {vdd})
 Rramp vrampsource vddramp 1
 Cramp vddramp 0 1n
@@ -167,19 +170,38 @@ XMRSP startp vddramp vcmi 0 sg13_lv_nmos w=1.52u l=0.13u ng=1 as=0.5168p ad=0.51
 XMRSN startn vddramp vcmi 0 sg13_lv_nmos w=1.52u l=0.13u ng=1 as=0.5168p ad=0.5168p ps=3.72u pd=3.72u
 XMSSN startoutp vddramp startoutn 0 sg13_lv_nmos w=14.07u l=0.13u ng=4 as=3.729p ad=2.673p ps=23.23u pd=15.59u
 XMSSP startoutp 0 startoutn vddramp sg13_lv_pmos w=28.14u l=0.13u ng=8 as=6.402p ad=5.347p ps=38.81u pd=31.18u
+.endif
 
 .control
 set num_threads=1
 op
 let idd_ua = i(vidd)*1e6
 echo "idd_ua = $&idd_ua"
+let hold_tail_v = v(xhold.xcore.tail)
+let hold_an_v = v(xhold.xcore.an)
+let hold_ap_v = v(xhold.xcore.ap)
+let hold_ctrl_v = v(xhold.ctrlcore)
+let hold_vbias_v = v(xhold.vbias)
+let int_tail_v = v(xint.xcore.tail)
+let int_ctrl_v = v(xint.ctrlcore)
+let rst_tail_v = v(xrst1.xcore.tail)
+let rst_ctrl_v = v(xrst1.ctrlcore)
+echo "hold_tail_v = $&hold_tail_v"
+echo "hold_an_v = $&hold_an_v"
+echo "hold_ap_v = $&hold_ap_v"
+echo "hold_ctrl_v = $&hold_ctrl_v"
+echo "hold_vbias_v = $&hold_vbias_v"
+echo "int_tail_v = $&int_tail_v"
+echo "int_ctrl_v = $&int_ctrl_v"
+echo "rst_tail_v = $&rst_tail_v"
+echo "rst_ctrl_v = $&rst_ctrl_v"
 
 * start-up: output common mode against vcm in the tenth cycle
 * the dc inductors are shorted for the transient, where at 1 TH they stall the time step
 alterparam coil=1e-9
 alterparam loops=0
 reset
-tran 10n 8.03125u
+tran 10n 8.03125u uic
 let stop = time[length(time)-1]
 if stop < 8e-6
   echo "startup_cm_mv = 999"

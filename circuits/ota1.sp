@@ -1,24 +1,36 @@
-.subckt ota1_core INP INN OUTP OUTN CTRL IB1 VDD VSS
+.subckt ota1_core INP INN OUTP OUTN CTRL VBIAS VCM IB1 VDD VSS
 * bias mirror
-XMB IB1 IB1 VDD VDD sg13_lv_pmos w=1.1u l=1.0u ng=2 as=0.374p ad=0.209p ps=3.56u pd=1.86u ; diode for the 1 uA bias, gm/id 12, 2 unit fingers
-XMT tail IB1 VDD VDD sg13_lv_pmos w=5.5u l=1.0u ng=10 as=1.21p ad=1.045p ps=11u pd=9.3u ; tail 5 uA, gm/id 12, 10 unit fingers
+XMB IB1 IB1 VDD VDD sg13_lv_pmos w=1.1u l=1u ng=2 as=0.374p ad=0.209p ps=3.56u pd=1.86u ; diode for the 1 uA bias, gm/id 12, 2 unit fingers
+XMT tail IB1 VDD VDD sg13_lv_pmos w=5.5u l=1u ng=10 as=1.21p ad=1.045p ps=11u pd=9.3u ; tail 5 uA, gm/id 12, 10 unit fingers
 
 * input pair
-XM1 an INP tail tail sg13_lv_pmos w=8.45u l=1.0u ng=1 as=2.873p ad=2.873p ps=17.58u pd=17.58u ; gm/id 18, 2.5 uA, gm1 45 uS, own well for headroom
-XM2 ap INN tail tail sg13_lv_pmos w=8.45u l=1.0u ng=1 as=2.873p ad=2.873p ps=17.58u pd=17.58u ; gm/id 18, 2.5 uA, gm1 45 uS, own well for headroom
+XM1 an INP tail tail sg13_lv_pmos w=25.3u l=3u ng=4 as=6.705p ad=4.807p ps=40.07u pd=26.82u ; gm/id 18, 2.5 uA, gm1 45 uS, long for flicker noise
+XM2 ap INN tail tail sg13_lv_pmos w=25.3u l=3u ng=4 as=6.705p ad=4.807p ps=40.07u pd=26.82u ; gm/id 18, 2.5 uA, gm1 45 uS, long for flicker noise
 
 * first stage loads
-XM3 an cm VSS VSS sg13_lv_nmos w=1.46u l=2.0u ng=1 as=0.4964p ad=0.4964p ps=3.6u pd=3.6u ; gm/id 12, 2.5 uA, long for gain
-XM4 ap cm VSS VSS sg13_lv_nmos w=1.46u l=2.0u ng=1 as=0.4964p ad=0.4964p ps=3.6u pd=3.6u ; gm/id 12, 2.5 uA, long for gain
+XM3 an cm VSS VSS sg13_lv_nmos w=4.27u l=6u ng=1 as=1.452p ad=1.452p ps=9.22u pd=9.22u ; gm/id 12, 2.5 uA, long for flicker noise and gain
+XM4 ap cm VSS VSS sg13_lv_nmos w=4.27u l=6u ng=1 as=1.452p ad=1.452p ps=9.22u pd=9.22u ; gm/id 12, 2.5 uA, long for flicker noise and gain
 * the loads are diodes for the common mode only, which sets the first stage level at the second stage gate bias
 XRC1 an cm VSS rhigh w=0.5u l=676.47u b=0 ; 2 Mohm, near the load output resistance, gain against area
 XRC2 ap cm VSS rhigh w=0.5u l=676.47u b=0 ; 2 Mohm, near the load output resistance, gain against area
 
 * second stage
-XM5 OUTP an VSS VSS sg13_lv_nmos w=4.12u l=2.0u ng=3 as=0.9888p ad=0.9888p ps=6.933u pd=6.933u ; 3 fingers of XM3 narrowed for drain voltage, 7.5 uA, gm2 90 uS for the hold phase
-XM6 OUTN ap VSS VSS sg13_lv_nmos w=4.12u l=2.0u ng=3 as=0.9888p ad=0.9888p ps=6.933u pd=6.933u ; 3 fingers of XM4 narrowed for drain voltage, 7.5 uA, gm2 90 uS for the hold phase
-XM7 OUTP CTRL VDD VDD sg13_lv_pmos w=8.25u l=1.0u ng=15 as=1.65p ad=1.65p ps=14.8u pd=14.8u ; 7.5 uA at CTRL equal to the bias, gm/id 12, 15 unit fingers
-XM8 OUTN CTRL VDD VDD sg13_lv_pmos w=8.25u l=1.0u ng=15 as=1.65p ad=1.65p ps=14.8u pd=14.8u ; 7.5 uA at CTRL equal to the bias, gm/id 12, 15 unit fingers
+XM5 OUTP an VSS VSS sg13_lv_nmos w=5.64u l=2u ng=3 as=1.354p ad=1.354p ps=8.96u pd=8.96u ; 3 fingers of 2.5 uA, gm2 90 uS for the hold phase
+XM6 OUTN ap VSS VSS sg13_lv_nmos w=5.64u l=2u ng=3 as=1.354p ad=1.354p ps=8.96u pd=8.96u ; 3 fingers of 2.5 uA, gm2 90 uS for the hold phase
+XM7 OUTP CTRL VDD VDD sg13_lv_pmos w=8.25u l=1u ng=15 as=1.65p ad=1.65p ps=14.8u pd=14.8u ; 7.5 uA at CTRL equal to VBIAS, gm/id 12, 15 unit fingers
+XM8 OUTN CTRL VDD VDD sg13_lv_pmos w=8.25u l=1u ng=15 as=1.65p ad=1.65p ps=14.8u pd=14.8u ; 7.5 uA at CTRL equal to VBIAS, gm/id 12, 15 unit fingers
+
+* second-stage replica, VBIAS is the gate voltage that balances it with its drain on VCM
+XR5 replica cm VSS VSS sg13_lv_nmos w=1.88u l=2u ng=1 as=0.6392p ad=0.6392p ps=4.44u pd=4.44u ; one finger of XM5, gate at the mean of an and ap
+XR7 replica VBIAS VDD VDD sg13_lv_pmos w=2.75u l=1u ng=5 as=0.605p ad=0.605p ps=5.5u pd=5.5u ; 5 unit fingers of XM7, 2.5 uA
+
+* servo holding the replica drain on VCM
+XSA sd replica servo VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; offset divided by the replica gain
+XSB VBIAS VCM servo VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; offset divided by the replica gain
+XSC sd sd VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; mirror near the replica gate level
+XSD VBIAS sd VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; mirror near the replica gate level
+XST servo cm VSS VSS sg13_lv_nmos w=0.85u l=6u ng=1 as=0.289p ad=0.289p ps=2.38u pd=2.38u ; 0.5 uA at the load current density
+XCR VBIAS replica cap_cmim w=11.49u l=11.49u ; 200 fF miller, servo loop well inside the replica pole
 
 * miller compensation
 XRZ1 an zp VSS rppd w=0.5u l=59.25u b=0 ; 30.4 kohm, zero on the hold-phase output pole
@@ -55,6 +67,6 @@ XPCTRLN wrn p2b CTRL VDD sg13_lv_pmos w=0.56u l=0.13u ng=1 as=0.1904p ad=0.1904p
 .ends
 
 .subckt ota1 INP INN OUTP OUTN VCM IB1 p1 p1b p2 p2b VDD VSS
-XCORE INP INN OUTP OUTN ctrl IB1 VDD VSS ota1_core
-XCMFB OUTP OUTN ctrl VCM IB1 p1 p1b p2 p2b VDD VSS ota1_cmfb
+XCORE INP INN OUTP OUTN ctrl vbias VCM IB1 VDD VSS ota1_core
+XCMFB OUTP OUTN ctrl VCM vbias p1 p1b p2 p2b VDD VSS ota1_cmfb
 .ends

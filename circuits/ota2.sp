@@ -1,24 +1,36 @@
-.subckt ota2_core INP INN OUTP OUTN CTRL IB2 VDD VSS
+.subckt ota2_core INP INN OUTP OUTN CTRL VBIAS VCM IB2 VDD VSS
 * bias mirror
-XMB IB2 IB2 VDD VDD sg13_lv_pmos w=1.1u l=1.0u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u ; diode for the 1 uA bias, gm/id 12, 1 unit finger
-XMT tail IB2 VDD VDD sg13_lv_pmos w=2.2u l=1.0u ng=2 as=0.748p ad=0.418p ps=5.76u pd=2.96u ; tail 2 uA, gm/id 12, 2 unit fingers
+XMB IB2 IB2 VDD VDD sg13_lv_pmos w=1.1u l=1u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u ; diode for the 1 uA bias, gm/id 12, 1 unit finger
+XMT tail IB2 VDD VDD sg13_lv_pmos w=2.2u l=1u ng=2 as=0.748p ad=0.418p ps=5.76u pd=2.96u ; tail 2 uA, gm/id 12, 2 unit fingers
 
 * input pair
-XM1 an INP tail tail sg13_lv_pmos w=3.38u l=1.0u ng=1 as=1.149p ad=1.149p ps=7.44u pd=7.44u ; gm/id 18, 1 uA, gm1 18 uS, own well for headroom
-XM2 ap INN tail tail sg13_lv_pmos w=3.38u l=1.0u ng=1 as=1.149p ad=1.149p ps=7.44u pd=7.44u ; gm/id 18, 1 uA, gm1 18 uS, own well for headroom
+XM1 an INP tail tail sg13_lv_pmos w=3.38u l=1u ng=1 as=1.149p ad=1.149p ps=7.44u pd=7.44u ; gm/id 18, 1 uA, gm1 18 uS, own well for headroom
+XM2 ap INN tail tail sg13_lv_pmos w=3.38u l=1u ng=1 as=1.149p ad=1.149p ps=7.44u pd=7.44u ; gm/id 18, 1 uA, gm1 18 uS, own well for headroom
 
 * first stage loads
-XM3 an cm VSS VSS sg13_lv_nmos w=0.59u l=2.0u ng=1 as=0.2006p ad=0.2006p ps=1.86u pd=1.86u ; gm/id 12, 1 uA, long for gain
-XM4 ap cm VSS VSS sg13_lv_nmos w=0.59u l=2.0u ng=1 as=0.2006p ad=0.2006p ps=1.86u pd=1.86u ; gm/id 12, 1 uA, long for gain
+XM3 an cm VSS VSS sg13_lv_nmos w=0.59u l=2u ng=1 as=0.2006p ad=0.2006p ps=1.86u pd=1.86u ; gm/id 12, 1 uA, long for gain
+XM4 ap cm VSS VSS sg13_lv_nmos w=0.59u l=2u ng=1 as=0.2006p ad=0.2006p ps=1.86u pd=1.86u ; gm/id 12, 1 uA, long for gain
 * the loads are diodes for the common mode only, which sets the first stage level at the second stage gate bias
 XRC1 an cm VSS rhigh w=0.5u l=676.47u b=0 ; 2 Mohm, near the load output resistance, gain against area
 XRC2 ap cm VSS rhigh w=0.5u l=676.47u b=0 ; 2 Mohm, near the load output resistance, gain against area
 
 * second stage
-XM5 OUTP an VSS VSS sg13_lv_nmos w=2.22u l=2.0u ng=4 as=0.5883p ad=0.4218p ps=5.45u pd=3.74u ; 4 fingers of XM3 narrowed for drain voltage, 4 uA, gm2 48 uS for the hold phase
-XM6 OUTN ap VSS VSS sg13_lv_nmos w=2.22u l=2.0u ng=4 as=0.5883p ad=0.4218p ps=5.45u pd=3.74u ; 4 fingers of XM4 narrowed for drain voltage, 4 uA, gm2 48 uS for the hold phase
-XM7 OUTP CTRL VDD VDD sg13_lv_pmos w=4.4u l=1.0u ng=4 as=1.166p ad=0.836p ps=8.72u pd=5.92u ; 4 uA at CTRL equal to the bias, gm/id 12, 4 unit fingers
-XM8 OUTN CTRL VDD VDD sg13_lv_pmos w=4.4u l=1.0u ng=4 as=1.166p ad=0.836p ps=8.72u pd=5.92u ; 4 uA at CTRL equal to the bias, gm/id 12, 4 unit fingers
+XM5 OUTP an VSS VSS sg13_lv_nmos w=2.36u l=2u ng=4 as=0.6254p ad=0.4484p ps=5.66u pd=3.88u ; 4 fingers of 1 uA, gm2 48 uS for the hold phase
+XM6 OUTN ap VSS VSS sg13_lv_nmos w=2.36u l=2u ng=4 as=0.6254p ad=0.4484p ps=5.66u pd=3.88u ; 4 fingers of 1 uA, gm2 48 uS for the hold phase
+XM7 OUTP CTRL VDD VDD sg13_lv_pmos w=4.4u l=1u ng=4 as=1.166p ad=0.836p ps=8.72u pd=5.92u ; 4 uA at CTRL equal to VBIAS, gm/id 12, 4 unit fingers
+XM8 OUTN CTRL VDD VDD sg13_lv_pmos w=4.4u l=1u ng=4 as=1.166p ad=0.836p ps=8.72u pd=5.92u ; 4 uA at CTRL equal to VBIAS, gm/id 12, 4 unit fingers
+
+* second-stage replica, VBIAS is the gate voltage that balances it with its drain on VCM
+XR5 replica cm VSS VSS sg13_lv_nmos w=0.59u l=2u ng=1 as=0.2006p ad=0.2006p ps=1.86u pd=1.86u ; one finger of XM5, gate at the mean of an and ap
+XR7 replica VBIAS VDD VDD sg13_lv_pmos w=1.1u l=1u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u ; 1 unit fingers of XM7, 1 uA
+
+* servo holding the replica drain on VCM
+XSA sd replica servo VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; offset divided by the replica gain
+XSB VBIAS VCM servo VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; offset divided by the replica gain
+XSC sd sd VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; mirror near the replica gate level
+XSD VBIAS sd VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; mirror near the replica gate level
+XST servo cm VSS VSS sg13_lv_nmos w=0.59u l=4u ng=1 as=0.2006p ad=0.2006p ps=1.86u pd=1.86u ; 0.5 uA at the load current density
+XCR VBIAS replica cap_cmim w=11.49u l=11.49u ; 200 fF miller, servo loop well inside the replica pole
 
 * miller compensation
 XRZ1 an zp VSS rppd w=0.5u l=105.05u b=0 ; 54.0 kohm, zero on the hold-phase output pole
@@ -55,6 +67,6 @@ XPCTRLN wrn p2b CTRL VDD sg13_lv_pmos w=0.56u l=0.13u ng=1 as=0.1904p ad=0.1904p
 .ends
 
 .subckt ota2 INP INN OUTP OUTN VCM IB2 p1 p1b p2 p2b VDD VSS
-XCORE INP INN OUTP OUTN ctrl IB2 VDD VSS ota2_core
-XCMFB OUTP OUTN ctrl VCM IB2 p1 p1b p2 p2b VDD VSS ota2_cmfb
+XCORE INP INN OUTP OUTN ctrl vbias VCM IB2 VDD VSS ota2_core
+XCMFB OUTP OUTN ctrl VCM vbias p1 p1b p2 p2b VDD VSS ota2_cmfb
 .ends

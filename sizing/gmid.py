@@ -13,7 +13,7 @@ import numpy as np
 from sizing import spice
 
 TABLES = Path(__file__).resolve().parent / "tables"
-LENGTHS_UM = [0.13, 0.18, 0.26, 0.5, 1.0, 2.0]
+LENGTHS_UM = [0.13, 0.18, 0.26, 0.5, 1.0, 2.0, 3.0, 4.0, 6.0]
 SWEEP_WIDTH_UM = 2.0
 KINDS = ("nmos", "pmos")
 

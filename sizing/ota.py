@@ -1,6 +1,8 @@
 """Device sizes of the integrator OTAs ota1 and ota2, from their current and gm budgets."""
 import math
 
+import numpy as np
+
 from sizing import devices, gmid
 
 RHIGH_OHM_SQ = 1360
@@ -12,20 +14,30 @@ RHIGH_WIDTH_OFFSET_UM = -0.04
 
 BIAS_CURRENT = 1e-6
 MIRROR = {"l": 1.0, "gm_id": 12}
-INPUT = {"l": 1.0, "gm_id": 18}
-NMOS_LOAD = {"l": 2.0, "gm_id": 12}
+SECOND = {"l": 2.0, "gm_id": 12}
 SWITCH_L_UM = 0.13
+# the servo of the replica needs no precision, since its offset reaches VBIAS divided by the
+# second-stage gain; minimum-width long devices keep its current small
+SERVO_PAIR = {"w": 0.5, "l": 4.0}
+SERVO_LOAD = {"w": 0.5, "l": 2.0}
+SERVO_TAIL_CURRENT = 0.5e-6
+SERVO_CC = 0.2e-12
 VDD = 1.2
 VCM = 0.6
 
 # per OTA: tail and per-side second-stage current, current of one pmos mirror finger,
-# Miller capacitor, capacitive load of the phase-1 hold and the cmfb capacitors
+# Miller capacitor, capacitive load of the phase-1 hold, the cmfb capacitors and the
+# lengths of the input pair and the first-stage loads
+# ota1's pair and loads are long for flicker noise: at equal gm/ID and current the gate area
+# grows with the square of the length
 OTAS = {
     "ota1": {"tail": 5e-6, "second": 7.5e-6, "finger": 0.5e-6, "cc": 0.5e-12, "hold_load": 0.87e-12,
-             "sense": 100e-15, "sample": 100e-15, "cm_resistor": 2e6},
+             "sense": 100e-15, "sample": 100e-15, "cm_resistor": 2e6, "input_l": 3.0, "load_l": 6.0},
     "ota2": {"tail": 2e-6, "second": 4e-6, "finger": 1e-6, "cc": 0.22e-12, "hold_load": 0.35e-12,
-             "sense": 50e-15, "sample": 50e-15, "cm_resistor": 2e6},
+             "sense": 50e-15, "sample": 50e-15, "cm_resistor": 2e6, "input_l": 1.0, "load_l": 2.0},
 }
+INPUT_GM_ID = 18
+LOAD_GM_ID = 12
 
 
 def cmim_side_um(capacitance):
@@ -40,33 +52,34 @@ def width(kind, device, current):
     return round(gmid.width_um(kind, device["l"], device["gm_id"], current), 2)
 
 
+def second_stage_unit(load_l, current):
+    """Width of one second-stage finger that carries current at the gate voltage of the
+    first-stage loads, which may be longer than the second stage."""
+    vgs = gmid.lookup("nmos", load_l, LOAD_GM_ID)["vgs"]
+    rows = sorted((r for r in gmid.load("gmid_nmos_tt") if abs(r["l_um"] - SECOND["l"]) < 1e-9),
+                  key=lambda r: r["vgs"])
+    id_per_w = np.interp(vgs, [r["vgs"] for r in rows], [r["id_per_w"] for r in rows])
+    return round(current / id_per_w, 2)
+
+
 def fingers(name):
     """Mirror devices are built from equal fingers, so their ratios hold against narrow-width effects."""
     budget = OTAS[name]
-    count = {"XMB": BIAS_CURRENT, "XMT": budget["tail"], "XM7": budget["second"], "XM8": budget["second"]}
-    count = {device: round(current / budget["finger"]) for device, current in count.items()}
     second = round(budget["second"] / (budget["tail"] / 2))
-    return {**count, "XM3": 1, "XM4": 1, "XM5": second, "XM6": second}
-
-
-def drain_voltage_gain(kind, device, vds):
-    """Fractional current gain of a device at vds over its diode-connected copy."""
-    point = gmid.lookup(kind, device["l"], device["gm_id"])
-    return (vds - point["vgs"]) * device["gm_id"] / point["gm_gds"]
-
-
-def second_stage_trim():
-    """The second-stage nmos sees VCM on its drain and its pmos load VDD - VCM, against the
-    diode voltages of their references, so the nmos is narrowed by the difference to keep
-    the output common mode on VCM with the cmfb at its nominal point."""
-    return 1 + drain_voltage_gain("nmos", NMOS_LOAD, VCM) - drain_voltage_gain("pmos", MIRROR, VDD - VCM)
+    replica = budget["second"] / second
+    count = {"XMB": BIAS_CURRENT, "XMT": budget["tail"], "XM7": budget["second"], "XM8": budget["second"],
+             "XR7": replica}
+    count = {device: round(current / budget["finger"]) for device, current in count.items()}
+    return {**count, "XM5": second, "XM6": second, "XR5": 1}
 
 
 def ota(name):
     budget = OTAS[name]
     half_tail = budget["tail"] / 2
-    gm1 = INPUT["gm_id"] * half_tail
-    gm2 = NMOS_LOAD["gm_id"] * budget["second"]
+    pair = {"l": budget["input_l"], "gm_id": INPUT_GM_ID}
+    load_device = {"l": budget["load_l"], "gm_id": LOAD_GM_ID}
+    gm1 = INPUT_GM_ID * half_tail
+    gm2 = SECOND["gm_id"] * budget["second"]
     nulling = (1 + budget["hold_load"] / budget["cc"]) / gm2
     cc_side = round(cmim_side_um(budget["cc"]), 2)
     sense_side = round(cmim_side_um(budget["sense"]), 2)
@@ -76,21 +89,35 @@ def ota(name):
 
     count = fingers(name)
     pmos_unit = width("pmos", MIRROR, budget["finger"])
-    nmos_unit = width("nmos", NMOS_LOAD, half_tail)
+    nmos_unit = second_stage_unit(budget["load_l"], half_tail)
+    load_width = width("nmos", load_device, half_tail)
     mirror = lambda device: {"w": round(pmos_unit * count[device], 2), "l": MIRROR["l"]}
-    load = lambda device: {"w": round(nmos_unit * count[device], 2), "l": NMOS_LOAD["l"]}
-    trimmed = lambda device: {"w": round(nmos_unit * count[device] / second_stage_trim(), 2), "l": NMOS_LOAD["l"]}
+    second = lambda device: {"w": round(nmos_unit * count[device], 2), "l": SECOND["l"]}
+    # servo tail at the load current density, lengthened until it is no narrower than the load
+    tail_w = load_width * SERVO_TAIL_CURRENT / half_tail
+    tail_l = budget["load_l"]
+    while tail_w < 0.5:
+        tail_w, tail_l = tail_w * 2, tail_l * 2
+    servo_cc_side = round(cmim_side_um(SERVO_CC), 2)
     sizes = {
         "XMB": mirror("XMB"),
         "XMT": mirror("XMT"),
         "XM7": mirror("XM7"),
         "XM8": mirror("XM8"),
-        "XM1": {"w": width("pmos", INPUT, half_tail), "l": INPUT["l"]},
-        "XM2": {"w": width("pmos", INPUT, half_tail), "l": INPUT["l"]},
-        "XM3": load("XM3"),
-        "XM4": load("XM4"),
-        "XM5": trimmed("XM5"),
-        "XM6": trimmed("XM6"),
+        "XM1": {"w": width("pmos", pair, half_tail), "l": pair["l"]},
+        "XM2": {"w": width("pmos", pair, half_tail), "l": pair["l"]},
+        "XM3": {"w": load_width, "l": load_device["l"]},
+        "XM4": {"w": load_width, "l": load_device["l"]},
+        "XM5": second("XM5"),
+        "XM6": second("XM6"),
+        "XR5": second("XR5"),
+        "XR7": mirror("XR7"),
+        "XSA": dict(SERVO_PAIR),
+        "XSB": dict(SERVO_PAIR),
+        "XSC": dict(SERVO_LOAD),
+        "XSD": dict(SERVO_LOAD),
+        "XST": {"w": round(tail_w, 2), "l": tail_l},
+        "XCR": {"w": servo_cc_side, "l": servo_cc_side},
         "XCC1": {"w": cc_side, "l": cc_side},
         "XCC2": {"w": cc_side, "l": cc_side},
         "XRZ1": {"w": RESISTOR_WIDTH_UM, "l": round(resistor_length_um(nulling, RPPD_OHM_SQ, RPPD_WIDTH_OFFSET_UM), 2)},
