@@ -29,10 +29,11 @@ VCM = 0.6
 # Miller capacitor, capacitive load of the phase-1 hold, the cmfb capacitors and the
 # lengths of the input pair and the first-stage loads
 # ota1's pair and loads are long for flicker noise: at equal gm/ID and current the gate area
-# grows with the square of the length
+# grows with the square of the length. The load gates then put a pole on the cm node, so its
+# resistors are halved to keep that pole above the cmfb crossover
 OTAS = {
     "ota1": {"tail": 5e-6, "second": 7.5e-6, "finger": 0.5e-6, "cc": 0.5e-12, "hold_load": 0.87e-12,
-             "sense": 100e-15, "sample": 100e-15, "cm_resistor": 2e6, "input_l": 3.0, "load_l": 6.0},
+             "sense": 100e-15, "sample": 100e-15, "cm_resistor": 1e6, "input_l": 3.0, "load_l": 6.0},
     "ota2": {"tail": 2e-6, "second": 4e-6, "finger": 1e-6, "cc": 0.22e-12, "hold_load": 0.35e-12,
              "sense": 50e-15, "sample": 50e-15, "cm_resistor": 2e6, "input_l": 1.0, "load_l": 2.0},
 }
