@@ -15,14 +15,14 @@ XRC1 an cm VSS rhigh w=0.5u l=676.47u b=0 ; 2 Mohm, near the load output resista
 XRC2 ap cm VSS rhigh w=0.5u l=676.47u b=0 ; 2 Mohm, near the load output resistance, gain against area
 
 * second stage
-XM5 OUTP an VSS VSS sg13_lv_nmos w=2.36u l=2u ng=4 as=0.6254p ad=0.4484p ps=5.66u pd=3.88u ; 4 fingers of 1 uA, gm2 48 uS for the hold phase
-XM6 OUTN ap VSS VSS sg13_lv_nmos w=2.36u l=2u ng=4 as=0.6254p ad=0.4484p ps=5.66u pd=3.88u ; 4 fingers of 1 uA, gm2 48 uS for the hold phase
+XM5 OUTP an VSS VSS sg13_lv_nmos w=3.92u l=4u ng=4 as=1.039p ad=0.7448p ps=8u pd=5.44u ; 4 fingers of 1 uA, gm2 48 uS for the hold phase, long for matching to the replica
+XM6 OUTN ap VSS VSS sg13_lv_nmos w=3.92u l=4u ng=4 as=1.039p ad=0.7448p ps=8u pd=5.44u ; 4 fingers of 1 uA, gm2 48 uS for the hold phase, long for matching to the replica
 XM7 OUTP CTRL VDD VDD sg13_lv_pmos w=4.4u l=1u ng=4 as=1.166p ad=0.836p ps=8.72u pd=5.92u ; 4 uA at CTRL equal to VBIAS, gm/id 12, 4 unit fingers
 XM8 OUTN CTRL VDD VDD sg13_lv_pmos w=4.4u l=1u ng=4 as=1.166p ad=0.836p ps=8.72u pd=5.92u ; 4 uA at CTRL equal to VBIAS, gm/id 12, 4 unit fingers
 
 * second-stage replica, VBIAS is the gate voltage that balances it with its drain on VCM
-XR5 replica cm VSS VSS sg13_lv_nmos w=0.59u l=2u ng=1 as=0.2006p ad=0.2006p ps=1.86u pd=1.86u ; one finger of XM5, gate at the mean of an and ap
-XR7 replica VBIAS VDD VDD sg13_lv_pmos w=1.1u l=1u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u ; 1 unit fingers of XM7, 1 uA
+XR5 replica cm VSS VSS sg13_lv_nmos w=1.96u l=4u ng=2 as=0.6664p ad=0.3724p ps=5.28u pd=2.72u ; 2 fingers of XM5, gate at the mean of an and ap
+XR7 replica VBIAS VDD VDD sg13_lv_pmos w=2.2u l=1u ng=2 as=0.748p ad=0.418p ps=5.76u pd=2.96u ; 2 unit fingers of XM7, 2 uA
 
 * servo holding the replica drain on VCM
 XSA sd replica servo VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; offset divided by the replica gain

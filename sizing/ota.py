@@ -14,7 +14,7 @@ RHIGH_WIDTH_OFFSET_UM = -0.04
 
 BIAS_CURRENT = 1e-6
 MIRROR = {"l": 1.0, "gm_id": 12}
-SECOND = {"l": 2.0, "gm_id": 12}
+SECOND_GM_ID = 12
 SWITCH_L_UM = 0.13
 # the servo of the replica needs no precision, since its offset reaches VBIAS divided by the
 # second-stage gain; minimum-width long devices keep its current small
@@ -30,12 +30,16 @@ VCM = 0.6
 # lengths of the input pair and the first-stage loads
 # ota1's pair and loads are long for flicker noise: at equal gm/ID and current the gate area
 # grows with the square of the length. The load gates then put a pole on the cm node, so its
-# resistors are halved to keep that pole above the cmfb crossover
+# resistors are halved to keep that pole above the cmfb crossover.
+# The cmfb replica is a number of second-stage fingers; ota2's small second stage is long and
+# its replica two fingers so that their mismatch stays near ota1's
 OTAS = {
     "ota1": {"tail": 5e-6, "second": 7.5e-6, "finger": 0.5e-6, "cc": 0.5e-12, "hold_load": 0.87e-12,
-             "sense": 100e-15, "sample": 100e-15, "cm_resistor": 1e6, "input_l": 3.0, "load_l": 6.0},
+             "sense": 100e-15, "sample": 100e-15, "cm_resistor": 1e6, "input_l": 3.0, "load_l": 6.0,
+             "second_l": 2.0, "replica": 1},
     "ota2": {"tail": 2e-6, "second": 4e-6, "finger": 1e-6, "cc": 0.22e-12, "hold_load": 0.35e-12,
-             "sense": 50e-15, "sample": 50e-15, "cm_resistor": 2e6, "input_l": 1.0, "load_l": 2.0},
+             "sense": 50e-15, "sample": 50e-15, "cm_resistor": 2e6, "input_l": 1.0, "load_l": 2.0,
+             "second_l": 4.0, "replica": 2},
 }
 INPUT_GM_ID = 18
 LOAD_GM_ID = 12
@@ -53,11 +57,11 @@ def width(kind, device, current):
     return round(gmid.width_um(kind, device["l"], device["gm_id"], current), 2)
 
 
-def second_stage_unit(load_l, current):
+def second_stage_unit(load_l, second_l, current):
     """Width of one second-stage finger that carries current at the gate voltage of the
     first-stage loads, which may be longer than the second stage."""
     vgs = gmid.lookup("nmos", load_l, LOAD_GM_ID)["vgs"]
-    rows = sorted((r for r in gmid.load("gmid_nmos_tt") if abs(r["l_um"] - SECOND["l"]) < 1e-9),
+    rows = sorted((r for r in gmid.load("gmid_nmos_tt") if abs(r["l_um"] - second_l) < 1e-9),
                   key=lambda r: r["vgs"])
     id_per_w = np.interp(vgs, [r["vgs"] for r in rows], [r["id_per_w"] for r in rows])
     return round(current / id_per_w, 2)
@@ -67,11 +71,11 @@ def fingers(name):
     """Mirror devices are built from equal fingers, so their ratios hold against narrow-width effects."""
     budget = OTAS[name]
     second = round(budget["second"] / (budget["tail"] / 2))
-    replica = budget["second"] / second
+    replica = budget["replica"] * budget["second"] / second
     count = {"XMB": BIAS_CURRENT, "XMT": budget["tail"], "XM7": budget["second"], "XM8": budget["second"],
              "XR7": replica}
     count = {device: round(current / budget["finger"]) for device, current in count.items()}
-    return {**count, "XM5": second, "XM6": second, "XR5": 1}
+    return {**count, "XM5": second, "XM6": second, "XR5": budget["replica"]}
 
 
 def ota(name):
@@ -80,7 +84,7 @@ def ota(name):
     pair = {"l": budget["input_l"], "gm_id": INPUT_GM_ID}
     load_device = {"l": budget["load_l"], "gm_id": LOAD_GM_ID}
     gm1 = INPUT_GM_ID * half_tail
-    gm2 = SECOND["gm_id"] * budget["second"]
+    gm2 = SECOND_GM_ID * budget["second"]
     nulling = (1 + budget["hold_load"] / budget["cc"]) / gm2
     cc_side = round(cmim_side_um(budget["cc"]), 2)
     sense_side = round(cmim_side_um(budget["sense"]), 2)
@@ -90,10 +94,10 @@ def ota(name):
 
     count = fingers(name)
     pmos_unit = width("pmos", MIRROR, budget["finger"])
-    nmos_unit = second_stage_unit(budget["load_l"], half_tail)
+    nmos_unit = second_stage_unit(budget["load_l"], budget["second_l"], half_tail)
     load_width = width("nmos", load_device, half_tail)
     mirror = lambda device: {"w": round(pmos_unit * count[device], 2), "l": MIRROR["l"]}
-    second = lambda device: {"w": round(nmos_unit * count[device], 2), "l": SECOND["l"]}
+    second = lambda device: {"w": round(nmos_unit * count[device], 2), "l": budget["second_l"]}
     # servo tail at the load current density, lengthened until it is no narrower than the load
     tail_w = load_width * SERVO_TAIL_CURRENT / half_tail
     tail_l = budget["load_l"]
