@@ -22,12 +22,10 @@ SERVO_PAIR = {"w": 0.5, "l": 4.0}
 SERVO_LOAD = {"w": 0.5, "l": 2.0}
 SERVO_TAIL_CURRENT = 0.5e-6
 SERVO_CC = 0.2e-12
-VDD = 1.2
-VCM = 0.6
 
 # per OTA: tail and per-side second-stage current, current of one pmos mirror finger,
 # Miller capacitor, capacitive load of the phase-1 hold, the cmfb capacitors and the
-# lengths of the input pair and the first-stage loads
+# lengths of the input pair and the first-stage loads.
 # ota1's pair and loads are long for flicker noise: at equal gm/ID and current the gate area
 # grows with the square of the length. The load gates then put a pole on the cm node, so its
 # resistors are halved to keep that pole above the cmfb crossover.
@@ -98,7 +96,7 @@ def ota(name):
     load_width = width("nmos", load_device, half_tail)
     mirror = lambda device: {"w": round(pmos_unit * count[device], 2), "l": MIRROR["l"]}
     second = lambda device: {"w": round(nmos_unit * count[device], 2), "l": budget["second_l"]}
-    # servo tail at the load current density, lengthened until it is no narrower than the load
+    # servo tail at the load current density, lengthened until it is at least 0.5 um wide
     tail_w = load_width * SERVO_TAIL_CURRENT / half_tail
     tail_l = budget["load_l"]
     while tail_w < 0.5:
