@@ -27,9 +27,8 @@ Vref2 gn2 vcmi 0
 Xota2 gp2 gn2 outp2 outn2 vcm ib2 p1 p1b p2 p2b vdd 0 ota2
 
 * operating point
-* the static cmfb leaves the outputs and ctrl without a dc path; noiseless 1 Gohm resistors
-* give them one and are open next to the output resistance (inductors here rang with the
-* cmfb capacitors and lost precision)
+* the static cmfb leaves the outputs and ctrl without a dc path, so noiseless 1 Gohm resistors
+* give them one. Inductors in their place resonate with the cmfb capacitors inside the band.
 Rop1 outp1 vcm 1g noisy=0
 Ron1 outn1 vcm 1g noisy=0
 Rc1 xota1.ctrl xota1.vbias 1g noisy=0
