@@ -6,10 +6,10 @@ DCIN ?= 0.0
 .PHONY: dc bench cost crossings layout tables limits pytest signoff pending test
 
 dc:
-	signoff sim $(CONFIG) dc --corner $(CORNER) --at dcin=$(DCIN)
+	signoff sim $(CONFIG) dc --corner $(CORNER) --at dcin=$(DCIN) --samples 0
 
 bench:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 cost:
 	$(PYTHON) -m inumo.cost
@@ -21,9 +21,9 @@ crossings:
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$corner.$$bench.txt 2>&1; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$$corner.$$bench.txt 2>&1; \
 	  done; \
-	  signoff sim benches/crossings.toml dc --corner $$corner --at dcin=0.5 > build/crossings/$$corner.dc.txt 2>&1; \
+	  signoff sim benches/crossings.toml dc --corner $$corner --at dcin=0.5 --samples 0 > build/crossings/$$corner.dc.txt 2>&1; \
 	done
 	grep -H " = " build/crossings/*.txt
 
