@@ -138,3 +138,67 @@ error), so the maximum step is not the lever. The same 10-cycle deck, against th
 The DC bench now runs at reltol 3e-4 with gear (2e-4 after a solver stop). It sits close to the
 tolerance at which the trajectory breaks, so a full run at each corner is the check of it; that
 had not been run when this was written.
+
+Decisions corrupted at reltol 3e-4
+----------------------------------
+
+In a 5-cycle copy of the DC deck at tt and +0.5 of full scale, run at reltol 3e-4, one 568 ps
+step at 410.0 ns of cycle 7 swapped the regenerated outputs of comparators 2 and 3 and of their
+SR latches, with pc high and no input moving. The code read 1101 for 1110, whose sum is the same,
+so comparing codes missed it. The DC rows still passed, because the loop corrects such errors.
+The DC bench now judges every decision: at each strobe after reset it takes the differential
+voltage of each comparator's summing nodes, and the latched bit read 100 ns and 300 ns later
+must have its sign wherever that voltage is more than 25 mV from zero. The count is printed as
+wrong_decisions and held at zero by a row of the project's own, as are thermometer bubbles. In the
+10-cycle deck of `make cost` at reltol 1e-4 (commit eb91ef7) every judged decision of the 10
+strobes agreed with its summing nodes, and reading the bits with the opposite sign gave 33
+disagreements, which confirms the sign of the check. The bench runs at reltol 1e-4, and at 7e-5 after a solver stop.
+
+ota1 flicker noise
+------------------
+
+ota1's input-referred noise from 20 Hz to 10 kHz was 1.32e-9 V² at tt and 1.69e-9 V² at ss_hot
+(ota_noise, open-loop .noise with the gates on VCMI), almost all flicker noise of the input pair
+and the NMOS loads. The pair was lengthened from 1 um to 3 um and the loads from 2 um to 6 um at
+the same gm/ID and currents, about nine times the gate area. The noise is now 1.42e-10 to
+2.13e-10 V² over the four corners (commit 8b5cfd3), against the 3e-10 V² of the row ota1_noise.
+
+Two failures came with it. The second stage copied the load at 2 um and carried about 5 uA instead
+of 7.5 uA, because the 6 um loads sit about 20 mV lower in gate voltage, and the hold-phase margin
+fell to 51 degrees. Its width is now taken from the long load's gate voltage in the gm/ID table.
+The long loads also put about 0.5 pF on the common-mode node behind 2 Mohm, a pole near 300 kHz
+under the CMFB crossover, and the common-mode margin fell to 54.7 degrees at ss_cold. The two
+resistors were halved to 1 Mohm, which gives 68 degrees or more with 58.5 to 60 dB of gain.
+
+Common-mode feedback error
+--------------------------
+
+The switched-capacitor CMFB holds CTRL minus the output common mode at VBIAS minus VCM, so any
+CTRL shift that the second stage needs to balance its currents appears at the output with no loop
+gain on it: 0.1 mV at tt and -3.2 to +3.9 mV at the other corners, with a run-to-run sigma of
+about 2 to 5 mV from mismatch. VBIAS now comes from a replica of the second stage whose drain a
+small servo holds at VCM, so the static part is below 0.03 mV at every corner. The random part
+stays at a sigma of 2.5 mV (ota1) and 2.4 mV (ota2) over 30 samples at tt: a one-finger replica
+had given ota2 4.9 mV, so ota2's second stage went to 4 um and its replica to two fingers. In the
+DC run at tt and 0 of full scale the output common mode is 2.67 mV from VCM and the reset state
+3.92 mV. Both are from switch charge in the CMFB, which the replica cannot cancel. ota2 now draws
+14.2 uA at tt (17 uW, 3 uW over its share of the power budget) for the replica and its servo.
+
+The loop benches' operating point had come from ngspice's transient fallback: the start-up copy
+of the OTA, whose supply ramp is at 0 V at the operating point, has no DC solution. That copy now
+exists only in the start-up run, which starts with uic, and `.op` converges by itself at every
+corner. The benches print the tail, first-stage and CTRL voltages beside the margins.
+
+Quantizer layout
+----------------
+
+The first drawing put SP and SN on neighbouring TopMetal1 tracks in every gap of the capacitor
+array. That gave 66 fF between the summing nodes, the swing at the summing node fell to 3 to 9 mV
+and comp_delay saw no decision. Each gap now carries one summing node, with its bar on its own
+side of the array, and the coupling is 2.4 fF. Routing every inner comparator net to the side of
+the slice gave outp 58 fF and pc 267 fF, unbalanced outputs and a plate wire coupled into outp,
+and the latch output never fell. Local vertical wires over the devices and comparator rows
+mirrored about one axis brought outp and outn to 13.9 and 14.5 fF. p2 beside p2b coupled 279 fF
+and was cut to 80 fF by reordering the tracks with an empty one between them. The kit's deck
+refused a TopMetal1 strap narrower than 1.64 um on the small capacitor units (TM1.a) and metal3
+tracks with a single pin under the minimum area (M3.d).
