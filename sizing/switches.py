@@ -34,8 +34,9 @@ def derive():
     top = gmid.switch_width_um("nmos", TOP_PLATE_OHM, SUMMING_RANGE)
     vrefp = spice.CORNERS["ss_cold"]["vdd"] / 2 + 0.3
     vrefn = spice.CORNERS["ss_cold"]["vdd"] / 2 - 0.3
-    high = gmid.switch_width_um("pmos", REFERENCE_OHM, (vrefp, vrefp))
-    low = gmid.switch_width_um("nmos", REFERENCE_OHM, (vrefn, vrefn))
+    # the selector and the p2d switch in series share the reference path
+    high = gmid.switch_width_um("pmos", REFERENCE_OHM / 2, (vrefp, vrefp))
+    low = gmid.switch_width_um("nmos", REFERENCE_OHM / 2, (vrefn, vrefn))
     second_n, second_p = gmid.tgate_widths_um(SECOND_GATE_OHM, X1_RANGE)
     common_n, common_p = gmid.tgate_widths_um(SECOND_GATE_OHM, VCM_RANGE)
     second_top = gmid.switch_width_um("nmos", SECOND_TOP_OHM, SUMMING_RANGE)
@@ -54,14 +55,13 @@ def derive():
 
     dac = {}
     for k in range(4):
-        dac[f"XPvrefp{k}p"] = size(high)
-        dac[f"XPvrefp{k}n"] = size(high)
-        dac[f"XNvrefn{k}p"] = size(low)
-        dac[f"XNvrefn{k}n"] = size(low)
-        for gate in (f"invert{k}", f"enable{k}pa", f"enable{k}pb", f"enable{k}na", f"enable{k}nb",
-                     f"select{k}pa", f"select{k}pb", f"select{k}na", f"select{k}nb"):
-            dac[f"XN{gate}"] = size(UNIT_NMOS_UM)
-            dac[f"XP{gate}"] = size(UNIT_PMOS_UM)
+        for side in "pn":
+            dac[f"XPvrefp{k}{side}"] = size(high)
+            dac[f"XNvrefn{k}{side}"] = size(low)
+            dac[f"XPplate{k}{side}"] = size(high)
+            dac[f"XNplate{k}{side}"] = size(low)
+        dac[f"XNinvert{k}"] = size(UNIT_NMOS_UM)
+        dac[f"XPinvert{k}"] = size(UNIT_PMOS_UM)
 
     sampler2 = {}
     for polarity in "pn":
