@@ -65,6 +65,8 @@ def main():
     text = text.replace("\nquit\n", "\nrusage all\nquit\n", 1)
     (folder / "dc.sp").write_text(text)
 
+    for old in ("dc_part.txt", "dc_state.raw"):
+        (folder / old).unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / "dc.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
