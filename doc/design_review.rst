@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed twice before design work, by reading and hand calculation, with
-difference-equation runs of the ideal loop and no circuit simulation. Each finding below
-is fixed in the design. The last column names the bench, row or planted fault that shows
+difference-equation runs of the ideal loop and no circuit simulation (R1 to R8, S1). The first
+circuit was reviewed once more on commit 6141ae3, from a clean-clone CI run, DC runs outside
+CI, `.noise` runs of the OTAs and short copies of the DC deck (C1 to C5). Each finding below
+is fixed in the design unless its row says it is open. The last column names the bench, row or planted fault that shows
 the case, or says why none does yet.
 
 .. list-table::
@@ -25,7 +27,8 @@ the case, or says why none does yet.
        integration steps X1 by half of full scale.
      - dc bench (x1_first_mv near -300 mV, x1_peak_mv), row dc_error_typ, planted fault
        x2_feedforward_inverted: in the CI run of b1ffabf the fault gave 1.80% at +0.5 of full
-       scale (0.03% at -0.5), against 0.03% without it, so dc_error_typ fails under it.
+       scale (0.03% at -0.5), against 0.03% without it. The fault is now judged on the row
+       dc_error_typ_half_scale, the typical row at +0.5 of full scale alone.
    * - R2
      - The OTAs have their least phase margin in the phase-1 hold (feedback factor about
        0.93 with the next stage as load) and under RST, not in phase 2. The loop benches'
@@ -36,8 +39,10 @@ the case, or says why none does yet.
        get their operating point from a nodeset.
      - ota1_loop and ota2_loop with the real neighbouring cells as load (rows ota1_pm,
        ota1_cm_pm, ota2_pm, ota2_cm_pm), each configuration's margin printed. Both benches
-       also run a supply-ramp transient under RST at their corner. A step transient under RST
-       is not run yet.
+       also run a supply-ramp transient under RST at their corner. The step under RST
+       (benches/rst_step.sp, 50 fC from each output, plain ngspice with signoff's corner
+       header on commit a8a6cbe) dipped ota1 by 5.6 to 7.8 mV and ota2 by 10.4 to 17.0 mV,
+       with no ringing and back within 0.1 mV in 1 to 3 cycles. It is not run in CI.
    * - R3
      - With E = T the DAC's element mismatch is unshaped and limits the loop to 74 to 87 dB
        from sample to sample. A model that varies only comparator offsets would miss it.
@@ -72,7 +77,10 @@ the case, or says why none does yet.
        side at the bottom-plate step.
      - minor
      - ota1 is budgeted 28 uW and ota2 14 uW, and the reserve shrinks to 17 uW.
-     - Row power (dc bench at tt). The phase-2 step transient at ss_hot is not run yet.
+     - Row power (dc bench at tt). The phase-2 step of ota1 at ss_hot (benches/ota1_step.sp,
+       commit ccc2ec1, plain ngspice with signoff's corner header): a 0.598 V step, a
+       wrong-way kick of 0.372 V differential, settled to 0.1% 233 ns after p2d rose, 110 ns
+       before p2 falls. It is not run in CI.
    * - R8
      - X2 reaches 0.96 of full scale at -1 dBFS, about +-0.29 V per side.
      - minor
@@ -87,3 +95,44 @@ the case, or says why none does yet.
      - Under RST the summing nodes are tied to VCMI and each integrator's outputs are
        shorted together, with Cf left in place and the CMFB clocked.
      - Row reset_state of the project's configuration and row startup, at every corner.
+   * - C1
+     - At reltol 3e-4 one accepted 568 ps step swapped the regenerated outputs of two
+       comparators and their SR latches with no input moving. The thermometer sum stayed
+       the same, so comparing codes missed it; 14 of 21 DC runs in CI had bubbles.
+     - serious
+     - The dc bench judges every latched bit against the sign of its summing-node
+       differential at the strobe (more than 25 mV from zero) and counts bubbles. The
+       bench runs at reltol 1e-4.
+     - Rows wrong_decisions, bubbles and their mismatch rows, at most 0 at every corner and
+       sample. tests/test_measure.py checks the count on made-up waveforms with one wrong
+       comparator.
+   * - C2
+     - Every solver stop fell where an RC-delayed clock node crossed the threshold of its
+       long-channel receiver (p2d and the strobe hold), which dwells in its high-gain region
+       for nanoseconds while it feeds bistable latches.
+     - serious
+     - Open. Three receivers were tried (design notes, Clock generator receivers) and each
+       stopped the clockgen_timing bench at some corner, so the long-channel receivers stay.
+       The dc bench restarts after a stop and prints solver_stops.
+     - dc bench, figure solver_stops; listed in signoff/pending.
+   * - C3
+     - One DC run cost about 25 minutes of CPU, five times the plan, and CI took 93 of its
+       120 minutes: 616 MOS evaluated at every Newton iteration.
+     - serious
+     - Single-device threshold switches (616 to 584 MOS) and a DAC without gating logic (88 to
+       40 MOS), 550 in all. Shared plate drivers for the four slices would remove about 100
+       more but change the architecture, and wait for their own review.
+     - `make cost`, with its figures in the design notes. The 450 MOS aim is not reached.
+   * - C4
+     - ota1's in-band input-referred noise was 1.3e-9 to 1.7e-9 V², thirteen times its
+       budget, almost all flicker noise, and no correlated double sampling removes it.
+     - serious
+     - Longer input pair (3 um) and loads (6 um) at the same gm/ID and currents.
+     - Row ota1_noise (ota_noise bench, at most 3e-10 V² at every corner).
+   * - C5
+     - The CMFB's static error is the CTRL shift that balances the second stage, with no
+       loop gain on it: up to -12 mV at ff_cold, and a mismatch sigma of about 5 mV.
+     - serious
+     - VBIAS from a servoed replica of the second stage, and a longer, two-finger replica in
+       ota2.
+     - Rows output_cm_error and output_cm_error_mismatch (10 mV), reset_state_mismatch.
