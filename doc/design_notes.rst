@@ -202,3 +202,107 @@ mirrored about one axis brought outp and outn to 13.9 and 14.5 fF. p2 beside p2b
 and was cut to 80 fF by reordering the tracks with an empty one between them. The kit's deck
 refused a TopMetal1 strap narrower than 1.64 um on the small capacitor units (TM1.a) and metal3
 tracks with a single pin under the minimum area (M3.d).
+
+Clock generator receivers (open)
+--------------------------------
+
+Every solver stop found in the DC runs of commit 6141ae3 fell where an RC-delayed node crossed
+the threshold of its long-channel receiver inverter, about 4 ns after CLK rises (p2d) and at the
+end of the strobe (hold). Three receivers that switch once were tried on a branch of the clock
+generator, each checked with clockgen_timing at the four corners:
+
+#. A six-transistor Schmitt trigger on every RC delay. Its stack nodes floated weakly before the
+   snap and rose about 50 mV above VDD, and clockgen_timing stopped with "timestep too small"
+   (a 6e-22 s step) at ss_cold, ss_hot and ff_cold. Halving the feedback pair only moved the
+   stops.
+#. A unit inverter pair closed by a weak keeper of 0.15/0.3 um. The first inverter fought the
+   keeper and its output crept for about 2 ns before the loop flipped, and the tt bench stopped
+   at 809 ns on the p1d edge.
+#. The same keeper at minimum length (about 0.4 of the supply of hysteresis), with a coupling
+   capacitor from the second stage back to the RC node tried on top of it. A 1 to 2 ns creep
+   remained at the slow corners and clockgen_timing stopped at ss_cold at 3.932 us. A full DC
+   run at tt and +0.5 of full scale had 3 solver stops, none at a clock-generator edge, and no
+   wrong decision.
+
+The long-channel receivers therefore stay, and so do the guard chains that depend on them. The
+finding stays open in signoff/pending: a receiver whose first stage leaves its gain region at
+once, or a delay whose edge is fast at the threshold, is the next step. The DC bench's restart
+stays in place and solver_stops is printed for every run.
+
+Run time of the whole-modulator transient
+-----------------------------------------
+
+`make cost` runs a 10-cycle DC deck at tt and +0.5 of full scale at reltol 1e-4 on one thread
+(the schematic quantizer). The CPU time depends on the load of the machine, so the iteration
+counts are the better comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - MOS
+     - CPU
+     - Attempted points
+     - Rejected points
+     - Newton iterations
+   * - eb91ef7 (single-device threshold switches)
+     - 584
+     - 207 s
+     - 16490
+     - 4233
+     - 63322
+   * - 6fb1e1b (DAC without gating logic, new OTAs), 8 runs on the machine
+     - 550
+     - 209 s
+     - 16050
+     - 4039
+     - 62312
+
+A full DC run at tt with the extracted quantizer (584 MOS, commit 22097de) took 1600 s of CPU
+on average over its nominal run and three mismatch samples, with one solver stop in the nominal
+run. Shared drivers for the X1, X2 and threshold plates of the four slices would remove about
+100 MOS more, but change the architecture and wait for their own review, so the aim of 450 MOS
+is not reached.
+
+Crossing corners
+----------------
+
+`make crossings` runs the block benches and one DC run at three corners outside the
+specification's table. The block benches were run on commit 6fb1e1b with the schematic
+quantizer; the three DC runs were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.14 V, 85 C, fast passives
+     - ss, 1.14 V, 0 C, fast passives
+     - ff, 1.32 V, 0 C, slow passives
+   * - ota1 phase margin, hold / common mode (55 deg)
+     - 57.3 / 80.3
+     - 55.4 / 72.8
+     - 68.1 / 66.9
+   * - ota2 phase margin, hold / common mode (55 deg)
+     - 51.5 (missed) / 95.6
+     - 60.8 / 88.3
+     - 65.2 / 81.6
+   * - ota1 noise, 20 Hz to 10 kHz (3e-10 V²)
+     - 1.89e-10
+     - 1.61e-10
+     - 1.41e-10
+   * - Decision time at 10 mV (10 ns)
+     - 1.66 ns
+     - 2.15 ns
+     - 1.13 ns
+   * - Gap from p1d falling to p2d rising (20 to 60 ns)
+     - 22.4 ns
+     - 27.8 ns
+     - 49.7 ns
+   * - Strobe end to p2 rising (5 ns)
+     - 8.1 ns
+     - 11.1 ns
+     - 22.8 ns
+
+ota2's hold-phase margin at ff, 1.14 V and 85 C is 51.5 degrees, under the 55 degrees of the
+specification. The longer second stage that brought ota2's replica mismatch down cost this
+margin. It is listed in signoff/pending with its figure.
