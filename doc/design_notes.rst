@@ -278,11 +278,11 @@ quantizer; the three DC runs were not run.
      - ff, 1.14 V, 85 C, fast passives
      - ss, 1.14 V, 0 C, fast passives
      - ff, 1.32 V, 0 C, slow passives
-   * - ota1 phase margin, hold / common mode (55 deg)
+   * - ota1 least phase margin, differential / common mode (55 deg)
      - 57.3 / 80.3
      - 55.4 / 72.8
      - 68.1 / 66.9
-   * - ota2 phase margin, hold / common mode (55 deg)
+   * - ota2 least phase margin, differential / common mode (55 deg)
      - 51.5 (missed) / 95.6
      - 60.8 / 88.3
      - 65.2 / 81.6
