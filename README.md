@@ -78,21 +78,39 @@ The test command, which CI runs, is
 make test
 ```
 
-It runs the Python tests, then `signoff run signoff/inumo.toml`, then prints `signoff/pending`.
+It runs the Python tests, draws the quantizer (`make layout`), runs `signoff run` on both
+configurations, `signoff/inumo.toml` (the modulator, with the extracted quantizer in every DC,
+comparator offset and decision-time run) and `signoff/quantizer.toml` (the drawn quantizer: DRC,
+LVS, extraction and its own decision-time row), and prints `signoff/pending`.
 `make` alone runs the typical DC bench (`CORNER` and `DCIN` select another run), and
 `make bench BENCH=ota1_loop CORNER=ss_cold` runs one bench at one corner.
 
 | Bench | Kind | What it runs |
 |---|---|---|
-| dc | command, `python3 -m inumo.dc_bench` | the whole modulator on transistors for one DC input from the preset start state: DC error, supply power, start-up, peak X1; a run that ngspice stops with "timestep too small" is taken up again from every node voltage at a quiet point before the stop, and the count is printed as solver_stops |
+| dc | command, `python3 -m inumo.dc_bench` | the whole modulator on transistors for one DC input from the preset start state: DC error, supply power, start-up, output common mode, peak X1, and every comparator decision against its summing-node sign (wrong_decisions, bubbles); a run that ngspice stops with "timestep too small" is taken up again from every node voltage at a quiet point before the stop, and the count is printed as solver_stops |
 | ota1_loop, ota2_loop | plain deck | loop gain of each OTA with the real neighbouring cells as its switched-capacitor load, in the phase-1 hold, phase 2 and reset, differential and common mode |
 | comp_offset | plain deck | trip points of the four comparators through the summing networks, found by bisection |
 | comp_delay | plain deck | decision time at 10 mV of overdrive at the summing node |
 | clockgen_timing | plain deck | phase gap, non-overlap, strobe width and power of the clock generator |
+| ota_noise | plain deck | input-referred noise of each OTA from 20 Hz to 10 kHz, an estimate from `.noise` |
+| rst_step, ota1_step | plain deck, not in CI | common-mode step of both integrators under RST, and ota1's first phase-2 step at ss_hot with its bottom-plate kick |
 
-The project's configuration adds three rows of its own to the specification's: reset_state (the
-integrator common modes at the end of reset), strobe_before_p2 (the strobe ends at least 5 ns
-before p2 resets the summing nodes) and clock_gap (20 to 60 ns from p1d falling to p2d rising).
+The project's configuration adds rows of its own to the specification's.
+
+| Row | Limit | What it holds |
+|---|---|---|
+| reset_state, reset_state_mismatch | 10 mV | integrator common modes at the end of reset |
+| output_cm_error, output_cm_error_mismatch | 10 mV | integrator output common modes against VCM over the last 16 cycles |
+| wrong_decisions, wrong_decisions_mismatch | 0 | latched bits against the summing-node sign, where it is more than 25 mV from zero |
+| bubbles, bubbles_mismatch | 0 | thermometer codes out of order |
+| ota1_noise | 3e-10 V² | ota1 input-referred noise in the band |
+| dc_error_typ_half_scale | 1% | the typical DC row at +0.5 of full scale, on which the planted X2 fault is judged |
+| strobe_before_p2 | 5 ns | the strobe ends before p2 resets the summing nodes |
+| clock_gap | 20 to 60 ns | from p1d falling to p2d rising |
+
+`make cost` runs a 10-cycle DC deck at tt and prints ngspice's time points and Newton
+iterations with the CPU time. `make crossings` runs the block benches and one DC run at three
+corners outside the specification's table, from `benches/crossings.toml`, and is not part of CI.
 
 The limits are the specification's and are kept in `signoff/inumo.limits.toml`, an exact copy of
 the locked limits (`make limits` copies it again).
@@ -107,9 +125,10 @@ the locked limits (`make limits` copies it again).
 | inumo | measurement code: code streams, the triangular-window DC mean, SNDR, worst corner |
 | signoff | the sign-off configuration, the copy of the locked limits, and the pending list |
 | tests | Python tests, their inputs in `tests/cases`, planted faults in `tests/faults` |
-| doc | the design review and the design notes |
+| layout | the quantizer's drawing script (gdstk, with the kit's PCells made by KLayout) and its picture |
+| doc | the design review, the design notes and the layout picture |
 
 ## Requirements
 
-Debian 13 with ngspice 45 (with OSDI), the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with
-NumPy and pytest, GNU make, and `signoff`. `.ci/run` installs the Debian and Python packages.
+Debian 13 with ngspice 45 (with OSDI), KLayout 0.30, the IHP SG13G2 kit under `PDK_ROOT`,
+Python 3.11 with NumPy, gdstk and pytest, GNU make, and `signoff`. `.ci/run` installs the Debian and Python packages.
