@@ -306,3 +306,16 @@ quantizer; the three DC runs were not run.
 ota2's hold-phase margin at ff, 1.14 V and 85 C is 51.5 degrees, under the 55 degrees of the
 specification. The longer second stage that brought ota2's replica mismatch down cost this
 margin. It is listed in signoff/pending with its figure.
+
+Start-up figure at ff_cold
+--------------------------
+
+The start-up figure counts the cycles until both integrator output common modes stay within
+3 mV of their final value. In the DC run at ff_cold and 0 of full scale (commit 6fb1e1b, run
+outside CI) it read 100.5 cycles, that is never settled, although every cycle was the same from
+cycle 9 on: X2's common mode is -2.2 mV at the end of phase 1 and -10.1 mV at the end of
+phase 2, because its load changes with the phase, and neither lies within 3 mV of their mean.
+The steady state is periodic, so each phase end is now compared with the final value of its own
+phase, and the same run then settles by cycle 9. The output_cm_error figure stays the mean over
+the last 16 cycles (6.2 mV in that run), so the phase-2 end of X2 at ff_cold, 10.1 mV below VCM,
+is not held by a row.

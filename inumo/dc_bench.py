@@ -168,6 +168,19 @@ def at(waves, name, times):
     return np.interp(times, waves["time"], waves[name])
 
 
+def phase_final(values, cycles=FINAL_CYCLES):
+    """Final value of each sample of a series taken at both phase ends: the mean over the last
+    `cycles` cycles of the samples at the same phase end."""
+    values = np.asarray(values, dtype=float)
+    if len(values) < 2 * cycles:
+        raise BenchError(f"{len(values)} phase ends, fewer than {2 * cycles}")
+    final = np.empty_like(values)
+    for phase in (0, 1):
+        same = np.arange(len(values)) % 2 == (len(values) - 1 - phase) % 2
+        final[same] = np.mean(values[same][-cycles:])
+    return final
+
+
 def measure(waves, vdd, dcin):
     time = waves["time"]
     falls = START + (np.arange(RESET_CYCLES + CYCLES) + 0.5) * PERIOD
@@ -191,15 +204,17 @@ def measure(waves, vdd, dcin):
     span = time[window][-1] - time[window][0]
     power = -vdd * np.trapezoid(waves["i(vsupply)"][window], time[window]) / span
 
-    # start-up: output common modes at every phase end from the first clock edge, against their
-    # final value, the mean over the last FINAL_CYCLES cycles
+    # start-up: output common modes at every phase end from the first clock edge, each against
+    # the final value of its own phase, the mean over the last FINAL_CYCLES cycles; the steady
+    # state is periodic, and the two phase ends differ by several millivolts at ff_cold
     edges = START + np.arange(0, 2 * (RESET_CYCLES + CYCLES) - 1) * PERIOD / 2 - HOLD_GUARD + PERIOD / 2
     vcm = at(waves, "v(vcm)", edges)
     cm1 = (at(waves, "v(xdut.x1p)", edges) + at(waves, "v(xdut.x1n)", edges)) / 2 - vcm
     cm2 = (at(waves, "v(xdut.x2p)", edges) + at(waves, "v(xdut.x2n)", edges)) / 2 - vcm
     final1 = float(np.mean(cm1[-2 * FINAL_CYCLES:]))
     final2 = float(np.mean(cm2[-2 * FINAL_CYCLES:]))
-    outside = np.nonzero((np.abs(cm1 - final1) > SETTLE_BAND) | (np.abs(cm2 - final2) > SETTLE_BAND))[0]
+    outside = np.nonzero((np.abs(cm1 - phase_final(cm1)) > SETTLE_BAND)
+                         | (np.abs(cm2 - phase_final(cm2)) > SETTLE_BAND))[0]
     startup = 0.0 if len(outside) == 0 else (outside[-1] + 1) / 2
 
     # decisions against the summing-node signs at each strobe after reset

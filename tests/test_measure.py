@@ -241,3 +241,14 @@ def test_probes_follow_the_extracted_quantizer(tmp_path):
     deck = "v(xdut.xquantizer.xs3.sn) Bpreset0 0 xdut.xquantizer.xs0.xsr.qb i=v(xdut.xquantizer.xs0.xsr.q)"
     assert dc_bench.flatten_probes(deck) == ("v(xdut.xquantizer.xs3_sn) Bpreset0 0 xdut.xquantizer.xs0_xsr_qb "
                                              "i=v(xdut.xquantizer.xs0_xsr_q)")
+
+
+def test_final_value_is_taken_for_each_phase_end():
+    settled = np.tile([-1.15e-3, -5.31e-3], 40)
+    settled[:6] += [20e-3, 15e-3, 8e-3, 6e-3, 2e-3, 1e-3]
+    final = dc_bench.phase_final(settled)
+    assert np.allclose(final[-2:], settled[-2:], atol=1e-9)
+    assert np.allclose(final[:2], [-1.15e-3, -5.31e-3], atol=1e-9)
+    assert np.nonzero(np.abs(settled - final) > 3e-3)[0][-1] == 3
+    with pytest.raises(dc_bench.BenchError):
+        dc_bench.phase_final(settled[:30])
