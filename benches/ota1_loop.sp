@@ -138,13 +138,15 @@ Xrst2   vdd     vdd     0   vcm vcmi vrefp vrefn ibrst2   usource xsource vdd vd
 .nodeset v(xrst2.xcore.an)=0.4 v(xrst2.xcore.ap)=0.4 v(xrst2.xcore.cm)=0.4 v(xrst2.xcore.tail)=0.85
 .nodeset v(ibhold)=0.6 v(ibint)=0.6 v(ibholdcm)=0.6 v(ibintcm)=0.6 v(ibrst1)=0.6 v(ibrst2)=0.6
 * the quantizer latches are bistable with both inputs low, and without a start they settle
-* metastable and the operating point takes several times longer
-.nodeset v(xhold.xquantizer.xs0.xsr.q)={vdd} v(xhold.xquantizer.xs0.xsr.qb)=0 v(xhold.xquantizer.xs1.xsr.q)={vdd} v(xhold.xquantizer.xs1.xsr.qb)=0 v(xhold.xquantizer.xs2.xsr.q)={vdd} v(xhold.xquantizer.xs2.xsr.qb)=0 v(xhold.xquantizer.xs3.xsr.q)={vdd} v(xhold.xquantizer.xs3.xsr.qb)=0
-.nodeset v(xholdcm.xquantizer.xs0.xsr.q)={vdd} v(xholdcm.xquantizer.xs0.xsr.qb)=0 v(xholdcm.xquantizer.xs1.xsr.q)={vdd} v(xholdcm.xquantizer.xs1.xsr.qb)=0 v(xholdcm.xquantizer.xs2.xsr.q)={vdd} v(xholdcm.xquantizer.xs2.xsr.qb)=0 v(xholdcm.xquantizer.xs3.xsr.q)={vdd} v(xholdcm.xquantizer.xs3.xsr.qb)=0
-.nodeset v(xint.xquantizer.xs0.xsr.q)={vdd} v(xint.xquantizer.xs0.xsr.qb)=0 v(xint.xquantizer.xs1.xsr.q)={vdd} v(xint.xquantizer.xs1.xsr.qb)=0 v(xint.xquantizer.xs2.xsr.q)={vdd} v(xint.xquantizer.xs2.xsr.qb)=0 v(xint.xquantizer.xs3.xsr.q)={vdd} v(xint.xquantizer.xs3.xsr.qb)=0
-.nodeset v(xintcm.xquantizer.xs0.xsr.q)={vdd} v(xintcm.xquantizer.xs0.xsr.qb)=0 v(xintcm.xquantizer.xs1.xsr.q)={vdd} v(xintcm.xquantizer.xs1.xsr.qb)=0 v(xintcm.xquantizer.xs2.xsr.q)={vdd} v(xintcm.xquantizer.xs2.xsr.qb)=0 v(xintcm.xquantizer.xs3.xsr.q)={vdd} v(xintcm.xquantizer.xs3.xsr.qb)=0
-.nodeset v(xrst1.xquantizer.xs0.xsr.q)={vdd} v(xrst1.xquantizer.xs0.xsr.qb)=0 v(xrst1.xquantizer.xs1.xsr.q)={vdd} v(xrst1.xquantizer.xs1.xsr.qb)=0 v(xrst1.xquantizer.xs2.xsr.q)={vdd} v(xrst1.xquantizer.xs2.xsr.qb)=0 v(xrst1.xquantizer.xs3.xsr.q)={vdd} v(xrst1.xquantizer.xs3.xsr.qb)=0
-.nodeset v(xrst2.xquantizer.xs0.xsr.q)={vdd} v(xrst2.xquantizer.xs0.xsr.qb)=0 v(xrst2.xquantizer.xs1.xsr.q)={vdd} v(xrst2.xquantizer.xs1.xsr.qb)=0 v(xrst2.xquantizer.xs2.xsr.q)={vdd} v(xrst2.xquantizer.xs2.xsr.qb)=0 v(xrst2.xquantizer.xs3.xsr.q)={vdd} v(xrst2.xquantizer.xs3.xsr.qb)=0
+* metastable and the operating point takes several times longer; the latch nets are named as
+* in the extracted quantizer (xs0_xsr_q), since signoff renames only the inner nets one level
+* below the quantizer (xs0.sp becomes xs0_sp) and a nodeset on a missing net stops the run
+.nodeset v(xhold.xquantizer.xs0_xsr_q)={vdd} v(xhold.xquantizer.xs0_xsr_qb)=0 v(xhold.xquantizer.xs1_xsr_q)={vdd} v(xhold.xquantizer.xs1_xsr_qb)=0 v(xhold.xquantizer.xs2_xsr_q)={vdd} v(xhold.xquantizer.xs2_xsr_qb)=0 v(xhold.xquantizer.xs3_xsr_q)={vdd} v(xhold.xquantizer.xs3_xsr_qb)=0
+.nodeset v(xholdcm.xquantizer.xs0_xsr_q)={vdd} v(xholdcm.xquantizer.xs0_xsr_qb)=0 v(xholdcm.xquantizer.xs1_xsr_q)={vdd} v(xholdcm.xquantizer.xs1_xsr_qb)=0 v(xholdcm.xquantizer.xs2_xsr_q)={vdd} v(xholdcm.xquantizer.xs2_xsr_qb)=0 v(xholdcm.xquantizer.xs3_xsr_q)={vdd} v(xholdcm.xquantizer.xs3_xsr_qb)=0
+.nodeset v(xint.xquantizer.xs0_xsr_q)={vdd} v(xint.xquantizer.xs0_xsr_qb)=0 v(xint.xquantizer.xs1_xsr_q)={vdd} v(xint.xquantizer.xs1_xsr_qb)=0 v(xint.xquantizer.xs2_xsr_q)={vdd} v(xint.xquantizer.xs2_xsr_qb)=0 v(xint.xquantizer.xs3_xsr_q)={vdd} v(xint.xquantizer.xs3_xsr_qb)=0
+.nodeset v(xintcm.xquantizer.xs0_xsr_q)={vdd} v(xintcm.xquantizer.xs0_xsr_qb)=0 v(xintcm.xquantizer.xs1_xsr_q)={vdd} v(xintcm.xquantizer.xs1_xsr_qb)=0 v(xintcm.xquantizer.xs2_xsr_q)={vdd} v(xintcm.xquantizer.xs2_xsr_qb)=0 v(xintcm.xquantizer.xs3_xsr_q)={vdd} v(xintcm.xquantizer.xs3_xsr_qb)=0
+.nodeset v(xrst1.xquantizer.xs0_xsr_q)={vdd} v(xrst1.xquantizer.xs0_xsr_qb)=0 v(xrst1.xquantizer.xs1_xsr_q)={vdd} v(xrst1.xquantizer.xs1_xsr_qb)=0 v(xrst1.xquantizer.xs2_xsr_q)={vdd} v(xrst1.xquantizer.xs2_xsr_qb)=0 v(xrst1.xquantizer.xs3_xsr_q)={vdd} v(xrst1.xquantizer.xs3_xsr_qb)=0
+.nodeset v(xrst2.xquantizer.xs0_xsr_q)={vdd} v(xrst2.xquantizer.xs0_xsr_qb)=0 v(xrst2.xquantizer.xs1_xsr_q)={vdd} v(xrst2.xquantizer.xs1_xsr_qb)=0 v(xrst2.xquantizer.xs2_xsr_q)={vdd} v(xrst2.xquantizer.xs2_xsr_qb)=0 v(xrst2.xquantizer.xs3_xsr_q)={vdd} v(xrst2.xquantizer.xs3_xsr_qb)=0
 .endif
 
 * start-up under reset, wrapper as in the top cell, supply ramp and running phases

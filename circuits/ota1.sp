@@ -33,9 +33,9 @@ XST servo cm VSS VSS sg13_lv_nmos w=0.85u l=6u ng=1 as=0.289p ad=0.289p ps=2.38u
 XCR VBIAS replica cap_cmim w=11.49u l=11.49u ; 200 fF miller, servo loop well inside the replica pole
 
 * miller compensation
-XRZ1 an zp VSS rppd w=0.5u l=59.25u b=0 ; 30.4 kohm, zero on the hold-phase output pole
+XRZ1 an zp VSS rppd w=0.5u l=97.31u b=0 ; 50.0 kohm, zero on the hold-phase output pole with the extracted quantizer's X1 load
 XCC1 zp OUTP cap_cmim w=18.2u l=18.2u ; 0.5 pF, gbw 14.3 MHz
-XRZ2 ap zn VSS rppd w=0.5u l=59.25u b=0 ; 30.4 kohm, zero on the hold-phase output pole
+XRZ2 ap zn VSS rppd w=0.5u l=97.31u b=0 ; 50.0 kohm, zero on the hold-phase output pole with the extracted quantizer's X1 load
 XCC2 zn OUTN cap_cmim w=18.2u l=18.2u ; 0.5 pF, gbw 14.3 MHz
 .ends
 

@@ -33,10 +33,10 @@ XST servo cm VSS VSS sg13_lv_nmos w=0.59u l=4u ng=1 as=0.2006p ad=0.2006p ps=1.8
 XCR VBIAS replica cap_cmim w=11.49u l=11.49u ; 200 fF miller, servo loop well inside the replica pole
 
 * miller compensation
-XRZ1 an zp VSS rppd w=0.5u l=105.05u b=0 ; 54.0 kohm, zero on the hold-phase output pole
-XCC1 zp OUTP cap_cmim w=12.06u l=12.06u ; 0.22 pF, gbw 13.0 MHz
-XRZ2 ap zn VSS rppd w=0.5u l=105.05u b=0 ; 54.0 kohm, zero on the hold-phase output pole
-XCC2 zn OUTN cap_cmim w=12.06u l=12.06u ; 0.22 pF, gbw 13.0 MHz
+XRZ1 an zp VSS rppd w=0.5u l=155.69u b=0 ; 80.0 kohm, zero on the hold-phase output pole with the extracted quantizer's X2 load
+XCC1 zp OUTP cap_cmim w=14.78u l=14.78u ; 0.33 pF, gbw 8.7 MHz, hold-phase margin 61.7 deg at ff_cold on the drawn load
+XRZ2 ap zn VSS rppd w=0.5u l=155.69u b=0 ; 80.0 kohm, zero on the hold-phase output pole with the extracted quantizer's X2 load
+XCC2 zn OUTN cap_cmim w=14.78u l=14.78u ; 0.33 pF, gbw 8.7 MHz, hold-phase margin 61.7 deg at ff_cold on the drawn load
 .ends
 
 .subckt ota2_cmfb OUTP OUTN CTRL VCM VBIAS p1 p1b p2 p2b VDD VSS

@@ -26,16 +26,19 @@ SERVO_CC = 0.2e-12
 # per OTA: tail and per-side second-stage current, current of one pmos mirror finger,
 # Miller capacitor, capacitive load of the phase-1 hold, the cmfb capacitors and the
 # lengths of the input pair and the first-stage loads.
+# The nulling resistor rz is (1 + hold_load / cc) / gm2 for the estimated load, 30.4 and 54 kohm;
+# on the extracted quantizer the hold-phase margins fell to 53.8 and 41.6 degrees at ff_cold, and
+# rz and ota2's cc are now the values that the loop benches gave on the drawn load (design notes).
 # ota1's pair and loads are long for flicker noise: at equal gm/ID and current the gate area
 # grows with the square of the length. The load gates then put a pole on the cm node, so its
 # resistors are halved to keep that pole above the cmfb crossover.
 # The cmfb replica is a number of second-stage fingers; ota2's small second stage is long and
 # its replica two fingers so that their mismatch stays near ota1's
 OTAS = {
-    "ota1": {"tail": 5e-6, "second": 7.5e-6, "finger": 0.5e-6, "cc": 0.5e-12, "hold_load": 0.87e-12,
+    "ota1": {"tail": 5e-6, "second": 7.5e-6, "finger": 0.5e-6, "cc": 0.5e-12, "hold_load": 0.87e-12, "rz": 50e3,
              "sense": 100e-15, "sample": 100e-15, "cm_resistor": 1e6, "input_l": 3.0, "load_l": 6.0,
              "second_l": 2.0, "replica": 1},
-    "ota2": {"tail": 2e-6, "second": 4e-6, "finger": 1e-6, "cc": 0.22e-12, "hold_load": 0.35e-12,
+    "ota2": {"tail": 2e-6, "second": 4e-6, "finger": 1e-6, "cc": 0.33e-12, "hold_load": 0.35e-12, "rz": 80e3,
              "sense": 50e-15, "sample": 50e-15, "cm_resistor": 2e6, "input_l": 1.0, "load_l": 2.0,
              "second_l": 4.0, "replica": 2},
 }
@@ -83,7 +86,7 @@ def ota(name):
     load_device = {"l": budget["load_l"], "gm_id": LOAD_GM_ID}
     gm1 = INPUT_GM_ID * half_tail
     gm2 = SECOND_GM_ID * budget["second"]
-    nulling = (1 + budget["hold_load"] / budget["cc"]) / gm2
+    nulling = budget.get("rz", (1 + budget["hold_load"] / budget["cc"]) / gm2)
     cc_side = round(cmim_side_um(budget["cc"]), 2)
     sense_side = round(cmim_side_um(budget["sense"]), 2)
     sample_side = round(cmim_side_um(budget["sample"]), 2)
