@@ -268,8 +268,10 @@ Crossing corners
 ----------------
 
 `make crossings` runs the block benches and one DC run at three corners outside the
-specification's table. The block benches were run on commit 6fb1e1b with the schematic
-quantizer; the three DC runs were not run.
+specification's table. The block benches were first run on commit 6fb1e1b with the schematic
+quantizer, and again on commit c859953 with the drawn quantizer and the nulling resistors and
+Miller capacitor set for its load (signoff sim of benches/crossings.toml, one run a bench and
+corner). The three DC runs were not run.
 
 .. list-table::
    :header-rows: 1
@@ -278,34 +280,41 @@ quantizer; the three DC runs were not run.
      - ff, 1.14 V, 85 C, fast passives
      - ss, 1.14 V, 0 C, fast passives
      - ff, 1.32 V, 0 C, slow passives
-   * - ota1 least phase margin, differential / common mode (55 deg)
+   * - ota1 least phase margin, differential / common mode (55 deg), 6fb1e1b
      - 57.3 / 80.3
      - 55.4 / 72.8
      - 68.1 / 66.9
-   * - ota2 least phase margin, differential / common mode (55 deg)
+   * - ota2 least phase margin, differential / common mode (55 deg), 6fb1e1b
      - 51.5 (missed) / 95.6
      - 60.8 / 88.3
      - 65.2 / 81.6
-   * - ota1 noise, 20 Hz to 10 kHz (3e-10 V²)
+   * - ota1 least phase margin, differential / common mode (55 deg), c859953
+     - 61.1 / 84.9
+     - 60.7 / 78.6
+     - 60.1 / 73.7
+   * - ota2 least phase margin, differential / common mode (55 deg), c859953
+     - 57.2 / 99.0
+     - 65.3 / 93.5
+     - 66.5 / 89.0
+   * - ota1 noise, 20 Hz to 10 kHz (3e-10 V²), c859953
      - 1.89e-10
      - 1.61e-10
      - 1.41e-10
-   * - Decision time at 10 mV (10 ns)
-     - 1.66 ns
-     - 2.15 ns
-     - 1.13 ns
-   * - Gap from p1d falling to p2d rising (20 to 60 ns)
+   * - Decision time at 10 mV (10 ns), c859953, drawn quantizer
+     - 2.85 ns
+     - 3.98 ns
+     - 1.92 ns
+   * - Gap from p1d falling to p2d rising (20 to 60 ns), c859953
      - 22.4 ns
      - 27.8 ns
      - 49.7 ns
-   * - Strobe end to p2 rising (5 ns)
+   * - Strobe end to p2 rising (5 ns), c859953
      - 8.1 ns
      - 11.1 ns
      - 22.8 ns
 
-ota2's hold-phase margin at ff, 1.14 V and 85 C is 51.5 degrees, under the 55 degrees of the
-specification. The longer second stage that brought ota2's replica mismatch down cost this
-margin. It is listed in signoff/pending with its figure.
+On commit 6fb1e1b ota2's hold-phase margin at ff, 1.14 V and 85 C was 51.5 degrees, under the 55
+degrees of the specification; with the compensation set for the drawn load it is 57.2 degrees.
 
 Start-up figure at ff_cold
 --------------------------
@@ -319,3 +328,104 @@ The steady state is periodic, so each phase end is now compared with the final v
 phase, and the same run then settles by cycle 9. The output_cm_error figure stays the mean over
 the last 16 cycles (6.2 mV in that run), so the phase-2 end of X2 at ff_cold, 10.1 mV below VCM,
 is not held by a row.
+
+Loop benches on the extracted quantizer
+---------------------------------------
+
+The clean-clone CI run of commit 158b273 was the first with the extracted quantizer in the loop
+benches, and all eight of their runs gave no value: ngspice stopped with ".nodeset syntax error".
+signoff renames a deck's inner nets one level below the drawn cell (Xquantizer.xs0.sp becomes
+Xquantizer.xs0_sp), but left the SR latch nets two levels below it (xhold.xquantizer.xs0.xsr.q)
+as written, and a nodeset on a net that does not exist stops the run. Those nodesets now name the
+nets of the extracted netlist (xs0_xsr_q).
+
+With the drawn quantizer as load, both hold-phase margins fell (signoff sim, one run a corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hold-phase margin
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - ota1, Rz 30.4 kohm
+     - 55.3
+     - 55.9
+     - 58.9
+     - 53.8 (missed)
+   * - ota2, Rz 54 kohm, Cc 0.22 pF
+     - 45.4 (missed)
+     - 47.2 (missed)
+     - 53.3 (missed)
+     - 41.6 (missed)
+   * - ota1, Rz 50 kohm
+     - 63.6
+     - 66.3
+     - 67.0
+     - 60.8
+   * - ota2, Rz 80 kohm, Cc 0.33 pF
+     - 66.0
+     - 68.9
+     - 71.2
+     - 61.7
+
+The sizing had placed each nulling zero on the hold-phase output pole of an estimated load; the
+extracted X1 and X2 wiring (X2N 176 fF, X2P 106 fF) moves that pole down. At ff_cold, ota2 gave
+45.7 and 47.3 degrees with Rz raised to 75 and 100 kohm alone, 52.3 with Cc raised to 0.3 pF
+alone, and 57.2, 57.7 and 61.7 with both (0.3 pF and 75 kohm, 0.3 pF and 100 kohm, 0.33 pF and
+80 kohm); the last was taken. ota1 gave 59.0 degrees with 40 kohm and 60.8 with 50 kohm, which was
+taken; its Miller capacitor, which sets its settling, is unchanged. The common-mode margins stay
+above 74 degrees. ota2's phase-2 unity-gain frequency falls from about 3.9 to 3.1 MHz at ss_hot.
+The phase-2 step of ota1 at ss_hot (ota1_step) and the step under RST (rst_step) were not run
+again after this change.
+
+Truncation tolerance of the DC bench
+------------------------------------
+
+In the clean-clone CI run of commit 158b273 each DC run took 26 to 32 minutes with eight on the
+machine, the 21 runs of the specification group took 89 minutes in three waves, and signoff runs
+the planted fault's DC run only after that group, so the run passed 120 minutes before its end
+and was stopped. A 10-cycle DC deck at tt and +0.5 of full scale with the extracted quantizer,
+five at once on the machine, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - CPU
+     - Accepted points
+     - Rejected points
+   * - reltol 1e-4, trtol 7 (ngspice's default)
+     - 252 s
+     - 12097
+     - 4024
+   * - reltol 1.5e-4
+     - 224 s
+     - 10586
+     - 3437
+   * - reltol 2e-4
+     - 223 s
+     - 9728
+     - 3109
+   * - reltol 1e-4, trtol 14
+     - 221 s
+     - 9725
+     - 3114
+   * - reltol 1e-4, trtol 20
+     - 195 s
+     - 8682
+     - 2763
+
+All five gave the same ten codes, and the integrator outputs at the end of each phase 2 agreed
+within 0.1 mV. The DC bench now runs at reltol 1e-4 with trtol 20, which leaves the relative
+tolerance that corrupted a decision at 3e-4 where it was; every decision is still judged against
+its summing nodes, in every run.
+
+Before the change, one full DC run at each corner was made with trtol 20 on commit 158b273 (signoff
+sim, four runs on the machine at once): tt at +0.5, ss_hot at 0, ss_cold at -0.5 and ff_cold at 0
+of full scale. Each had no wrong decision and no bubble, DC errors of 0.03, 0, 0 and 0%, the same
+power, and the output common mode and reset state of the CI run of 158b273 within 0.25 mV, and
+one solver stop (ss_cold). They took 1131, 1094, 1218 and 1157 s of CPU; the runs of the same
+corners and inputs in that CI run, eight on the machine at once, took 28 to 32 minutes of wall time
+each.

@@ -64,6 +64,9 @@ def deck(header, netlist, dcin, preset, reltol="1e-4", t0=0.0, state=None, cycle
              # reltol 3e-4 accepted a step that swapped two regenerated comparator outputs, so the
              # decisions are judged at every strobe and the run keeps 1e-4 (design notes)
              f".option reltol={reltol}",
+             # truncation error overestimated by 20 instead of 7: 1.29x fewer CPU seconds, with every
+             # decision judged against its summing nodes at every corner (design notes)
+             ".option trtol=20",
              f".include {ROOT / 'circuits' / 'inumo.sp'}",
              f".param dcin={dcin} cycles={cycles}",
              ".param " + " ".join(f"preset{k}={bit}" for k, bit in enumerate(preset))]
