@@ -42,7 +42,10 @@ the case, or says why none does yet.
        also run a supply-ramp transient under RST at their corner. The step under RST
        (benches/rst_step.sp, 50 fC from each output, plain ngspice with signoff's corner
        header on commit a8a6cbe) dipped ota1 by 5.6 to 7.8 mV and ota2 by 10.4 to 17.0 mV,
-       with no ringing and back within 0.1 mV in 1 to 3 cycles. It is not run in CI.
+       with no ringing and back within 0.1 mV in 1 to 3 cycles. It is not run in CI, and was
+       not run again after the nulling resistors and ota2's Miller capacitor were set for the
+       drawn quantizer's load (commit c859953), which had cut the hold-phase margins to 41.6
+       to 53.3 degrees (ota2) and 53.8 degrees (ota1 at ff_cold).
    * - R3
      - With E = T the DAC's element mismatch is unshaped and limits the loop to 74 to 87 dB
        from sample to sample. A model that varies only comparator offsets would miss it.
@@ -80,7 +83,8 @@ the case, or says why none does yet.
      - Row power (dc bench at tt). The phase-2 step of ota1 at ss_hot (benches/ota1_step.sp,
        commit ccc2ec1, plain ngspice with signoff's corner header): a 0.598 V step, a
        wrong-way kick of 0.372 V differential, settled to 0.1% 233 ns after p2d rose, 110 ns
-       before p2 falls. It is not run in CI.
+       before p2 falls. It is not run in CI, and was not run again after ota1's nulling
+       resistor went from 30.4 to 50 kohm (commit c859953).
    * - R8
      - X2 reaches 0.96 of full scale at -1 dBFS, about +-0.29 V per side.
      - minor
@@ -121,8 +125,11 @@ the case, or says why none does yet.
      - serious
      - Single-device threshold switches (616 to 584 MOS) and a DAC without gating logic (88 to
        40 MOS), 550 in all. Shared plate drivers for the four slices would remove about 100
-       more but change the architecture, and wait for their own review.
-     - `make cost`, with its figures in the design notes. The 450 MOS aim is not reached.
+       more but change the architecture, and wait for their own review. The DC bench runs
+       at trtol 20 (1.29 times fewer CPU seconds in a 10-cycle deck), checked by a full run
+       at each corner with every decision judged.
+     - `make cost`, with its figures in the design notes. The 450 MOS aim and the 12 minute
+       aim for one DC run are not reached (signoff/pending, run_time).
    * - C4
      - ota1's in-band input-referred noise was 1.3e-9 to 1.7e-9 V², thirteen times its
        budget, almost all flicker noise, and no correlated double sampling removes it.

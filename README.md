@@ -24,31 +24,41 @@ block a file in `circuits/`. Sizes come from the gm/ID, switch and delay tables 
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet). Unless the table says otherwise they
-are from the CI run of `signoff run signoff/inumo.toml` on commit b1ffabf (a clean clone, run
-once), whose spec group failed only on comp_delay at ss_cold and on pending rows. The DC figures are from the dc bench, 96 cycles after the preset start state. The pending
-list holds every row that is missed or not measured.
+The figures are from the CI run of commit 48dfd9e on a clean clone (run once, 8 cores, 91 minutes of wall time, 517 minutes of CPU),
+whose `signoff run signoff/inumo.toml` ended in SIGNOFF OPEN and `signoff run
+signoff/quantizer.toml` in SIGNOFF OPEN. The quantizer is the drawn one, extracted with its
+wiring capacitance, in every DC, loop, comp_offset and comp_delay run; every other block is
+simulated from its schematic. The DC figures are from the dc bench, 96 cycles after the preset
+start state. The pending list holds every row that is missed or not measured.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|---|
-| DC error at -0.5, 0, +0.5 FS | 1% at tt, 2% at every corner | 0.03, 0, 0.03% | 0, 0, 0.03% | 0.03, 0, 0% | 0, 0, 0% | dc |
-| DC error, 3 mismatch samples at tt, at -0.5, 0, +0.5 FS | 2% | 0.06 to 0.21, 0.06 to 0.24, 0.09 to 0.21% | | | | dc |
-| Supply power at -0.5, 0, +0.5 FS | 80 uW at tt | 45.4, 45.4, 45.4 uW | 41.4 uW | 40.6 to 40.7 uW | 53.9 uW | dc |
-| Start-up at -0.5, 0, +0.5 FS | 16 cycles | 2.5, 2.5, 2.5 | 0.5, 0.5, 0.5 | 1.5, 1.5, 1.5 | 100.5 (missed) | dc |
-| Integrator common mode at the end of reset | 10 mV (own row) | 3.7 to 3.8 mV | 4.3 mV | 2.7 mV | 5.9 to 6.0 mV | dc |
-| ota1 phase margin, differential / common mode | 55 deg | 73.7 / 87.1 | 72.9 / 90.3 | 79.0 / 74.4 | 71.9 / 86.5 | ota1_loop |
-| ota2 phase margin, differential / common mode | 55 deg | 74.9 / 91.7 | 74.5 / 95.1 | 79.7 / 82.8 | 72.9 / 91.2 | ota2_loop |
-| ota1 / ota2 DC gain | | 58.7 / 56.6 dB | 57.5 / 55.2 dB | 60.1 / 58.3 dB | 59.3 / 56.9 dB | ota1_loop, ota2_loop |
-| Comparator offset sigma, 30 samples, comparators 1 to 4 | 12 mV | 4.3, 3.9, 5.0, 4.6 mV (means -6.6, -2.0, 2.2, 5.6 mV) | | | | comp_offset |
-| Comparator decision time at 10 mV | 10 ns at the slow corners | | 2.37 ns | 2.13 ns | | comp_delay, see below |
+| DC error at -0.5, 0, +0.5 FS | 1% at tt, 2% at every corner | 0.03, 0, 0.03% | 0.03, 0, 0.03% | 0, 0, 0.03% | 0, 0, 0% | dc |
+| DC error, 3 mismatch samples at tt, at -0.5, 0, +0.5 FS | 2% | 0.09 to 0.18, 0.06 to 0.18, 0.03 to 0.18% | | | | dc |
+| Supply power at -0.5, 0, +0.5 FS | 80 uW at tt | 52.5, 52.4, 52.5 uW | 48.1 to 48.2 uW | 45.8 to 45.9 uW | 62.5 to 62.6 uW | dc |
+| Start-up, cycles until both output common modes stay within 3 mV of their final value | 16 cycles | 5.5 (4.5 to 6.5 with mismatch) | 3.5 | 3.5 to 7.5 | 6.5 to 7.5 | dc |
+| Output common mode against VCM, last 16 cycles | 10 mV (own row) | 3.3 mV (3.1 to 6.5 with mismatch) | 1.7 to 1.8 mV | 1.2 mV | 6.0 to 6.3 mV | dc |
+| Integrator common modes at the end of reset | 10 mV (own row) | 3.6 mV (7.2 to 9.2 with mismatch) | 2.7 to 2.8 mV | 2.8 mV | 7.8 to 7.9 mV | dc |
+| Wrong decisions, thermometer bubbles | 0 (own rows) | 0, 0 in every run and sample | 0, 0 | 0, 0 | 0, 0 | dc |
+| Solver stops, each taken up again by the bench | | 0 to 3 a run | 0 to 2 | 0 to 2 | 1 to 3 | dc |
+| ota1 phase margin, differential / common mode | 55 deg | 63.6 / 77.6 | 66.3 / 81.9 | 67.0 / 74.7 | 60.8 / 77.2 | ota1_loop |
+| ota2 phase margin, differential / common mode | 55 deg | 65.9 / 92.7 | 68.8 / 97.1 | 71.1 / 89.4 | 61.6 / 92.5 | ota2_loop |
+| ota1 / ota2 DC gain | | 58.5 / 57.4 dB | 57.1 / 56.1 dB | 60.0 / 58.7 dB | 58.7 / 57.8 dB | ota1_loop, ota2_loop |
+| ota1 input-referred noise, 20 Hz to 10 kHz, estimate from .noise | 3e-10 V² (own row) | 1.67e-10 V² | 2.13e-10 V² | 1.61e-10 V² | 1.42e-10 V² | ota_noise |
+| Comparator offset sigma, 30 samples, comparators 1 to 4 | 12 mV | 4.9, 4.5, 4.3, 4.2 mV (means -3.2, -0.7, 1.8, 2.6 mV) | | | | comp_offset |
+| Comparator decision time at 10 mV | 10 ns at the slow corners | | 4.29 ns | 3.93 ns | | comp_delay |
 | Gap from p1d falling to p2d rising | 20 to 60 ns (own row) | 36.1 ns | 42.9 ns | 51.7 ns | 26.3 ns | clockgen_timing |
 | Strobe end to p2 rising | 5 ns (own row) | 15.6 ns | 17.8 ns | 23.6 ns | 10.9 ns | clockgen_timing |
 
-The decision time is from `signoff sim signoff/inumo.toml comp_delay` at each slow corner on the
-commit that gave the bench a 0.5 ns maximum step: in the CI run ngspice stopped the ss_cold run
-with "timestep too small" at its sixth strobe, so that row had no figure there (2.37 ns at
-ss_hot). The DC runs at ff_cold convert correctly, but ota2's output common mode stays 5 to
-12 mV below VCM, outside the 10 mV band of the start-up figure (see the design notes).
+The planted X2 fault (x2_feedforward_inverted) was caught by dc_error_typ_half_scale with 1.80% of full scale at +0.5 (0.03% without it), and the planted layout fault
+(quantizer_x1_on_x2) was caught by LVS. The drawn quantizer is DRC clean and matches its schematic
+in LVS; its own decision-time row comp_delay_drawn is met on the extracted quantizer but stays
+pending, since the clock generator that drives it is not drawn yet.
+
+Each DC run took 18 to 25 minutes of wall time with eight on the machine, after the truncation
+tolerance went to trtol 20 (design notes, Truncation tolerance of the DC bench); the aim of 12
+minutes is not reached. signoff runs the planted fault's DC run after the specification group,
+alone, and it took 24 minutes of the 91. The SNDR rows, the model's agreement and the DWA logic are not built yet.
 
 ## Ports
 
