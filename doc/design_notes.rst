@@ -434,6 +434,6 @@ The clean-clone CI run of commit 48dfd9e, the first at trtol 20, took 91 minutes
 and 517 minutes of CPU on 8 cores. Its 21 DC runs of the specification group took 18 to 25
 minutes each with eight on the machine and 64 minutes in all, with no wrong decision and no
 bubble in any run; the planted fault's DC run, which signoff runs alone after that group, took
-24 minutes. ngspice stopped 24 times in the 21 runs (0 to 3 a run), each taken up again by the
+24 minutes. ngspice stopped 23 times in the 21 runs (0 to 3 a run), each taken up again by the
 bench, against 8 at trtol 7 in the CI run of 158b273, so the restart is still needed. The aims of
 12 minutes a run and 60 minutes for CI are not reached.
