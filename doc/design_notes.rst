@@ -271,7 +271,8 @@ Crossing corners
 specification's table. The block benches were first run on commit 6fb1e1b with the schematic
 quantizer, and again on commit c859953 with the drawn quantizer and the nulling resistors and
 Miller capacitor set for its load (signoff sim of benches/crossings.toml, one run a bench and
-corner). The three DC runs were not run.
+corner). The three DC runs at +0.5 of full scale were run on commit 6118329 (signoff sim, three at
+once on the machine, DC bench at trtol 20).
 
 .. list-table::
    :header-rows: 1
@@ -315,6 +316,48 @@ corner). The three DC runs were not run.
 
 On commit 6fb1e1b ota2's hold-phase margin at ff, 1.14 V and 85 C was 51.5 degrees, under the 55
 degrees of the specification; with the compensation set for the drawn load it is 57.2 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - DC run at +0.5 of full scale, 6118329
+     - ff, 1.14 V, 85 C, fast passives
+     - ss, 1.14 V, 0 C, fast passives
+     - ff, 1.32 V, 0 C, slow passives
+   * - DC error
+     - 0.03%
+     - 0.03%
+     - 0.03%
+   * - Wrong decisions, bubbles
+     - 0, 0
+     - 0, 0
+     - 7, 3 (missed)
+   * - Start-up
+     - 6.5 cycles
+     - 4.5 cycles
+     - 57.5 cycles (missed)
+   * - Peak X1, X2
+     - 304, 293 mV
+     - 302, 296 mV
+     - 603, 799 mV
+   * - Output common mode, reset state
+     - 5.2, 4.5 mV
+     - 1.3, 5.6 mV
+     - 5.3, 9.6 mV
+   * - Supply power, solver stops
+     - 52.5 uW, 0
+     - 45.3 uW, 0
+     - 65.9 uW, 0
+   * - CPU
+     - 1420 s
+     - 1523 s
+     - 1679 s
+
+At ff, 1.32 V and 0 C with slow passives the loop made seven decisions against the sign of their
+summing nodes and three bubbles, and the integrators swung to twice their normal peak, although
+the DC error stayed at 0.03%. Whether the circuit or the truncation tolerance (trtol 20, checked
+at the four corners of the specification only) causes it was not found; a run at trtol 7 at that
+corner is the next step. It is listed in signoff/pending.
 
 Start-up figure at ff_cold
 --------------------------
