@@ -34,9 +34,9 @@ XCR VBIAS replica cap_cmim w=11.49u l=11.49u ; 200 fF miller, servo loop well in
 
 * miller compensation
 XRZ1 an zp VSS rppd w=0.5u l=155.69u b=0 ; 80.0 kohm, zero on the hold-phase output pole with the extracted quantizer's X2 load
-XCC1 zp OUTP cap_cmim w=14.78u l=14.78u ; 0.33 pF, gbw 8.7 MHz, hold-phase margin 61.7 deg at ff_cold on the drawn load
+XCC1 zp OUTP cap_cmim w=14.78u l=14.78u ; 0.33 pF, gbw 8.7 MHz, hold-phase margin 61.6 deg at ff_cold on the drawn load
 XRZ2 ap zn VSS rppd w=0.5u l=155.69u b=0 ; 80.0 kohm, zero on the hold-phase output pole with the extracted quantizer's X2 load
-XCC2 zn OUTN cap_cmim w=14.78u l=14.78u ; 0.33 pF, gbw 8.7 MHz, hold-phase margin 61.7 deg at ff_cold on the drawn load
+XCC2 zn OUTN cap_cmim w=14.78u l=14.78u ; 0.33 pF, gbw 8.7 MHz, hold-phase margin 61.6 deg at ff_cold on the drawn load
 .ends
 
 .subckt ota2_cmfb OUTP OUTN CTRL VCM VBIAS p1 p1b p2 p2b VDD VSS

@@ -26,7 +26,7 @@ SERVO_CC = 0.2e-12
 # per OTA: tail and per-side second-stage current, current of one pmos mirror finger,
 # Miller capacitor, capacitive load of the phase-1 hold, the cmfb capacitors and the
 # lengths of the input pair and the first-stage loads.
-# The nulling resistor rz is (1 + hold_load / cc) / gm2 for the estimated load, 30.4 and 54 kohm;
+# The nulling resistor was (1 + hold_load / cc) / gm2 for the estimated load, 30.4 and 54 kohm;
 # on the extracted quantizer the hold-phase margins fell to 53.8 and 41.6 degrees at ff_cold, and
 # rz and ota2's cc are now the values that the loop benches gave on the drawn load (design notes).
 # ota1's pair and loads are long for flicker noise: at equal gm/ID and current the gate area
@@ -86,7 +86,9 @@ def ota(name):
     load_device = {"l": budget["load_l"], "gm_id": LOAD_GM_ID}
     gm1 = INPUT_GM_ID * half_tail
     gm2 = SECOND_GM_ID * budget["second"]
-    nulling = budget.get("rz", (1 + budget["hold_load"] / budget["cc"]) / gm2)
+    nulling = budget["rz"]
+    # the zero on the output pole of the estimated hold load, printed beside the value taken
+    estimate = (1 + budget["hold_load"] / budget["cc"]) / gm2
     cc_side = round(cmim_side_um(budget["cc"]), 2)
     sense_side = round(cmim_side_um(budget["sense"]), 2)
     sample_side = round(cmim_side_um(budget["sample"]), 2)
@@ -139,7 +141,8 @@ def ota(name):
         for switch_name in ("REF", "OUT", "BIAS", "CTRL"):
             sizes[f"XN{switch_name}{side}"] = {"w": switch["n"], "l": SWITCH_L_UM}
             sizes[f"XP{switch_name}{side}"] = {"w": switch["p"], "l": SWITCH_L_UM}
-    figures = {"gm1": gm1, "gm2": gm2, "gbw_hz": gm1 / (2 * math.pi * budget["cc"]), "rz_ohm": nulling}
+    figures = {"gm1": gm1, "gm2": gm2, "gbw_hz": gm1 / (2 * math.pi * budget["cc"]), "rz_ohm": nulling,
+               "rz_estimate_ohm": estimate}
     return sizes, figures
 
 
