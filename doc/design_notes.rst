@@ -355,9 +355,15 @@ degrees of the specification; with the compensation set for the drawn load it is
 
 At ff, 1.32 V and 0 C with slow passives the loop made seven decisions against the sign of their
 summing nodes and three bubbles, and the integrators swung to twice their normal peak, although
-the DC error stayed at 0.03%. Whether the circuit or the truncation tolerance (trtol 20, checked
-at the four corners of the specification only) causes it was not found; a run at trtol 7 at that
-corner is the next step. It is listed in signoff/pending.
+the DC error stayed at 0.03%. The same run at trtol 7 (ngspice's default, commit 6118329 with the
+trtol line taken out, one run on the machine, 2014 s of CPU, one solver stop) had no wrong
+decision and no bubble, start-up 7.5 cycles, X1 up to 304 mV and X2 up to 294 mV, and a DC error
+of 0.03%. The solver at trtol 20 therefore corrupted that run, as reltol 3e-4 had corrupted a
+decision before: trtol 20 was checked at the four corners of the specification only. The DC
+bench still judges every decision in every run, so a run corrupted in this way fails its rows
+instead of passing; in the CI run of 48dfd9e all 21 runs were clean. Going back to trtol 7 costs
+the 1.29 times of CPU that brought CI from over 120 to 91 minutes, so the tolerance stays at 20
+until the run time is cut another way, and the crossing corner is listed in signoff/pending.
 
 Start-up figure at ff_cold
 --------------------------
