@@ -65,7 +65,9 @@ def deck(header, netlist, dcin, preset, reltol="1e-4", t0=0.0, state=None, cycle
              # decisions are judged at every strobe and the run keeps 1e-4 (design notes)
              f".option reltol={reltol}",
              # truncation error overestimated by 20 instead of 7: 1.29x fewer CPU seconds, with every
-             # decision judged against its summing nodes at every corner (design notes)
+             # decision judged against its summing nodes; clean at the four corners of the
+             # specification, but it corrupted decisions at ff, 1.32 V, 0 C with slow passives,
+             # where trtol 7 is clean (design notes, Crossing corners)
              ".option trtol=20",
              f".include {ROOT / 'circuits' / 'inumo.sp'}",
              f".param dcin={dcin} cycles={cycles}",
