@@ -53,3 +53,69 @@ test: pytest layout
 	signoff run $(CONFIG) || status=1; \
 	signoff run signoff/quantizer.toml || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# datasheet records and plots
+VALUES ?= build/signoff/inumo/spec/values.csv
+LOOP_RUN ?= build/records/ota1_loop
+
+.PHONY: plots record-dc record-ota1-loop
+
+plots:
+	$(PYTHON) doc/plots.py
+
+record-dc:
+	$(PYTHON) doc/records/dc_transfer.py $(VALUES) doc/records/dc_transfer.csv
+
+record-ota1-loop:
+	signoff sim $(CONFIG) ota1_loop --corner tt --samples 0 --out $(LOOP_RUN)
+	$(PYTHON) doc/records/ota1_loop.py $(LOOP_RUN) tt doc/records/ota1_loop_tt.csv
+
+# data-weighted-averaging logic
+.PHONY: dwa_bench dwa_reset dwa_flow
+
+dwa_bench:
+	$(PYTHON) -m inumo.dwa_bench
+
+dwa_reset:
+	$(PYTHON) -m inumo.dwa_reset
+
+dwa_flow:
+	bash flow/dwa_flow.sh
+
+# real-number model and its records
+SNDR_CONFIG ?= $(CONFIG)
+RECORDS := doc/records
+RUNS := build/records
+MODEL_SOURCES := rtl/dwa.sv model/inumo_model.sv model/inumo_model_tb.sv
+SNDR_PARAMETERS = $(RUNS)/$(1)/spec/sndr/$(2)/parameters.txt
+
+.PHONY: model sndr sndr-sweep spectrum idle-tones dwa-bypass
+
+model: build/model/inumo_model.vvp
+
+build/model/inumo_model.vvp: $(MODEL_SOURCES)
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $(MODEL_SOURCES)
+
+sndr:
+	signoff sim $(SNDR_CONFIG) sndr --corner $(CORNER) --samples 0
+
+$(RUNS)/tt $(RUNS)/ss_hot:
+	signoff sim $(SNDR_CONFIG) sndr --corner $(notdir $@) --samples 0 --out $@
+
+$(RUNS)/ss_hot_samples:
+	signoff sim $(SNDR_CONFIG) sndr --corner ss_hot --samples 3 --out $@
+
+sndr-sweep: $(RUNS)/tt $(RUNS)/ss_hot
+	$(PYTHON) doc/records/model_records.py sndr-sweep $(RECORDS)/sndr_sweep.csv \
+	  tt=$(call SNDR_PARAMETERS,tt,tt) ss_hot=$(call SNDR_PARAMETERS,ss_hot,ss_hot)
+
+spectrum: $(RUNS)/tt
+	$(PYTHON) doc/records/model_records.py spectrum $(RECORDS)/spectrum.csv tt=$(call SNDR_PARAMETERS,tt,tt)
+
+idle-tones: $(RUNS)/tt
+	$(PYTHON) doc/records/model_records.py idle-tones $(RECORDS)/idle_tones.csv tt=$(call SNDR_PARAMETERS,tt,tt)
+
+dwa-bypass: $(RUNS)/ss_hot_samples
+	$(PYTHON) doc/records/model_records.py dwa-bypass $(RECORDS)/dwa_bypass.csv \
+	  $(foreach sample,1 2 3,$(sample)=$(call SNDR_PARAMETERS,ss_hot_samples,ss_hot_sample_$(sample)))

@@ -283,6 +283,7 @@ meas ac cm_pm_int_deg find phase_intcm at=ugf_intcm
 meas ac cm_pm_rst1 find phase_rst1 at=ugf_rst1
 meas ac cm_pm_rst2 find phase_rst2 at=ugf_rst2
 meas ac gain_db find gain at=10
+wrdata ota1_loop.dat mag_hold phase_hold mag_int phase_int mag_holdcm phase_holdcm
 
 let cm_pm_rst_deg = min(cm_pm_rst1, cm_pm_rst2)
 let pm_deg = min(pm_hold_deg, pm_int_deg)

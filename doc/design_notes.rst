@@ -65,8 +65,9 @@ solver is not found.
 A run cannot go on from where it stopped: ngspice's resume after such a stop starts the run
 again from time zero, and its snapshot commands (snsave, snload) crash on this netlist. The DC
 bench therefore saves every node voltage, and a run that stops writes them out. The bench then
-starts a new run from a quiet point before the stop, 300 ns into a phase 2 where the integrators
-have settled and the comparators are cleared: every netlist node is held at its voltage there
+starts a new run from a quiet point before the stop, where the integrators have settled and the
+comparators are cleared (300 ns into a phase 2 at first, 300 ns into a phase 1 since the DWA logic
+is in the run): every netlist node is held at its voltage there
 while the operating point is found (.ic), each ramped source starts at its final value, the
 clock is shifted to keep its phase, and the relative tolerance changes between 1e-4 and 7e-5 so
 that the new run takes other steps. The waveforms of the runs are joined at that point. A stop
@@ -486,3 +487,65 @@ bubble in any run; the planted fault's DC run, which signoff runs alone after th
 24 minutes. ngspice stopped 23 times in the 21 runs (0 to 3 a run), each taken up again by the
 bench, against 8 at trtol 7 in the CI run of 158b273, so the restart is still needed. The aims of
 12 minutes a run and 60 minutes for CI are not reached.
+
+DWA logic in the transistor run
+-------------------------------
+
+The DWA logic acts in every DC run through ngspice's d_cosim with Icarus, between the SR latch
+outputs and the DAC's element bits. The first full run (tt, +0.5 of full scale, signoff sim) held
+E at 0111 for all 96 cycles whatever the code was: every p2d edge had a different count of ones
+in E than in T, and the loop sat at code 1 with 50% DC error. A replay of that run's clock, reset
+and code waveforms into the logic alone showed the cause. d_cosim passes on an output change only
+when it lies ahead in Verilog time, and E follows T combinationally, so each new E waited for the
+next input event and arrived a whole phase late. The wrapper benches/dwa_cosim.sv now puts
+0.1 ns of delay on E inside Verilog, which with d_cosim's own output delay of 1 ns makes the
+routed logic's worst code-to-element delay (1.07 ns at the flow's slow corner), and the replay then
+gave E as many ones as T at the three times read (6, 9 and 11 us). Setting d_cosim's delay to 1 ps
+with the whole 1.1 ns in Verilog instead stopped a full run with 56 "time reversal" errors of the
+Icarus interface by 13.5 us, where ngspice stepped back behind the logic's time at clock edges;
+with the default delay a full run had none. The DC bench prints element_count_errors and
+element_margin_ns (the time from E's last change to p2d rising) in every run.
+
+With any XSPICE device in the deck, ngspice lowers trtol to 1 for the whole circuit, which would
+have undone the run-time gain of trtol 20. The deck sets xtrtol to 20, and ngspice then reports
+"Override trtol to 20 for xspice 'A' devices". A 10-cycle cost deck at tt with the schematic
+quantizer and the logic in the loop took 140.6 s of CPU with 8668 accepted and 2713 rejected
+points, against 8682 and 2763 for the same deck before the logic (extracted quantizer, trtol 20).
+
+A run taken up again after a solver stop has no reset, so the logic would start with an unknown
+pointer. The bench counts the ones of T at each rising CLK since RST fell, modulo four, and starts
+the new run's logic from that pointer (plusarg `pointer` of the wrapper). Its outputs still start
+from zero and reach their value about 1 ns later. The first full run with the logic took up a
+solver stop 300 ns into a phase 2, as the bench did until then, so for that nanosecond all four
+plates were switched to VREFN in the middle of the integration. X1 moved by 0.45 V, its common
+mode by 18 mV, and the start-up row read 58 cycles. A run is now taken up again 300 ns into a
+phase 1, where the plates are off the references and E is not used, with the clock starting high.
+
+OTA gain under mismatch
+-----------------------
+
+The first block simulation of the OTAs' DC gain drove each OTA open loop with both inputs on VCMI.
+At ss_hot with mismatch (three samples) it read 48.3 to 56.1 dB for ota1 and 24.7 to 39.3 dB for
+ota2, against 55.8 and 54.7 dB at the nominal sample. An input offset of a few millivolts times
+a gain of 500 drives the output to a rail, where the measured gain collapses. The block
+simulation now holds each OTA's own offset at its input with a DC servo: the differential output,
+low-passed by 1 TH and 1 F, sets the two gate voltages, and the AC input is applied in series.
+The same three samples then read 55.6 to 56.2 dB for ota1 and 51.7 to 54.6 dB for ota2 (signoff
+sim of sndr at ss_hot), and their peak SNDR was 82.2 to 83.4 dB. The noise block simulation uses
+the same servo.
+
+Model and DWA benches
+---------------------
+
+The settling harness of the block simulations first compared each measured integrator step with
+the ideal one and stopped the bench when they differed; a circuit with a Cu1 element at half its
+value then stopped before any SNDR was computed. It now predicts each step from the measured
+capacitors.
+
+The first DWA testbench reported a wrong pointer move at the first edge after reset. The model
+holds its preset code through reset, so the pointer moves by that code's count at the first rising
+CLK. The testbench now takes its first sample in the phase 2 in which RST falls.
+
+The flow snapped a core area of 36.5 to 136.5 um to 99.36 by 98.28 um, under the 100 um that the
+kit's flow needs. The core is now given on the site grid, 36.96 to 137.76 by 37.8 to 139.86 um, in
+a 175 by 177 um die.

@@ -64,6 +64,7 @@ def main():
     text = dc_bench.deck(header, netlist, DCIN, dc_bench.start_code(DCIN), reltol, cycles=CYCLES)
     text = text.replace("\nquit\n", "\nrusage all\nquit\n", 1)
     (folder / "dc.sp").write_text(text)
+    dc_bench.build_logic(folder)
 
     for old in ("dc_part.txt", "dc_state.raw"):
         (folder / old).unlink(missing_ok=True)

@@ -30,6 +30,7 @@ HOLD_GUARD = 5e-9        # integrator states sampled this long before phase 2 en
 MAX_STOPS = 12
 READ_DELAYS = (100e-9, 300e-9)   # latched bits read after p2d has risen and late in phase 2
 DECISION_SIGN = 1            # a bit is one where its summing node SP is above SN
+LOGIC_SOURCES = ("rtl/dwa.sv", "benches/dwa_cosim.sv")
 
 
 def release_time():
@@ -54,7 +55,7 @@ def start_code(dcin):
     return [1 if k < level else 0 for k in range(LEVELS - 1)]
 
 
-def deck(header, netlist, dcin, preset, reltol="1e-4", t0=0.0, state=None, cycles=CYCLES):
+def deck(header, netlist, dcin, preset, reltol="1e-4", t0=0.0, state=None, cycles=CYCLES, pointer=0):
     """benches/dc.sp with its includes and parameters; from t0 > 0 on, a run that starts from the
     node voltages in `state`, with every source at its value from that time on."""
     body = (ROOT / "benches" / "dc.sp").read_text().splitlines()
@@ -74,6 +75,7 @@ def deck(header, netlist, dcin, preset, reltol="1e-4", t0=0.0, state=None, cycle
              ".param " + " ".join(f"preset{k}={bit}" for k, bit in enumerate(preset))]
     text = "\n".join(lines + body[1:]) + "\n"
     text = text.replace("END_TIME", f"{stop_time(cycles) - t0 - 1e-9:.9e}")
+    text = text.replace("POINTER", str(pointer))
     if flat_quantizer(netlist):
         text = flatten_probes(text)
     if t0 > 0:
@@ -122,24 +124,44 @@ def from_state(text, t0, state):
     text = replace_once(text, r"^(Vrst \S+ \S+) pwl\(.*\)$", r"\1 dc 0")
     text = text.replace("*min(time/{ramp}, 1)*", "*")
     text = re.sub(r"^Bpreset\w+ .*$", "", text, flags=re.M)
-    # the run starts in phase 2, so the clock is low there; it rises next where it would have
-    delay = (START - t0) % PERIOD
-    text = replace_once(text, r"^(Vclk \S+ \S+) pulse\(0 \{vdd\} \{start\} ", rf"\1 pulse(0 {{vdd}} {delay:.9e} ")
+    # the run starts in phase 1, so the clock is high there; it falls next where it would have
+    delay = (START + PERIOD / 2 - t0) % PERIOD
+    text = replace_once(text, r"^(Vclk \S+ \S+) pulse\(0 \{vdd\} \{start\} ", rf"\1 pulse({{vdd}} 0 {delay:.9e} ")
     text = replace_once(text, r"^\.param t0=0$", f".param t0={t0:.9e}")
     held = "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(state.items()))
     return text.replace("\n.control", "\n" + held + "\n\n.control", 1)
 
 
 def restart_time(t_stop, t0):
-    """A quiet point before a solver stop: 300 ns into a phase 2 (the clock low), where the
-    integrators have settled and the comparators are cleared, at least 50 ns before the stop.
-    None if there is none after reset and after t0."""
+    """A quiet point before a solver stop: 300 ns into a phase 1 (the clock high), where the
+    integrators hold their settled outputs, the comparators are cleared and the DAC plates are
+    off the references, at least 50 ns before the stop. None if there is none after reset and
+    after t0."""
     release = release_time()
-    k = math.floor((t_stop - 50e-9 - START - PERIOD / 2 - 300e-9) / PERIOD)
-    when = START + k * PERIOD + PERIOD / 2 + 300e-9
+    k = math.floor((t_stop - 50e-9 - START - 300e-9) / PERIOD)
+    when = START + k * PERIOD + 300e-9
     if when < release + PERIOD or when <= t0:
         return None
     return when
+
+
+def build_logic(folder):
+    """The dwa logic compiled for d_cosim into the run's own folder."""
+    sources = [str(ROOT / name) for name in LOGIC_SOURCES]
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "dwa.vvp")] + sources,
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not (folder / "dwa.vvp").exists():
+        raise BenchError(f"iverilog failed on the dwa logic:\n{done.stdout}{done.stderr}")
+
+
+def pointer_at(waves, when, vdd):
+    """The dwa pointer at time `when`: the ones of T at each rising CLK after reset, modulo four.
+    The first rise after RST falls takes the preset code, since no strobe has happened."""
+    clock = waves["v(clk)"] > vdd / 2
+    rises = waves["time"][1:][clock[1:] & ~clock[:-1]]
+    rises = rises[(rises > release_time()) & (rises < when)]
+    ones = sum(int(np.sum(at(waves, f"v(d{k})", rises - 1e-9) > vdd / 2)) for k in range(4))
+    return ones % 4
 
 
 def read_waves(path):
@@ -231,6 +253,22 @@ def measure(waves, vdd, dcin):
     if len(strobes_seen) != CYCLES:
         raise BenchError(f"{len(strobes_seen)} strobes after reset, expected {CYCLES}")
 
+    # element bits at each p2d after reset: as many ones as the code, and settled before p2d
+    p2d = waves["v(xdut.p2d)"] > vdd / 2
+    rises = time[1:][p2d[1:] & ~p2d[:-1]]
+    rises = rises[rises > release]
+    elements = np.stack([waves[f"v(e{k})"] > vdd / 2 for k in range(4)], axis=1)
+    changes = time[1:][np.any(elements[1:] != elements[:-1], axis=1)]
+    count_errors, margins = 0, []
+    for rise in rises:
+        code = sum(int(at(waves, f"v(d{k})", rise + 5e-9) > vdd / 2) for k in range(4))
+        ones = sum(int(at(waves, f"v(e{k})", rise + 5e-9) > vdd / 2) for k in range(4))
+        count_errors += int(code != ones)
+        before_rise = changes[(changes < rise) & (changes > rise - PERIOD / 2)]
+        margins.append(rise - before_rise[-1] if len(before_rise) else PERIOD / 2)
+    if len(rises) < CYCLES:
+        raise BenchError(f"{len(rises)} p2d edges after reset, expected at least {CYCLES}")
+
     # operating point at the end of reset
     before = release - HOLD_GUARD
     def common(p, n):
@@ -254,7 +292,21 @@ def measure(waves, vdd, dcin):
         "x1_first_mv": float(x1[0]) * 1e3,
         "ota2_sum_cm_error_mv": float(sum2_cm) * 1e3,
         "reset_cm_error_mv": float(np.max(np.abs(reset_errors))) * 1e3,
+        "element_count_errors": count_errors,
+        "element_margin_ns": float(min(margins)) * 1e9,
     }
+
+
+def model_agreement(header, netlist, folder, dcin, x1_peak_mv):
+    """The real-number model, noiseless, from the same start state and input, with the parameters
+    of quick block simulations at this corner and sample; its peak |X1| against the transistors'."""
+    from inumo import blocks, model
+
+    values = model.parameters(blocks.simulate("quick", folder / "blocks", header, netlist),
+                              os.environ.get("SIGNOFF_TEMP"))
+    _, x1, _ = model.dc_run(folder / "model", values, dcin)
+    peak = float(np.max(np.abs(x1))) * 1e3
+    return {"x1_model_peak_mv": peak, "x1_error_pct": abs(peak - x1_peak_mv) / x1_peak_mv * 100}
 
 
 def main():
@@ -277,10 +329,12 @@ def main():
     # transient too slow and stopping). A stopped run is taken up again from a quiet point before
     # the stop, from every node voltage there, with the other tolerance; before reset has ended
     # it starts again from zero. More than MAX_STOPS stops fail.
-    t0, state, stops, kept = 0.0, None, 0, None
+    build_logic(folder)
+    t0, state, stops, kept, pointer = 0.0, None, 0, None, 0
     reltols = ("1e-4", "7e-5")
     while True:
-        (folder / "dc.sp").write_text(deck(header, netlist, dcin, preset, reltols[stops % 2], t0, state))
+        (folder / "dc.sp").write_text(deck(header, netlist, dcin, preset, reltols[stops % 2], t0, state,
+                                             pointer=pointer))
         for old in ("dc_part.txt", "dc_state.raw"):
             (folder / old).unlink(missing_ok=True)
         with open(folder / f"dc_{stops}.log", "w") as log:
@@ -303,9 +357,10 @@ def main():
             sys.exit(f"dc bench: {stops} solver stops, more than {MAX_STOPS}")
         start = restart_time(reached, t0)
         if start is None:
-            t0, state, kept = 0.0, None, None
+            t0, state, kept, pointer = 0.0, None, None, 0
         else:
             state = rawfile.node_voltages_at(folder / "dc_state.raw", start - t0)
+            pointer = pointer_at(kept, start, vdd)
             t0 = start
         (folder / "dc_state.raw").unlink()
 
@@ -315,6 +370,7 @@ def main():
     values = stream.values(folder / "codes.txt")
     figures["dc_error_pct"] = dcmean.dc_error_pct(values, dcin, FIRST, LAST)
     figures["mean_code"] = dcmean.triangular_mean(values, FIRST, LAST)
+    figures.update(model_agreement(header, netlist, folder, dcin, figures["x1_peak_mv"]))
     print("codes = " + " ".join(str(c) for c in codes), file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -15,7 +15,7 @@ quantization noise.
              4 x Cu1    ^           |                                  ^    4 x (summer + StrongArm + SR latch)
                         |           +------ feedforward X1 (weight 2) -+--->      weights U:X1:X2 = 1:2:1
                         |                                                         thresholds +-1/4, +-3/4 FS
-                        +----[dac: 4 unit elements on the Cu1 bottom plates]<----E[3:0] = T
+                        +----[dac: 4 unit elements on the Cu1 bottom plates]<----E[3:0] = DWA(T)
  CLK --[clockgen]--> p1 p1d p2 p2d pc p1r p2r rs and complements
 ```
 
@@ -73,6 +73,12 @@ alone, and it took 24 minutes of the 91. The SNDR rows, the model's agreement an
 | CLK | input | 1.28 MHz, 50% duty, high in phase 1 |
 | RST | input | active high: integrators reset, strobe held off, Cu1 top plates on VCMI |
 | D[3:0] | output | thermometer code, D[k] high when the loop filter output is above threshold k |
+| E[3:0] | input | DAC element bits from the DWA logic, E[k] high connects element k to VREFP on the positive side in phase 2 |
+
+The DWA logic (`rtl/dwa.sv`) sits beside the analog top level. It takes T = D[3:0], CLK and RST,
+and gives E as T rotated by a two-bit pointer, which RST clears and which advances at each rising
+CLK by the number of ones in T, modulo four. E follows T through the gap between the strobe and
+p2d, and the pointer moves in phase 1, when the DAC does not use E.
 
 ## Verification
 
@@ -97,12 +103,16 @@ LVS, extraction and its own decision-time row), and prints `signoff/pending`.
 
 | Bench | Kind | What it runs |
 |---|---|---|
-| dc | command, `python3 -m inumo.dc_bench` | the whole modulator on transistors for one DC input from the preset start state: DC error, supply power, start-up, output common mode, peak X1, and every comparator decision against its summing-node sign (wrong_decisions, bubbles); a run that ngspice stops with "timestep too small" is taken up again from every node voltage at a quiet point before the stop, and the count is printed as solver_stops |
+| dc | command, `python3 -m inumo.dc_bench` | the whole modulator on transistors, with the DWA logic acting between T and E through d_cosim, for one DC input from the preset start state: DC error, supply power, start-up, output common mode, peak X1, and every comparator decision against its summing-node sign (wrong_decisions, bubbles); then quick block simulations and the model, noiseless, from the same start state (x1_model_peak_mv, x1_error_pct); a run that ngspice stops with "timestep too small" is taken up again from every node voltage at a quiet point before the stop, and the count is printed as solver_stops |
 | ota1_loop, ota2_loop | plain deck | loop gain of each OTA with the real neighbouring cells as its switched-capacitor load, in the phase-1 hold, phase 2 and reset, differential and common mode |
 | comp_offset | plain deck | trip points of the four comparators through the summing networks, found by bisection |
 | comp_delay | plain deck | decision time at 10 mV of overdrive at the summing node |
 | clockgen_timing | plain deck | phase gap, non-overlap, strobe width and power of the clock generator |
 | ota_noise | plain deck | input-referred noise of each OTA from 20 Hz to 10 kHz, an estimate from `.noise` |
+| sndr | command, `python3 -m inumo.sndr_bench` | block simulations at the run's corner and mismatch sample (OTA gain, closed-loop bandwidth and slew, comparator trip points, the eight Cu1 elements, Cf1, Cs2 and Cf2, ota1's noise from `.noise`), then the real-number model with the DWA logic and seeded noise for 65536 samples from -60 to -1 dBFS; prints sndr_peak_db and the peak X2 |
+| dwa_bench | command, `python3 -m inumo.dwa_bench` | the self-checking DWA testbench around the model in Icarus: ones of E against T, the pointer's step, and each element's use within one of every other's |
+| dwa_reset | command, `python3 -m inumo.dwa_reset` | the DWA logic's reset test in Icarus: unknown outputs after reset |
+| dwa_flow | command, `bash flow/dwa_flow.sh` | the DWA logic through the kit's stock OpenROAD flow on sg13g2_stdcell: routing violations, worst setup and hold slack at the slow and fast corners with a 5% derate, and power |
 | rst_step, ota1_step | plain deck, not in CI | common-mode step of both integrators under RST, and ota1's first phase-2 step at ss_hot with its bottom-plate kick |
 
 The project's configuration adds rows of its own to the specification's.
@@ -114,7 +124,7 @@ The project's configuration adds rows of its own to the specification's.
 | wrong_decisions, wrong_decisions_mismatch | 0 | latched bits against the summing-node sign, where it is more than 25 mV from zero |
 | bubbles, bubbles_mismatch | 0 | thermometer codes out of order |
 | ota1_noise | 3e-10 V² | ota1 input-referred noise in the band |
-| dc_error_typ_half_scale | 1% | the typical DC row at +0.5 of full scale, on which the planted X2 fault is judged |
+| dc_error_typ_half_scale | 1% | the typical DC row at +0.5 of full scale, where the inverted X2 feedforward moved the DC error most |
 | strobe_before_p2 | 5 ns | the strobe ends before p2 resets the summing nodes |
 | clock_gap | 20 to 60 ns | from p1d falling to p2d rising |
 
@@ -132,13 +142,16 @@ the locked limits (`make limits` copies it again).
 | circuits | one subcircuit a block, and the top cell `inumo.sp` |
 | benches | plain ngspice decks |
 | sizing | gm/ID, switch and delay tables with their generators, and each block's sizing |
-| inumo | measurement code: code streams, the triangular-window DC mean, SNDR, worst corner |
+| inumo | measurement code: code streams, the triangular-window DC mean, SNDR, worst corner, the block simulations and the model's runs |
+| model | the real-number model of the modulator in SystemVerilog and its testbench |
+| rtl | the DWA pointer logic |
+| flow | the DWA logic's OpenROAD flow script and its settings |
 | signoff | the sign-off configuration, the copy of the locked limits, and the pending list |
 | tests | Python tests, their inputs in `tests/cases`, planted faults in `tests/faults` |
 | layout | the quantizer's drawing script (gdstk, with the kit's PCells made by KLayout) and its picture |
-| doc | the design review, the design notes and the layout picture |
+| doc | the datasheet, the design review, the design notes, the plots and their script, and the records they are drawn from |
 
 ## Requirements
 
 Debian 13 with ngspice 45 (with OSDI), KLayout 0.30, the IHP SG13G2 kit under `PDK_ROOT`,
-Python 3.11 with NumPy, gdstk and pytest, GNU make, and `signoff`. `.ci/run` installs the Debian and Python packages.
+Icarus Verilog 13, Yosys, OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME`, Python 3.11 with NumPy, gdstk, matplotlib and pytest, GNU make, and `signoff`. `.ci/run` installs the Debian and Python packages.
