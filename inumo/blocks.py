@@ -220,9 +220,11 @@ def settling(folder, header, netlist, caps):
     for name, (wave, expected, small, large) in plan.items():
         steps = {cycle: step(time, wave, cycle) for cycle in expected}
         sign = math.copysign(1.0, (steps[large[0]][1] - steps[large[0]][0]) * expected[large[0]])
+        # a Cu1 element off its value on one side only moves the small steps by several mV
+        # beyond this differential estimate, so the floor is 10 mV of steps up to 0.6 V
         for cycle, ideal in expected.items():
             size = sign * (steps[cycle][1] - steps[cycle][0])
-            if abs(size - ideal) > max(0.2 * abs(ideal), 0.005):
+            if abs(size - ideal) > max(0.2 * abs(ideal), 0.01):
                 raise BlockError(f"{name}: step of cycle {cycle} is {size:.4f} V, expected {ideal:.4f} V")
         if abs(expected[small]) < 0.005:
             raise BlockError(f"{name}: the small step of {expected[small]:.4f} V is too small to time")
