@@ -129,7 +129,7 @@ edge of CLK. The DWA pointer advances at the rising edge of CLK, after the DAC h
 phase 2, so E changes there and again when T changes. E follows T through the rotation with no
 register in between and must settle before p2d rises.
 
-.. list-table:: Timing, transistors, clockgen_timing and comp_delay, CI run of 48dfd9e
+.. list-table:: Timing, transistors, clockgen_timing and comp_delay, CI run of 8909f61
    :header-rows: 1
    :widths: 40 12 12 12 12 12
 
@@ -265,14 +265,13 @@ the elements are used in turn and the element mismatch is first-order shaped.
 Electrical characteristics
 --------------------------
 
-The figures below are from the CI run of 48dfd9e on a clean clone, with E[3:0] equal to T
-(the DWA block was not yet in the transistor run). Min and max are taken over the four corners
-of the specification and, where the row has them, the mismatch samples. The corners are tt
-(1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, 0 C) and ff_cold (1.32 V, 0 C), with the
-kit's slow or fast passives at the slow or fast corners. The circuits and benches at commit
-35ec997 differ from those of 48dfd9e only in comments.
+The figures below are from the CI run of 8909f61 on a clean clone, with the DWA logic acting
+between T and E in every DC run. Min and max are taken over the four corners of the
+specification and, where the row has them, the mismatch samples. The corners are tt (1.2 V,
+27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, 0 C) and ff_cold (1.32 V, 0 C), with the kit's
+slow or fast passives at the slow or fast corners.
 
-.. list-table:: Transistor figures, CI run of 48dfd9e
+.. list-table:: Transistor figures, CI run of 8909f61
    :header-rows: 1
    :widths: 34 9 9 9 13 8 18
 
@@ -285,19 +284,19 @@ kit's slow or fast passives at the slow or fast corners. The circuits and benche
      - Bench, netlist
    * - DC error at -0.5, 0 and +0.5 of full scale, triangular-window mean of codes 17 to 96
      - 0
-     - 0.03
-     - 0.03
+     - 0.0305
+     - 0.0305
      - 1 at tt, 2 at every corner
      - % of FS
      - dc, extracted quantizer
    * - DC error with mismatch, 3 samples at tt
-     - 0.03
+     - 0.061
      -
-     - 0.18
+     - 0.183
      - 2
      - % of FS
      - dc, extracted quantizer
-   * - Supply power (analog blocks, clock generator, DAC drivers), ss_cold to ff_cold
+   * - Supply power (analog blocks, clock generator, DAC drivers), every corner
      - 45.8
      - 52.5
      - 62.6
@@ -312,16 +311,16 @@ kit's slow or fast passives at the slow or fast corners. The circuits and benche
      - cycles
      - dc, extracted quantizer
    * - Output common mode against VCM, last 16 cycles
-     - 1.2
-     - 3.3
-     - 6.5
+     - 1.14
+     - 3.37
+     - 6.42
      - 10
      - mV
      - dc, extracted quantizer
    * - Integrator common modes at the end of reset
-     - 2.7
-     - 3.6
-     - 9.2
+     - 2.74
+     - 3.62
+     - 9.18
      - 10
      - mV
      - dc, extracted quantizer
@@ -332,6 +331,27 @@ kit's slow or fast passives at the slow or fast corners. The circuits and benche
      - 0
      - count
      - dc, extracted quantizer
+   * - DAC element bits with a count of ones other than the code's, at each p2d
+     -
+     - 0
+     - 0
+     -
+     - count
+     - dc, DWA logic through d_cosim
+   * - Time from the last change of E to p2d rising
+     - 21.6
+     - 30.1
+     -
+     -
+     - ns
+     - dc, DWA logic through d_cosim
+   * - Solver stops a run, each taken up again by the bench
+     - 0
+     -
+     - 2
+     -
+     - count
+     - dc
    * - ota1 phase margin, differential, least of hold and phase 2
      - 60.8
      - 63.6
@@ -360,20 +380,6 @@ kit's slow or fast passives at the slow or fast corners. The circuits and benche
      - at least 55
      - deg
      - ota2_loop, extracted quantizer
-   * - ota1 DC gain
-     - 57.1
-     - 58.5
-     - 60.0
-     -
-     - dB
-     - ota1_loop, extracted quantizer
-   * - ota2 DC gain
-     - 56.1
-     - 57.4
-     - 58.7
-     -
-     - dB
-     - ota2_loop, extracted quantizer
    * - ota1 input-referred noise, 20 Hz to 10 kHz, estimate from .noise
      - 1.42e-10
      - 1.67e-10
@@ -382,54 +388,66 @@ kit's slow or fast passives at the slow or fast corners. The circuits and benche
      - V²
      - ota_noise, schematic
    * - Comparator offset sigma at the summing node, 30 samples at tt, before any trim
-     - 4.2
+     - 4.18
      -
-     - 4.9
+     - 4.93
      - 12
      - mV
      - comp_offset, extracted quantizer
-   * - Comparator offset mean, comparators 1 to 4
-     - -3.2
+   * - Comparator decision time at 10 mV of overdrive, slow corners
+     - 3.93
      -
-     - 2.6
-     -
-     - mV
-     - comp_offset, extracted quantizer
+     - 4.29
+     - 10
+     - ns
+     - comp_delay, extracted quantizer
+   * - Gap from p1d falling to p2d rising
+     - 26.3
+     - 36.1
+     - 51.7
+     - 20 to 60
+     - ns
+     - clockgen_timing, schematic
+   * - Strobe end to p2 rising
+     - 10.9
+     - 15.6
+     - 23.6
+     - at least 5
+     - ns
+     - clockgen_timing, schematic
 
-The comparator offset sigmas are 4.9, 4.5, 4.3 and 4.2 mV for comparators 1 to 4. The worst DC error with mismatch is 0.18% at each of the three
-inputs. The supply power at tt is 52.4 to 52.5 uW over the three inputs, against the 80 uW of
-the specification. The DC error row at typical with the extracted quantizer, a stretch row of
-0.5%, is met with the same 0.03%.
+The DC error row at typical with the extracted quantizer, a stretch row of 0.5%, reads
+0.0305% at most.
 
-A signoff sim of ota1_loop at tt on commit 35ec997 gave a hold-phase margin of 63.6 degrees, a
-phase-2 margin of 82.5 degrees and a common-mode hold margin of 77.6 degrees, with unity-gain
-frequencies of 9.6, 6.0 and 1.4 MHz, and an ota1 supply current of 22.5 uA with its 1 uA bias
-(27.0 uW). The cells that this bench simulates were as committed. Its curves are kept in
-doc/records/ota1_loop_tt.csv.
+A signoff sim of ota1_loop at tt on commit 1be5f78 gave the curves below (record
+doc/records/ota1_loop_tt.csv, made by ``make record-ota1-loop``).
 
 .. figure:: ota1_loop_tt.png
 
    ota1 loop gain and phase at tt under its switched-capacitor load, extracted quantizer
-   (record ota1_loop_tt.csv, made by ``make record-ota1-loop``)
+   (record ota1_loop_tt.csv)
 
 The DC transfer of the transistor runs is plotted from doc/records/dc_transfer.csv, which
-``make record-dc`` writes from the values of a ``signoff run``.
+``make record-dc`` writes from the values of the CI run of 8909f61.
 
 .. figure:: dc_transfer.png
 
    Mean code and error against DC input, transistors, every corner and mismatch sample
    (record dc_transfer.csv)
 
-Figures of the model and the DWA logic
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Model and logic figures
+~~~~~~~~~~~~~~~~~~~~~~~
 
-The SNDR rows are judged with the DWA block between T and E, on the real-number model with
-65536 samples, its OTA gain, bandwidth and slew, comparator offsets, Cu1 element values,
-kT/C and ota1 noise taken from block simulations at the same corner. The integrator noise in
-the model is an estimate from .noise, added as an input-referred source, because ngspice has no
-periodic noise analysis and its devices are silent in transient.
+The SNDR rows are judged with the DWA logic between T and E, on the real-number model with
+65536 samples. The model takes its OTA gain, closed-loop bandwidth and slew, comparator trip
+points, Cu1 element values, Cf1, Cs2, Cf2 and ota1's in-band noise from block simulations at
+the same corner and mismatch sample, and the sign of each feedforward path from the top level's
+wiring. The integrator noise in the model is an estimate from .noise, added as an input-referred
+source, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The model does not limit ota2's output swing, so its points near -1 dBFS, where X2 reaches
+1011.1 mV differential, are optimistic.
 
-.. list-table:: Model and logic figures, CI run of @@FIGURE:next_ci_run_commit@@
+.. list-table:: Model and logic figures, CI run of 8909f61
    :header-rows: 1
    :widths: 40 14 14 14 10 8
 
@@ -439,128 +457,74 @@ periodic noise analysis and its devices are silent in transient.
      - Max
      - Limit
      - Unit
-   * - Peak SNDR in the 10 kHz band, model, worst corner and mismatch sample
-     - @@FIGURE:sndr_peak_db/worst@@
-     - @@FIGURE:sndr_peak_db/tt@@
-     - @@FIGURE:sndr_peak_db/best@@
+   * - Peak SNDR in the 10 kHz band, model, every corner and mismatch sample
+     - 82.2
+     - 83.2
+     - 84.2
      - at least 76
      - dB
-   * - Peak SNDR at ss_hot, ss_cold and ff_cold, model
-     - @@FIGURE:sndr_peak_db/ss_hot@@, @@FIGURE:sndr_peak_db/ss_cold@@, @@FIGURE:sndr_peak_db/ff_cold@@
-     -
-     -
-     - at least 76
-     - dB
-   * - Input amplitude at the peak SNDR, model
-     -
-     - @@FIGURE:peak_amplitude_dbfs/tt@@
-     -
-     -
-     - dBFS
    * - Model against transistors, peak X1 over the DC runs
-     -
-     - @@FIGURE:x1_error_pct/tt@@
-     - @@FIGURE:x1_error_pct/worst@@
+     - 0.0667
+     - 1.19
+     - 1.86
      - at most 10
-     - percent
-   * - DWA bench around the model, failures
+     - %
+   * - DWA testbench around the model, failures
      -
-     - @@FIGURE:dwa_bench_failures@@
+     - 0
      -
      - 0
      - count
    * - DWA reset test in Icarus, unknown outputs after reset
      -
-     - @@FIGURE:dwa_reset_unknown_outputs@@
+     - 0
      -
      - 0
      - count
    * - DWA routing violations, OpenROAD on sg13g2_stdcell
      -
-     - @@FIGURE:dwa_routing_violations@@
+     - 0
      -
      - 0
      - count
    * - DWA setup slack, slow corner, 5% derate
-     - @@FIGURE:dwa_setup_slack_ns@@
+     - 3.83
      -
      -
      - at least 0
      - ns
    * - DWA hold slack, fast corner, 5% derate
-     - @@FIGURE:dwa_hold_slack_ns@@
+     - 0.123
      -
      -
      - at least 0
      - ns
-   * - Logic power of the DWA block from the routed netlist, apart from the supply power
+   * - Logic power of the DWA block from the routed netlist, typical, apart from the supply power
      -
-     - @@FIGURE:logic_power_uw@@
+     - 1.03
      -
      -
      - uW
-
-The same CI run remakes the transistor DC runs with the DWA block acting in the run through
-d_cosim.
-
-.. list-table:: Transistor DC figures with the DWA block in the run, CI run of @@FIGURE:next_ci_run_commit@@
-   :header-rows: 1
-   :widths: 40 14 14 14 10 8
-
-   * - Parameter
-     - Min
-     - Typ (tt)
-     - Max
-     - Limit
-     - Unit
-   * - DC error at -0.5, 0 and +0.5 of full scale, every corner
-     - @@FIGURE:dc_error_pct/min@@
-     - @@FIGURE:dc_error_pct/tt@@
-     - @@FIGURE:dc_error_pct/max@@
-     - 1 at tt, 2 at every corner
-     - % of FS
-   * - DC error with mismatch, 3 samples at tt
-     -
-     -
-     - @@FIGURE:dc_error_pct/mismatch_max@@
-     - 2
-     - % of FS
-   * - Supply power at tt (analog blocks, clock generator, DAC drivers)
-     -
-     - @@FIGURE:power_uw/tt@@
-     -
-     - 80
-     - uW
-   * - Start-up
-     -
-     - @@FIGURE:startup_cycles/tt@@
-     - @@FIGURE:startup_cycles/max@@
-     - 16
-     - cycles
-   * - Wrong decisions and bubbles, every run and sample
-     -
-     -
-     - @@FIGURE:wrong_decisions_and_bubbles/max@@
-     - 0
-     - count
-   * - Peak X1 on transistors at tt, +0.5 of full scale
-     -
-     - @@FIGURE:x1_peak_mv/tt_half_scale@@
-     -
-     -
-     - mV
 
 .. figure:: sndr_amplitude.png
 
-   SNDR in the 10 kHz band against input amplitude, model, every corner (record
-   sndr_sweep.csv)
+   SNDR in the 10 kHz band against input amplitude, model, tt and ss_hot (record
+   sndr_sweep.csv, made by ``make sndr-sweep`` on commit 1be5f78)
 
 .. figure:: spectrum.png
 
-   Output spectrum at the peak SNDR, model, tt (record spectrum.csv)
+   Output spectrum at the peak SNDR, model, tt (record spectrum.csv, made by ``make spectrum``)
 
-Rows not met or not measured
-----------------------------
+The idle-channel record (doc/records/idle_tones.csv, ``make idle-tones``) runs the model at
+DC inputs from 0.0005 to 0.5 of full scale and keeps the strongest in-band bin of each.
+At tt the strongest in-band bin lies at 8.8 to 9.7 kHz, at the band edge where the shaped
+noise rises, at -100.7 to -105.7 dBFS.
+
+With the DWA logic bypassed (E = T) the same three mismatch samples at ss_hot gave
+78.9, 79.9 and 82.4 dB of peak SNDR, against 83.4, 82.2 and 83.0 dB with it (record doc/records/dwa_bypass.csv, ``make dwa-bypass``).
+
+Rows not met
+------------
 
 Every row below stands in signoff/pending, and no release is cut while one does.
 
@@ -570,25 +534,19 @@ Every row below stands in signoff/pending, and no release is cut while one does.
 
    * - Row or part
      - State
-   * - sndr_peak (76 dB), sndr_peak_typ (80 dB, stretch)
-     - Not measured. The model, its sndr bench and the DWA block in the loop are being built.
-   * - model_agreement (10%)
-     - Not measured. It needs the model run from the DC runs' start state.
-   * - dwa_bench, dwa_reset, dwa_routing, dwa_setup_slack, dwa_hold_slack, logic_power
-     - Not measured. The DWA block, its benches and its flow script are being built.
    * - comp_delay_drawn of the quantizer configuration (10 ns)
-     - Met on the extracted quantizer (4.29 ns at ss_hot, 3.93 ns at ss_cold) but pending,
-       because the clock generator that drives it is not drawn.
+     - Met on the extracted quantizer but pending, because the clock generator that drives it
+       is not drawn.
    * - Crossing corner ff, 1.32 V, 0 C, slow passives
-     - Missed at the DC bench's trtol of 20 (7 wrong decisions, 3 bubbles, start-up 57.5 cycles).
-       The same run at trtol 7 was clean, so the solver corrupted it. A tolerance that is safe
-       there and keeps CI within its time is not found yet.
+     - Missed at the DC bench's trtol of 20 (7 wrong decisions, 3 bubbles, start-up 57.5
+       cycles, before the DWA logic was in the run). The same run at trtol 7 was clean, so the
+       solver corrupted it. A tolerance that is safe there and keeps CI within its time is not
+       found yet.
    * - Clock generator receivers
-     - Open. The RC delays end in long-channel receivers, where the DC runs stop and restart
-       (0 to 3 solver stops a run in the CI run of 48dfd9e, each taken up again by the bench).
+     - Open. The RC delays end in long-channel receivers, where the DC runs stop and restart.
    * - Run time
-     - A DC run costs 18 to 25 minutes with eight on the machine (aim 12), CI took 91 minutes
-       (aim 60), and the modulator holds 550 MOS (aim 450).
+     - CI took 85 minutes on a clean clone of 8909f61 (aim 60), with 21 to 26 minutes a DC run
+       and eight on the machine (aim 12), and the modulator holds 550 MOS (aim 450).
 
 Noise budget
 ------------
@@ -614,7 +572,7 @@ ngspice has no periodic noise analysis.
    * - ota1 input-referred noise, 20 Hz to 10 kHz, worst corner (ss_hot), which holds the
        in-band part of its thermal noise as well
      - 2.13e-10
-     - ota_noise, estimate from .noise, schematic, CI run of 48dfd9e
+     - ota_noise, estimate from .noise, schematic, CI run of 8909f61
    * - Second integrator, summing networks and comparators, shaped
      - 0.3e-10
      - hand estimate
@@ -628,9 +586,10 @@ ngspice has no periodic noise analysis.
      - 7.7e-10
      - 81.7 dB against 0.114 V²
 
-Without the DWA block the element mismatch alone limits the loop to 74 to 87 dB from sample to
-sample, so no SNDR figure is given for E equal to T. The model's SNDR replaces this budget as
-the figure that the row is judged on.
+Without the DWA logic the element mismatch is unshaped, and the plan's difference-equation runs
+put the loop at 74 to 87 dB from sample to sample from it alone. The model's SNDR, with the
+element values of each sample, replaces this budget as the figure that the row is judged on.
+Its record with the DWA logic bypassed is given under Model and logic figures.
 
 Layout
 ------
@@ -644,7 +603,7 @@ comparator rows are mirrored about one axis so that the two outputs see nearly t
 (13.9 and 14.5 fF). Each gap of a capacitor array
 carries one summing node, which keeps the coupling between SP and SN at 2.4 fF. The bounding box
 of the drawn cell is 357.5 um by 194.4 um (0.0695 mm²). The drawing is DRC clean and matches its
-schematic in LVS (signoff run of signoff/quantizer.toml in the CI run of 48dfd9e). Its
+schematic in LVS (signoff run of signoff/quantizer.toml in the CI run of 8909f61). Its
 extraction is capacitance only. The other blocks are not drawn yet.
 
 .. figure:: quantizer_layout.png

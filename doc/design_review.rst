@@ -27,8 +27,11 @@ the case, or says why none does yet.
        integration steps X1 by half of full scale.
      - dc bench (x1_first_mv near -300 mV, x1_peak_mv), row dc_error_typ, planted fault
        x2_feedforward_inverted: in the CI run of b1ffabf the fault gave 1.80% at +0.5 of full
-       scale (0.03% at -0.5), against 0.03% without it. The fault is now judged on the row
-       dc_error_typ_half_scale, the typical row at +0.5 of full scale alone.
+       scale (0.03% at -0.5), against 0.03% without it, on the row dc_error_typ_half_scale.
+       Since 8909f61 the fault is judged on sndr_peak, because its DC run alone took 24 of the
+       91 minutes of CI: the model takes each feedforward sign from the top level's wiring, and
+       in the CI run of 8909f61 the fault gave -17.6 to -17.7 dB. The DC run with the fault is
+       not repeated in CI.
    * - R2
      - The OTAs have their least phase margin in the phase-1 hold (feedback factor about
        0.93 with the next stage as load) and under RST, not in phase 2. The loop benches'
@@ -52,7 +55,11 @@ the case, or says why none does yet.
      - serious
      - The SNDR rows are judged with the DWA logic in the loop, and the model takes the
        four Cu1 element values of each mismatch sample from a block simulation.
-     - Not built yet: the model and the DWA logic come later (sndr_peak is pending).
+     - Row sndr_peak with the DWA logic in the model, and the DWA logic in every transistor DC
+       run through d_cosim. The model takes the eight Cu1 values of each sample from a block
+       simulation. Record doc/records/dwa_bypass.csv (make dwa-bypass on commit 1be5f78, ss_hot,
+       three samples): 78.9, 79.9 and 82.4 dB with the DWA logic bypassed, 83.4, 82.2 and
+       83.0 dB with it. None of these three samples fell below 76 dB without it.
    * - R4
      - With every summing bottom plate opened at p1d, each summing node keeps about 15 fF
        to driven nodes at the strobe, so strobe charge and kickback move it by tens of
@@ -74,7 +81,9 @@ the case, or says why none does yet.
      - The model's noise was kT/C alone and read about 2.5 dB high.
      - serious
      - The model adds ota1's in-band input noise, an estimate from .noise at the corner.
-     - Not built yet: comes with the model.
+     - Row sndr_peak (sndr bench): ota1_noise_v2 from .noise at each corner and sample enters
+       the model as a seeded input-referred sequence beside kT/C of both samplers, and the
+       bench prints both (CI run of 8909f61: 1.67e-10 V² at tt, 2.13e-10 V² at ss_hot).
    * - R7
      - ota1's slew allocation left out the opposite feedthrough kick of about 0.2 V per
        side at the bottom-plate step.
@@ -89,7 +98,10 @@ the case, or says why none does yet.
      - X2 reaches 0.96 of full scale at -1 dBFS, about +-0.29 V per side.
      - minor
      - ota2's output range and the X2 summing path are sized for +-0.3 V per side.
-     - dc bench prints x2_peak_mv. The amplitude sweep comes with the model.
+     - dc bench prints x2_peak_mv. The sndr bench sweeps the model to -1 dBFS and prints the
+       peak X2: up to 1011 mV differential in the CI run of 8909f61, beyond the sizing. The
+       model does not limit ota2's swing, so its points near -1 dBFS are optimistic; the peak
+       SNDR at -2 dBFS is given in doc/records/sndr_sweep.csv.
    * - S1
      - Shorting Cf1 and Cf2 under RST forces each OTA input to its output common mode
        (0.57 V at ss_cold), where the PMOS pair and its tail share 0.57 V instead of

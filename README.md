@@ -24,41 +24,48 @@ block a file in `circuits/`. Sizes come from the gm/ID, switch and delay tables 
 
 ## Results
 
-The figures are from the CI run of commit 48dfd9e on a clean clone (run once, 8 cores, 91 minutes of wall time, 517 minutes of CPU),
-whose `signoff run signoff/inumo.toml` ended in SIGNOFF OPEN and `signoff run
+The figures are from the CI run of commit 8909f61 on a clean clone (run once, 8 cores, 85 minutes of wall time, 597 minutes of CPU),
+whose `signoff run signoff/inumo.toml` ended in SIGNOFF FAIL, with all 33 items of the specification group met and one planted fault not counted as caught (below) and `signoff run
 signoff/quantizer.toml` in SIGNOFF OPEN. The quantizer is the drawn one, extracted with its
-wiring capacitance, in every DC, loop, comp_offset and comp_delay run; every other block is
+wiring capacitance, in every DC, loop, comp_offset, comp_delay and sndr run; every other block is
 simulated from its schematic. The DC figures are from the dc bench, 96 cycles after the preset
-start state. The pending list holds every row that is missed or not measured.
+start state, with the DWA logic acting between T and E through d_cosim. The SNDR figures are
+from the real-number model with its parameters from block simulations at the same corner and
+mismatch sample. The pending list holds every row that is missed or not measured.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|---|
-| DC error at -0.5, 0, +0.5 FS | 1% at tt, 2% at every corner | 0.03, 0, 0.03% | 0.03, 0, 0.03% | 0, 0, 0.03% | 0, 0, 0% | dc |
-| DC error, 3 mismatch samples at tt, at -0.5, 0, +0.5 FS | 2% | 0.09 to 0.18, 0.06 to 0.18, 0.03 to 0.18% | | | | dc |
-| Supply power at -0.5, 0, +0.5 FS | 80 uW at tt | 52.5, 52.4, 52.5 uW | 48.1 to 48.2 uW | 45.8 to 45.9 uW | 62.5 to 62.6 uW | dc |
+| Peak SNDR in the 10 kHz band, model, 3 mismatch samples a corner | 76 dB | 82.5 to 83.4 dB (83.2 dB nominal) | 82.2 to 83.4 dB | 82.9 to 83.8 dB | 82.6 to 84.2 dB | sndr |
+| Model against transistors, peak X1, at -0.5, 0, +0.5 FS | 10% | 1.19, 0.0667, 1.14% | 0.735, 0.0883, 0.73% | 0.641, 0.0708, 0.633% | 1.86, 0.071, 1.74% | dc |
+| DC error at -0.5, 0, +0.5 FS | 1% at tt, 2% at every corner | 0.0305, 0, 0.0305% | 0.0305, 0, 0.0305% | 0, 0, 0.0305% | 0, 0, 0% | dc |
+| DC error, 3 mismatch samples at tt | 2% | 0.061 to 0.183% | | | | dc |
+| Supply power at -0.5, 0, +0.5 FS | 80 uW at tt | 52.5, 52.5, 52.5 uW | 48.2 uW | 45.8 to 45.9 uW | 62.6 uW | dc |
 | Start-up, cycles until both output common modes stay within 3 mV of their final value | 16 cycles | 5.5 (4.5 to 6.5 with mismatch) | 3.5 | 3.5 to 7.5 | 6.5 to 7.5 | dc |
-| Output common mode against VCM, last 16 cycles | 10 mV (own row) | 3.3 mV (3.1 to 6.5 with mismatch) | 1.7 to 1.8 mV | 1.2 mV | 6.0 to 6.3 mV | dc |
-| Integrator common modes at the end of reset | 10 mV (own row) | 3.6 mV (7.2 to 9.2 with mismatch) | 2.7 to 2.8 mV | 2.8 mV | 7.8 to 7.9 mV | dc |
-| Wrong decisions, thermometer bubbles | 0 (own rows) | 0, 0 in every run and sample | 0, 0 | 0, 0 | 0, 0 | dc |
-| Solver stops, each taken up again by the bench | | 0 to 3 a run | 0 to 2 | 0 to 2 | 1 to 3 | dc |
+| Output common mode against VCM, last 16 cycles | 10 mV (own row) | 3.31 to 3.37 mV (3.05 to 6.42 with mismatch) | 1.75 to 1.84 mV | 1.14 to 1.19 mV | 5.98 to 6.28 mV | dc |
+| Integrator common modes at the end of reset | 10 mV (own row) | 3.58 to 3.62 mV (7.22 to 9.18 with mismatch) | 2.74 to 2.76 mV | 2.75 to 2.78 mV | 7.82 to 7.88 mV | dc |
+| Wrong decisions, thermometer bubbles | 0 (own rows) | 0, 0 (0, 0 with mismatch) | 0, 0 | 0, 0 | 0, 0 | dc |
+| Element bits E with another count of ones than the code, at each p2d | | 0 | 0 | 0 | 0 | dc |
+| Last change of E to p2d rising | | 29.7 to 30.1 ns | 34.1 to 34.8 ns | 43.7 to 44.2 ns | 21.6 to 21.8 ns | dc |
+| Solver stops, each taken up again by the bench | | 0 to 1 a run | 0 to 2 | 0 to 1 | 1 | dc |
 | ota1 phase margin, differential / common mode | 55 deg | 63.6 / 77.6 | 66.3 / 81.9 | 67.0 / 74.7 | 60.8 / 77.2 | ota1_loop |
 | ota2 phase margin, differential / common mode | 55 deg | 65.9 / 92.7 | 68.8 / 97.1 | 71.1 / 89.4 | 61.6 / 92.5 | ota2_loop |
-| ota1 / ota2 DC gain | | 58.5 / 57.4 dB | 57.1 / 56.1 dB | 60.0 / 58.7 dB | 58.7 / 57.8 dB | ota1_loop, ota2_loop |
 | ota1 input-referred noise, 20 Hz to 10 kHz, estimate from .noise | 3e-10 V² (own row) | 1.67e-10 V² | 2.13e-10 V² | 1.61e-10 V² | 1.42e-10 V² | ota_noise |
-| Comparator offset sigma, 30 samples, comparators 1 to 4 | 12 mV | 4.9, 4.5, 4.3, 4.2 mV (means -3.2, -0.7, 1.8, 2.6 mV) | | | | comp_offset |
+| Comparator offset sigma, 30 samples, comparators 1 to 4 | 12 mV | 4.93, 4.48, 4.26, 4.18 mV | | | | comp_offset |
 | Comparator decision time at 10 mV | 10 ns at the slow corners | | 4.29 ns | 3.93 ns | | comp_delay |
 | Gap from p1d falling to p2d rising | 20 to 60 ns (own row) | 36.1 ns | 42.9 ns | 51.7 ns | 26.3 ns | clockgen_timing |
 | Strobe end to p2 rising | 5 ns (own row) | 15.6 ns | 17.8 ns | 23.6 ns | 10.9 ns | clockgen_timing |
+| DWA logic: testbench failures, unknown outputs after reset, routing violations | 0 | 0, 0, 0 | | | | dwa_bench, dwa_reset, dwa_flow |
+| DWA logic: setup slack (slow corner), hold slack (fast corner), 5% derate | 0 ns | 3.83 ns, 0.123 ns | | | | dwa_flow |
+| DWA logic power, routed netlist, typical (stretch row, no limit) | | 1.03 uW | | | | dwa_flow |
 
-The planted X2 fault (x2_feedforward_inverted) was caught by dc_error_typ_half_scale with 1.80% of full scale at +0.5 (0.03% without it), and the planted layout fault
-(quantizer_x1_on_x2) was caught by LVS. The drawn quantizer is DRC clean and matches its schematic
-in LVS; its own decision-time row comp_delay_drawn is met on the extracted quantizer but stays
-pending, since the clock generator that drives it is not drawn yet.
+The model does not limit ota2's output swing, and its peak X2 over the amplitude sweep reaches
+1011.1 mV differential at -1 dBFS, beyond the ±0.3 V a side that ota2 is sized
+for, so the SNDR points near -1 dBFS are optimistic. In that run the planted faults x2_feedforward_inverted (model SNDR -17.6 to -17.7 dB, the model's loop runs away) and pointer_wraps_at_three (5190 testbench failures) were caught, as was the layout fault quantizer_x1_on_x2 (LVS). The fault cu1_element_half gave 74.2 to 75.6 dB in the 8 of its 12 sndr runs that finished, under the 76 dB row, but the other 4 stopped on the settling check of the block simulations, so signoff counted it as not caught. The check's floor is 10 mV since 1be5f78, and a signoff sim of that commit with the fault applied gave 74.2 to 76.0 dB in all six runs at tt and ss_cold (design notes, Model and DWA benches). The drawn quantizer is
+DRC clean and matches its schematic in LVS; its own decision-time row comp_delay_drawn is met on
+the extracted quantizer but stays pending, since the clock generator that drives it is not drawn
+yet.
 
-Each DC run took 18 to 25 minutes of wall time with eight on the machine, after the truncation
-tolerance went to trtol 20 (design notes, Truncation tolerance of the DC bench); the aim of 12
-minutes is not reached. signoff runs the planted fault's DC run after the specification group,
-alone, and it took 24 minutes of the 91. The SNDR rows, the model's agreement and the DWA logic are not built yet.
+CI took 85 minutes of wall time on a clean clone of 8909f61 (aim 60, and 70 for this step): the 21 DC runs of the specification group took 21 to 26 minutes each with eight on the machine, in three waves of about 24 minutes, the group 75 minutes and the planted faults 8. The aim of 12 minutes a DC run is not reached.
 
 ## Ports
 
