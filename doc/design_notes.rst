@@ -549,3 +549,13 @@ CLK. The testbench now takes its first sample in the phase 2 in which RST falls.
 The flow snapped a core area of 36.5 to 136.5 um to 99.36 by 98.28 um, under the 100 um that the
 kit's flow needs. The core is now given on the site grid, 36.96 to 137.76 by 37.8 to 139.86 um, in
 a 175 by 177 um die.
+
+In the clean-clone CI run of 8909f61 the planted fault cu1_element_half (one Cu1 unit at half its
+length) gave 74.2 to 75.6 dB in 8 of its 12 sndr runs, under the 76 dB row, but the other 4
+stopped on the same settling check: ota2's small step read -14.4 to -14.8 mV against -9.1 to
+-9.3 mV from the differential estimate, which averages the two sides and so misses a one-sided
+element error. signoff counts a run with no value as an error, not a miss, so the fault was not
+counted as caught and the run ended in SIGNOFF FAIL, with all 33 items of the specification group
+met. The check's floor is now 10 mV (commit 1be5f78). A signoff sim of sndr with the fault applied
+to a copy of that commit, at tt and ss_cold with three samples each, gave values in all six runs,
+74.2 to 76.0 dB, every one under 76 dB. The whole CI was not run again on 1be5f78.
