@@ -154,12 +154,18 @@ def build_logic(folder):
         raise BenchError(f"iverilog failed on the dwa logic:\n{done.stdout}{done.stderr}")
 
 
+def rising_edges(waves, name, vdd):
+    """Times at which a logic node first reads high, after RST falls."""
+    high = waves[name] > vdd / 2
+    rises = waves["time"][1:][high[1:] & ~high[:-1]]
+    return rises[rises > release_time()]
+
+
 def pointer_at(waves, when, vdd):
     """The dwa pointer at time `when`: the ones of T at each rising CLK after reset, modulo four.
     The first rise after RST falls takes the preset code, since no strobe has happened."""
-    clock = waves["v(clk)"] > vdd / 2
-    rises = waves["time"][1:][clock[1:] & ~clock[:-1]]
-    rises = rises[(rises > release_time()) & (rises < when)]
+    rises = rising_edges(waves, "v(clk)", vdd)
+    rises = rises[rises < when]
     ones = sum(int(np.sum(at(waves, f"v(d{k})", rises - 1e-9) > vdd / 2)) for k in range(4))
     return ones % 4
 
@@ -254,9 +260,7 @@ def measure(waves, vdd, dcin):
         raise BenchError(f"{len(strobes_seen)} strobes after reset, expected {CYCLES}")
 
     # element bits at each p2d after reset: as many ones as the code, and settled before p2d
-    p2d = waves["v(xdut.p2d)"] > vdd / 2
-    rises = time[1:][p2d[1:] & ~p2d[:-1]]
-    rises = rises[rises > release]
+    rises = rising_edges(waves, "v(xdut.p2d)", vdd)
     elements = np.stack([waves[f"v(e{k})"] > vdd / 2 for k in range(4)], axis=1)
     changes = time[1:][np.any(elements[1:] != elements[:-1], axis=1)]
     count_errors, margins = 0, []
