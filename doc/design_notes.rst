@@ -559,3 +559,92 @@ counted as caught and the run ended in SIGNOFF FAIL, with all 33 items of the sp
 met. The check's floor is now 10 mV (commit 1be5f78). A signoff sim of sndr with the fault applied
 to a copy of that commit, at tt and ss_cold with three samples each, gave values in all six runs,
 74.2 to 76.0 dB, every one under 76 dB. The whole CI was not run again on 1be5f78.
+
+Newton and charge tolerances of the DC bench
+--------------------------------------------
+
+CI took 85 minutes of wall time on a clean clone of 8909f61, against 70 for this step: its CPU
+was 597 minutes on 8 cores, so even a perfect schedule needs 75, and the three waves of DC runs
+(21 to 26 minutes each) took 75 of the 85. Reaching 70 needs DC runs about a fifth shorter. The
+10-cycle deck of `make cost` (tt, +0.5 of full scale, schematic quantizer, DWA logic in the loop,
+commit 4edac4a, reltol 1e-4, trtol 20, abstol 1e-10, maximum step 5 ns) was run with one option
+changed at a time, seven decks at once on the machine and then four:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - CPU
+     - Accepted points
+     - Rejected points
+     - Newton iterations
+     - Result
+   * - none
+     - 167 s, 155 s
+     - 8660
+     - 2733
+     - 50159
+     - code 3 from cycle 7 on, X1 within 4 mV
+   * - itl4 = 20
+     - 161 s
+     - 8660
+     - 2733
+     - 50159
+     - identical: no step was cut for want of Newton convergence
+   * - vntol = 1e-5
+     - 161 s
+     - 8293
+     - 2627
+     - 96962
+     - a solver stop near the end (1313 iterations at its last point); another trajectory
+       (codes 2 and 4 alternating)
+   * - abstol = 1e-9
+     - 145 s, 156 s
+     - 8421
+     - 2690
+     - 48727
+     - another trajectory (codes 2, 3 and 4, X1 to 300 mV)
+   * - vntol = 1e-5 and abstol = 1e-9
+     - 149 s
+     - 8305
+     - 2628
+     - 46659
+     - another trajectory
+   * - the same with a 10 ns maximum step
+     - 139 s
+     - 7050
+     - 2585
+     - 43179
+     - another trajectory
+   * - 10 ns maximum step alone
+     - 69 s
+     - 3243
+     - 1134
+     - 42256
+     - solver stop at 6.47 us, half way
+   * - chgtol = 3e-14
+     - 118 s
+     - 6435
+     - 1671
+     - 39752
+     - corrupted: X1 to 1167 mV, codes 1 for an input at level 3
+   * - chgtol = 1e-13
+     - 56 s
+     - 2702
+     - 514
+     - 35736
+     - solver stop at half the run
+
+In this deck every rejected point is a truncation-error rejection, since a larger Newton limit
+changed nothing.
+The Newton tolerances save at most 11% of CPU and move the run onto another trajectory, which is
+what loosening reltol to 3e-4 did before it swapped two decisions (Decisions corrupted at reltol
+3e-4); the charge tolerance, the one option that cuts the points by a quarter, corrupted the run.
+Together with the maximum steps of 5 to 40 ns (DC bench run time and the CI limit), reltol,
+trapezoidal integration and trtol (Truncation tolerance of the DC bench), no solver setting is left
+that gives the fifth without corrupting decisions, so the bench keeps its tolerances. Device
+evaluation is 89% of the CPU of the unchanged deck (137 of 154 s), almost all of it the MOS
+models: the lever left is fewer devices switching, for which shared
+plate drivers for the four slices would remove about 100 of the 550 MOS, about 18% of the model
+evaluations. That changes the architecture and waits for its own review, and by this estimate it
+would only just reach 70 minutes. The row run_time stays in signoff/pending.
