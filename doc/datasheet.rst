@@ -129,7 +129,7 @@ edge of CLK. The DWA pointer advances at the rising edge of CLK, after the DAC h
 phase 2, so E changes there and again when T changes. E follows T through the rotation with no
 register in between and must settle before p2d rises.
 
-.. list-table:: Timing, transistors, clockgen_timing and comp_delay, CI run of 8909f61
+.. list-table:: Timing, transistors, clockgen_timing and comp_delay, CI run of e1f88cc
    :header-rows: 1
    :widths: 40 12 12 12 12 12
 
@@ -265,13 +265,14 @@ the elements are used in turn and the element mismatch is first-order shaped.
 Electrical characteristics
 --------------------------
 
-The figures below are from the CI run of 8909f61 on a clean clone, with the DWA logic acting
+The figures below are from the CI run of e1f88cc on a clean clone (the same as in the CI run of
+8909f61), with the DWA logic acting
 between T and E in every DC run. Min and max are taken over the four corners of the
 specification and, where the row has them, the mismatch samples. The corners are tt (1.2 V,
 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, 0 C) and ff_cold (1.32 V, 0 C), with the kit's
 slow or fast passives at the slow or fast corners.
 
-.. list-table:: Transistor figures, CI run of 8909f61
+.. list-table:: Transistor figures, CI run of e1f88cc
    :header-rows: 1
    :widths: 34 9 9 9 13 8 18
 
@@ -447,7 +448,7 @@ source, because ngspice has no periodic noise analysis and its devices are silen
 The model does not limit ota2's output swing, so its points near -1 dBFS, where X2 reaches
 1011.1 mV differential, are optimistic.
 
-.. list-table:: Model and logic figures, CI run of 8909f61
+.. list-table:: Model and logic figures, CI run of e1f88cc
    :header-rows: 1
    :widths: 40 14 14 14 10 8
 
@@ -468,6 +469,12 @@ The model does not limit ota2's output swing, so its points near -1 dBFS, where 
      - 1.19
      - 1.86
      - at most 10
+     - %
+   * - The same, three mismatch samples at tt (not a row)
+     - 0.193
+     -
+     - 9.08
+     -
      - %
    * - DWA testbench around the model, failures
      -
@@ -545,8 +552,11 @@ Every row below stands in signoff/pending, and no release is cut while one does.
    * - Clock generator receivers
      - Open. The RC delays end in long-channel receivers, where the DC runs stop and restart.
    * - Run time
-     - CI took 85 minutes on a clean clone of 8909f61 (aim 60), with 21 to 26 minutes a DC run
-       and eight on the machine (aim 12), and the modulator holds 550 MOS (aim 450).
+     - CI took 114 minutes on a clean clone of e1f88cc and 85 minutes on one of 8909f61, the
+       same runs on a machine that ran slower on the first day (aim 60), with 29 to 34 and 21 to
+       26 minutes a DC run and eight on the machine (aim 12), and the modulator holds 550 MOS
+       (aim 450). No solver tolerance is left that shortens the runs without corrupting a
+       decision.
 
 Noise budget
 ------------
@@ -572,7 +582,7 @@ ngspice has no periodic noise analysis.
    * - ota1 input-referred noise, 20 Hz to 10 kHz, worst corner (ss_hot), which holds the
        in-band part of its thermal noise as well
      - 2.13e-10
-     - ota_noise, estimate from .noise, schematic, CI run of 8909f61
+     - ota_noise, estimate from .noise, schematic, CI run of e1f88cc
    * - Second integrator, summing networks and comparators, shaped
      - 0.3e-10
      - hand estimate
@@ -603,7 +613,7 @@ comparator rows are mirrored about one axis so that the two outputs see nearly t
 (13.9 and 14.5 fF). Each gap of a capacitor array
 carries one summing node, which keeps the coupling between SP and SN at 2.4 fF. The bounding box
 of the drawn cell is 357.5 um by 194.4 um (0.0695 mm²). The drawing is DRC clean and matches its
-schematic in LVS (signoff run of signoff/quantizer.toml in the CI run of 8909f61). Its
+schematic in LVS (signoff run of signoff/quantizer.toml in the CI run of e1f88cc). Its
 extraction is capacitance only. The other blocks are not drawn yet.
 
 .. figure:: quantizer_layout.png

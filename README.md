@@ -24,9 +24,9 @@ block a file in `circuits/`. Sizes come from the gm/ID, switch and delay tables 
 
 ## Results
 
-The figures are from the CI run of commit 8909f61 on a clean clone (run once, 8 cores, 85 minutes of wall time, 597 minutes of CPU),
-whose `signoff run signoff/inumo.toml` ended in SIGNOFF FAIL, with all 33 items of the specification group met and one planted fault not counted as caught (below) and `signoff run
-signoff/quantizer.toml` in SIGNOFF OPEN. The quantizer is the drawn one, extracted with its
+The figures are from the CI run of commit e1f88cc on a clean clone (run once, 8 cores, 114 minutes of wall time, 797 minutes of CPU),
+whose `signoff run signoff/inumo.toml` ended in SIGNOFF PASS, with all 33 items of the specification group met and all three planted faults caught, and `signoff run
+signoff/quantizer.toml` in SIGNOFF OPEN. Every figure below is the same as in the CI run of 8909f61. The quantizer is the drawn one, extracted with its
 wiring capacitance, in every DC, loop, comp_offset, comp_delay and sndr run; every other block is
 simulated from its schematic. The DC figures are from the dc bench, 96 cycles after the preset
 start state, with the DWA logic acting between T and E through d_cosim. The SNDR figures are
@@ -36,7 +36,7 @@ mismatch sample. The pending list holds every row that is missed or not measured
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|---|
 | Peak SNDR in the 10 kHz band, model, 3 mismatch samples a corner | 76 dB | 82.5 to 83.4 dB (83.2 dB nominal) | 82.2 to 83.4 dB | 82.9 to 83.8 dB | 82.6 to 84.2 dB | sndr |
-| Model against transistors, peak X1, at -0.5, 0, +0.5 FS | 10% | 1.19, 0.0667, 1.14% | 0.735, 0.0883, 0.73% | 0.641, 0.0708, 0.633% | 1.86, 0.071, 1.74% | dc |
+| Model against transistors, peak X1, at -0.5, 0, +0.5 FS | 10% | 1.19, 0.0667, 1.14% (0.193 to 9.08% with mismatch, not a row) | 0.735, 0.0883, 0.73% | 0.641, 0.0708, 0.633% | 1.86, 0.071, 1.74% | dc |
 | DC error at -0.5, 0, +0.5 FS | 1% at tt, 2% at every corner | 0.0305, 0, 0.0305% | 0.0305, 0, 0.0305% | 0, 0, 0.0305% | 0, 0, 0% | dc |
 | DC error, 3 mismatch samples at tt | 2% | 0.061 to 0.183% | | | | dc |
 | Supply power at -0.5, 0, +0.5 FS | 80 uW at tt | 52.5, 52.5, 52.5 uW | 48.2 uW | 45.8 to 45.9 uW | 62.6 uW | dc |
@@ -60,12 +60,12 @@ mismatch sample. The pending list holds every row that is missed or not measured
 
 The model does not limit ota2's output swing, and its peak X2 over the amplitude sweep reaches
 1011.1 mV differential at -1 dBFS, beyond the ±0.3 V a side that ota2 is sized
-for, so the SNDR points near -1 dBFS are optimistic. In that run the planted faults x2_feedforward_inverted (model SNDR -17.6 to -17.7 dB, the model's loop runs away) and pointer_wraps_at_three (5190 testbench failures) were caught, as was the layout fault quantizer_x1_on_x2 (LVS). The fault cu1_element_half gave 74.2 to 75.6 dB in the 8 of its 12 sndr runs that finished, under the 76 dB row, but the other 4 stopped on the settling check of the block simulations, so signoff counted it as not caught. The check's floor is 10 mV since 1be5f78, and a signoff sim of that commit with the fault applied gave 74.2 to 76.0 dB in all six runs at tt and ss_cold (design notes, Model and DWA benches). The drawn quantizer is
+for, so the SNDR points near -1 dBFS are optimistic. In that run the planted faults x2_feedforward_inverted (model SNDR -17.6 to -17.8 dB, the model's loop runs away), cu1_element_half (74.2 to 76.0 dB in all 12 sndr runs, under the 76 dB row) and pointer_wraps_at_three (5190 testbench failures) were caught, as was the layout fault quantizer_x1_on_x2 (LVS). In the CI run of 8909f61, before the settling check's floor was raised to 10 mV, 4 of cu1_element_half's 12 sndr runs stopped on that check and the fault was not counted (design notes, Model and DWA benches). The drawn quantizer is
 DRC clean and matches its schematic in LVS; its own decision-time row comp_delay_drawn is met on
 the extracted quantizer but stays pending, since the clock generator that drives it is not drawn
 yet.
 
-CI took 85 minutes of wall time on a clean clone of 8909f61 (aim 60, and 70 for this step): the 21 DC runs of the specification group took 21 to 26 minutes each with eight on the machine, in three waves of about 24 minutes, the group 75 minutes and the planted faults 8. The aim of 12 minutes a DC run is not reached.
+CI took 114 minutes of wall time and 797 minutes of CPU on a clean clone of e1f88cc: the 21 DC runs of the specification group took 29 to 34 minutes each with eight on the machine, in three waves, the group 99 minutes and the planted faults 11. The same CI content took 85 minutes and 597 minutes of CPU on a clean clone of 8909f61 (DC runs 21 to 26 minutes); on the day of the run of e1f88cc the 10-cycle deck of `make cost` took 167 s of CPU with seven at once, against 140.6 s recorded for it before, so the machine ran slower. Either way the aims of 60 minutes for CI and 12 minutes a DC run are not reached, and no solver tolerance is left that would reach them (design notes, Newton and charge tolerances of the DC bench).
 
 ## Ports
 
