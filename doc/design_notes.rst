@@ -644,7 +644,29 @@ Together with the maximum steps of 5 to 40 ns (DC bench run time and the CI limi
 trapezoidal integration and trtol (Truncation tolerance of the DC bench), no solver setting is left
 that gives the fifth without corrupting decisions, so the bench keeps its tolerances. Device
 evaluation is 89% of the CPU of the unchanged deck (137 of 154 s), almost all of it the MOS
-models: the lever left is fewer devices switching, for which shared
-plate drivers for the four slices would remove about 100 of the 550 MOS, about 18% of the model
-evaluations. That changes the architecture and waits for its own review, and by this estimate it
-would only just reach 70 minutes. The row run_time stays in signoff/pending.
+models: the lever left is fewer devices switching, for which shared plate switches for the four
+slices would remove 88 of the 550 MOS, 16% of the model evaluations. That changes the architecture, and its review found it no-go as proposed (Shared
+plate switches, below). The row run_time stays in signoff/pending.
+
+Shared plate switches (reviewed, not adopted)
+---------------------------------------------
+
+A change that would share the bottom-plate switches of the four slices' summing networks (one
+U, X1 and X2 net a side for all four slices, and one net for each pair of threshold plates with
+the same gate, 550 to 462 MOS) was reviewed against the specification and the plan before any
+design work, by reading and hand calculation, with no circuit simulated. The verdict was no-go
+as proposed:
+
+* the shared U net floats through the strobe and the regeneration, so about 6% of each
+  comparator's post-decision kickback reaches every other slice, and up to 0.19 of it reaches
+  an outer slice, outside the 3 mV kickback budget; at 30 mV of kickback it would cut the
+  10 mV overdrive of comp_delay to 4.4 mV, and the shift is the same in every mismatch sample,
+  so the offset sigma rows would not show it;
+* shared X1 and X2 nets couple the slices as far as their switch lags the regeneration, up to
+  about 22% and 8% of the kickback a slice;
+* the gain is at most about 14% of the DC run's CPU (10% with private U plates), because the
+  switches that go toggle on the same edges as those that stay, so the time points and Newton
+  iterations remain and only the load per iteration falls.
+
+With the CI of e1f88cc at 29 to 34 minutes a DC run, that would not bring CI within 70 minutes,
+so the change is not made.

@@ -136,8 +136,9 @@ the case, or says why none does yet.
        120 minutes: 616 MOS evaluated at every Newton iteration.
      - serious
      - Single-device threshold switches (616 to 584 MOS) and a DAC without gating logic (88 to
-       40 MOS), 550 in all. Shared plate drivers for the four slices would remove about 100
-       more but change the architecture, and wait for their own review. The DC bench runs
+       40 MOS), 550 in all. Shared plate switches for the four slices (88 MOS fewer) were
+       reviewed and not adopted, because the floating shared U plate couples the comparators
+       and the gain is at most about 14% of CPU (design notes). The DC bench runs
        at trtol 20 (1.29 times fewer CPU seconds in a 10-cycle deck), checked by a full run
        at each corner with every decision judged.
      - `make cost`, with its figures in the design notes. The 450 MOS aim and the 12 minute
