@@ -552,11 +552,10 @@ Every row below stands in signoff/pending, and no release is cut while one does.
    * - Clock generator receivers
      - Open. The RC delays end in long-channel receivers, where the DC runs stop and restart.
    * - Run time
-     - CI took 114 minutes on a clean clone of e1f88cc and 85 minutes on one of 8909f61, the
-       same runs on a machine that ran slower on the first day (aim 60), with 29 to 34 and 21 to
-       26 minutes a DC run and eight on the machine (aim 12), and the modulator holds 550 MOS
-       (aim 450). No solver tolerance is left that shortens the runs without corrupting a
-       decision.
+     - CI took 114 minutes on a clean clone of e1f88cc (aim 60), with 29 to 34 minutes a DC
+       run and eight on the machine (aim 12), and the modulator holds 550 MOS (aim 450). The
+       same runs took 85 minutes on a clean clone of 8909f61, on a faster day of the machine.
+       No solver tolerance is left that shortens the runs without corrupting a decision.
 
 Noise budget
 ------------

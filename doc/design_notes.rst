@@ -563,9 +563,9 @@ to a copy of that commit, at tt and ss_cold with three samples each, gave values
 Newton and charge tolerances of the DC bench
 --------------------------------------------
 
-CI took 85 minutes of wall time on a clean clone of 8909f61, against 70 for this step: its CPU
-was 597 minutes on 8 cores, so even a perfect schedule needs 75, and the three waves of DC runs
-(21 to 26 minutes each) took 75 of the 85. Reaching 70 needs DC runs about a fifth shorter. The
+CI took 85 minutes of wall time on a clean clone of 8909f61, against an aim of 60: its CPU was
+597 minutes on 8 cores, so even a perfect schedule needs 75, and the three waves of DC runs
+(21 to 26 minutes each) took 75 of the 85. The aim needs DC runs about a third shorter. The
 10-cycle deck of `make cost` (tt, +0.5 of full scale, schematic quantizer, DWA logic in the loop,
 commit 4edac4a, reltol 1e-4, trtol 20, abstol 1e-10, maximum step 5 ns) was run with one option
 changed at a time, seven decks at once on the machine and then four:
@@ -642,7 +642,7 @@ what loosening reltol to 3e-4 did before it swapped two decisions (Decisions cor
 3e-4); the charge tolerance, the one option that cuts the points by a quarter, corrupted the run.
 Together with the maximum steps of 5 to 40 ns (DC bench run time and the CI limit), reltol,
 trapezoidal integration and trtol (Truncation tolerance of the DC bench), no solver setting is left
-that gives the fifth without corrupting decisions, so the bench keeps its tolerances. Device
+that gives the third without corrupting decisions, so the bench keeps its tolerances. Device
 evaluation is 89% of the CPU of the unchanged deck (137 of 154 s), almost all of it the MOS
 models: the lever left is fewer devices switching, for which shared plate switches for the four
 slices would remove 88 of the 550 MOS, 16% of the model evaluations. That changes the architecture, and its review found it no-go as proposed (Shared
@@ -668,5 +668,5 @@ as proposed:
   switches that go toggle on the same edges as those that stay, so the time points and Newton
   iterations remain and only the load per iteration falls.
 
-With the CI of e1f88cc at 29 to 34 minutes a DC run, that would not bring CI within 70 minutes,
-so the change is not made.
+That would leave CI far above its aim of 60 minutes (114 minutes on a clean clone of e1f88cc,
+with 29 to 34 minutes a DC run), so the change is not made.
