@@ -225,7 +225,8 @@ generator, each checked with clockgen_timing at the four corners:
    run at tt and +0.5 of full scale had 3 solver stops, none at a clock-generator edge, and no
    wrong decision.
 
-The long-channel receivers therefore stay, and so do the guard chains that depend on them. The
+The long-channel receivers therefore stay, and so does the p1d guard that depends on them (the
+top-plate guard chains were later replaced, Clock generator activity per cycle). The
 finding stays open in signoff/pending: a receiver whose first stage leaves its gain region at
 once, or a delay whose edge is fast at the threshold, is the next step. The DC bench's restart
 stays in place and solver_stops is printed for every run.
@@ -670,3 +671,105 @@ as proposed:
 
 That would leave CI far above its aim of 60 minutes (114 minutes on a clean clone of e1f88cc,
 with 29 to 34 minutes a DC run), so the change is not made.
+
+Clock generator activity per cycle
+----------------------------------
+
+The time points of a DC run follow the clock generator, not the analog blocks. In the 10-cycle
+deck of `make cost` on 8a9f078 (tt, +0.5 of full scale) the steady cycles took about 620 accepted
+points each: about 146 at the 5 ns maximum step through the two quiet stretches of phase 1 and
+phase 2, and the rest in clusters of 15 to 35 ps steps wherever gates of the clock generator
+switched one after another. Six of those clusters came from the guard chains that only matter at
+the edges of RST: p1r and p2r each went through six long-channel inverters (p1r_seen, p2r_seen),
+so both chains rippled after every edge of p1r and p2r, and a four-stage chain delayed the strobe
+behind p1d.
+
+Fix (commit 711c830): the non-overlap of p1r and p2r at the edges of RST moves onto
+the reset path. reset_slow is reset_t through eight long-channel inverters and moves only at the
+edges of RST; p1r = phase1 or (reset and reset_slow) and p2r = p2 and not reset and not
+reset_slow. At each edge of RST the top-plate phase that turns off follows reset at once and the
+one that turns on waits for reset_slow; between the edges p1r and p2r are phase1 and p2, whose
+non-overlap the core sets as before, with the same number of gates from phase1 to p1r. The p1d
+guard became two inverters of 0.8 um length, which hold the strobe about as far behind p1d as
+the four of 0.5 um did. The clock generator goes from 160 to 148 MOS, and no guard switches in a
+normal cycle.
+
+clockgen_timing (signoff sim, one corner a run) before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - clock_gap
+     - strobe margin
+     - strobe after p1d
+     - top-plate non-overlap
+     - clock generator power
+   * - tt
+     - 36.09 / 36.10 ns
+     - 15.57 / 15.64 ns
+     - 1.37 / 1.31 ns
+     - 1.64 / 1.56 ns
+     - 7.10 / 6.44 uW
+   * - ss_hot
+     - 42.86 / 42.87 ns
+     - 17.77 / 17.86 ns
+     - 1.95 / 1.87 ns
+     - 2.31 / 2.12 ns
+     - 6.31 / 5.75 uW
+   * - ss_cold
+     - 51.70 / 51.71 ns
+     - 23.57 / 23.65 ns
+     - 1.78 / 1.71 ns
+     - 2.03 / 1.75 ns
+     - 6.05 / 5.50 uW
+   * - ff_cold
+     - 26.26 / 26.27 ns
+     - 10.87 / 10.93 ns
+     - 0.95 / 0.91 ns
+     - 1.18 / 1.19 ns
+     - 9.36 / 8.50 uW
+
+The top-plate non-overlap is the least over every edge of the bench, the edges of RST included,
+and reset_ok holds at every corner. comp_delay with the new phases (signoff sim at the two slow
+corners) is 4.29 ns at ss_hot and 3.93 ns at ss_cold, as before.
+
+`make cost`, the same deck before and after, two decks on the machine at once:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - MOS
+     - CPU
+     - Accepted points
+     - Rejected points
+     - Newton iterations
+   * - 8a9f078
+     - 550
+     - 150.6 s
+     - 8660
+     - 2733
+     - 50159
+   * - 711c830
+     - 538
+     - 129.7 s
+     - 7583
+     - 2137
+     - 43168
+
+A steady cycle now takes about 533 accepted points, 146 of them still at the maximum step. The
+rest are the clock and strobe edges themselves: CLK rising (p2 and p2d fall, phase 1 and p1d
+rise), CLK falling (p1 and p1d fall, the strobe and the decisions), the end of the strobe, and p2
+and p2d rising.
+
+Whole DC runs (signoff sim, +0.5 of full scale, the extracted quantizer, five runs on the machine
+at once) took 1483 s of CPU at tt on 8a9f078 and 1258 s on 711c830, 15% less. On 711c830 the four
+corners gave no wrong decision, no bubble and no element count error; DC error 0.0305% (0 at
+ff_cold), start-up 3.5 to 7.5 cycles, output common-mode error 1.15 to 6.23 mV, reset common-mode
+error 2.72 to 7.90 mV, supply power 51.9 uW at tt, and one solver stop each at tt and ff_cold,
+both carried by the restart. The CPU of the four was 1114 s (ss_hot) to 1258 s (tt).
+
+Saving only the vectors that the bench reads, instead of every node, left the CPU of the 10-cycle
+deck unchanged (141 s against 140 s, two decks at once): keeping every node, which the restart
+after a solver stop needs, costs no CPU.
