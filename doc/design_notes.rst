@@ -69,8 +69,9 @@ starts a new run from a quiet point before the stop, where the integrators have 
 comparators are cleared (300 ns into a phase 2 at first, 300 ns into a phase 1 since the DWA logic
 is in the run): every netlist node is held at its voltage there
 while the operating point is found (.ic), each ramped source starts at its final value, the
-clock is shifted to keep its phase, and the relative tolerance changes between 1e-4 and 7e-5 so
-that the new run takes other steps. The waveforms of the runs are joined at that point. A stop
+clock is shifted to keep its phase, and the relative tolerance steps through 1e-4, 7e-5, 5e-5
+and 8.5e-5 so that the new run takes other steps (two values at first; see Repeated solver stop
+at one strobe). The waveforms of the runs are joined at that point. A stop
 before reset has ended starts again from zero; more than 12 stops fail the run. The bench prints
 the number of stops as solver_stops.
 
@@ -153,7 +154,7 @@ must have its sign wherever that voltage is more than 25 mV from zero. The count
 wrong_decisions and held at zero by a row of the project's own, as are thermometer bubbles. In the
 10-cycle deck of `make cost` at reltol 1e-4 (commit eb91ef7) every judged decision of the 10
 strobes agreed with its summing nodes, and reading the bits with the opposite sign gave 33
-disagreements, which confirms the sign of the check. The bench runs at reltol 1e-4, and at 7e-5 after a solver stop.
+disagreements, which confirms the sign of the check. The bench runs at reltol 1e-4, and at 7e-5, 5e-5 or 8.5e-5 after a solver stop.
 
 ota1 flicker noise
 ------------------
@@ -773,3 +774,24 @@ both carried by the restart. The CPU of the four was 1114 s (ss_hot) to 1258 s (
 Saving only the vectors that the bench reads, instead of every node, left the CPU of the 10-cycle
 deck unchanged (141 s against 140 s, two decks at once): keeping every node, which the restart
 after a solver stop needs, costs no CPU.
+
+Repeated solver stop at one strobe
+----------------------------------
+
+In the clean-clone CI run of 8603b97 the DC run at tt, -0.5 of full scale and mismatch sample 2
+never ended: the run from zero stopped on "timestep too small" at 63.9091 us, about 15 ns into a
+strobe, and the run from the quiet point 300 ns into that cycle's phase 1 stopped again at
+63.9077 us, 12 s later. The stop was within the first cycle of the quiet point, so the bench had
+no earlier quiet point to go to and started again from zero, at 1e-4, the first run's tolerance:
+that run retraced the first one to the same stop, and the two alternated until the bench's
+60-minute limit ended the run, so the specification group could not finish and CI was stopped.
+Every other DC run of that CI run ended, with at most one stop each.
+
+Cause: the bench's fallback to zero after a second stop near the same point repeats the first
+run exactly, since the circuit, the seed and the tolerance are the same. Fix: a run from a quiet
+point that stops again within its first cycle starts from the same quiet point, with the same
+node voltages and DWA pointer, and the tolerance steps through 1e-4, 7e-5, 5e-5 and 8.5e-5, none
+looser than the first. The same case, run with the CI run's netlist and header through the new
+bench, stopped at 63.9091 us (1e-4) and at 63.9077 us (7e-5), then ran through at 5e-5 from the
+same point: solver_stops 2, no wrong decision, no bubble, DC error 0.0915%, start-up 5.5 cycles,
+reset common-mode error 6.58 mV, output common-mode error 4.33 mV, 1473 s of CPU.

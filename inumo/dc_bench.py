@@ -331,14 +331,16 @@ def main():
     # ngspice stops now and then on "timestep too small" at a clock-generator or comparator edge,
     # at every tolerance, solver and integration method tried (design notes, Whole-modulator
     # transient too slow and stopping). A stopped run is taken up again from a quiet point before
-    # the stop, from every node voltage there, with the other tolerance; before reset has ended
-    # it starts again from zero. More than MAX_STOPS stops fail.
+    # the stop, from every node voltage there, with the next of four tolerances, none looser than
+    # the first; a run from a quiet point that stops again within its first cycle starts from the
+    # same point with the next tolerance, since a new run from zero would retrace the first run to
+    # its stop; before reset has ended it starts again from zero. More than MAX_STOPS stops fail.
     build_logic(folder)
     t0, state, stops, kept, pointer = 0.0, None, 0, None, 0
-    reltols = ("1e-4", "7e-5")
+    reltols = ("1e-4", "7e-5", "5e-5", "8.5e-5")
     while True:
-        (folder / "dc.sp").write_text(deck(header, netlist, dcin, preset, reltols[stops % 2], t0, state,
-                                             pointer=pointer))
+        reltol = reltols[stops % len(reltols)]
+        (folder / "dc.sp").write_text(deck(header, netlist, dcin, preset, reltol, t0, state, pointer=pointer))
         for old in ("dc_part.txt", "dc_state.raw"):
             (folder / old).unlink(missing_ok=True)
         with open(folder / f"dc_{stops}.log", "w") as log:
@@ -360,7 +362,9 @@ def main():
         if stops > MAX_STOPS:
             sys.exit(f"dc bench: {stops} solver stops, more than {MAX_STOPS}")
         start = restart_time(reached, t0)
-        if start is None:
+        if start is None and t0 > 0:
+            pass  # the same quiet point, state and pointer again, with the next tolerance
+        elif start is None:
             t0, state, kept, pointer = 0.0, None, None, 0
         else:
             state = rawfile.node_voltages_at(folder / "dc_state.raw", start - t0)
