@@ -63,10 +63,14 @@ XNstrobec strobe_enable reset_held VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0
 XPstrobea strobe_1 clock_t VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
 XPstrobeb strobe_2 p1d_seen strobe_1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
 XPstrobec strobe_enable reset_held strobe_2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
-XNp1dguard1 p1d_guard1 p1d VSS VSS sg13_lv_nmos w=0.5u l=0.8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel, strobe waits for the p1d switches to open; two at 0.8 um lag as four at 0.5 um did
-XPp1dguard1 p1d_guard1 p1d VDD VDD sg13_lv_pmos w=3.23u l=0.8u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel, strobe waits for the p1d switches to open; two at 0.8 um lag as four at 0.5 um did
-XNp1dguard2 p1d_seen p1d_guard1 VSS VSS sg13_lv_nmos w=0.5u l=0.8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel, strobe waits for the p1d switches to open; two at 0.8 um lag as four at 0.5 um did
-XPp1dguard2 p1d_seen p1d_guard1 VDD VDD sg13_lv_pmos w=3.23u l=0.8u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel, strobe waits for the p1d switches to open; two at 0.8 um lag as four at 0.5 um did
+XNp1dguard1 p1d_guard1 p1d VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel, strobe waits for the p1d switches to open
+XPp1dguard1 p1d_guard1 p1d VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel, strobe waits for the p1d switches to open
+XNp1dguard2 p1d_guard2 p1d_guard1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel, strobe waits for the p1d switches to open
+XPp1dguard2 p1d_guard2 p1d_guard1 VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel, strobe waits for the p1d switches to open
+XNp1dguard3 p1d_guard3 p1d_guard2 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel, strobe waits for the p1d switches to open
+XPp1dguard3 p1d_guard3 p1d_guard2 VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel, strobe waits for the p1d switches to open
+XNp1dguard4 p1d_seen p1d_guard3 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel, strobe waits for the p1d switches to open
+XPp1dguard4 p1d_seen p1d_guard3 VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel, strobe waits for the p1d switches to open
 XRhold strobe_enable hold_rc VSS rhigh w=0.5u l=50.62u b=0 ; 11.5 ns into the cap below, a 12 ns strobe that ends well before p2
 XChold hold_rc VSS cap_cmim w=8u l=8u ; 97 fF delay cap
 XNholdrx hold_b hold_rc VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel keeps crowbar low on the slow rc edge
@@ -79,42 +83,45 @@ XNstrobesrc strobe strobe_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad
 XPstrobesrc strobe strobe_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
 
 * top-plate phases
-* p1r = phase1 or (reset and reset_slow), p2r = p2 and not reset and not reset_slow: at each edge of
-* RST the phase that turns off follows reset at once and the one that turns on waits for reset_slow,
-* so p1r and p2r never overlap there; between the edges they are phase1 and p2, whose non-overlap
-* the core sets
-* reset as it stood a few nanoseconds before; it moves only at the edges of RST, so the top-plate
-* phases get their non-overlap there without a delay line that switches every cycle
-XNresetslow1 reset_slow1 reset_t VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel, the top plates' non-overlap at the edges of RST; switches only at those edges
-XPresetslow1 reset_slow1 reset_t VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel, the top plates' non-overlap at the edges of RST; switches only at those edges
-XNresetslow2 reset_slow2 reset_slow1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel, the top plates' non-overlap at the edges of RST; switches only at those edges
-XPresetslow2 reset_slow2 reset_slow1 VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel, the top plates' non-overlap at the edges of RST; switches only at those edges
-XNresetslow3 reset_slow3 reset_slow2 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel, the top plates' non-overlap at the edges of RST; switches only at those edges
-XPresetslow3 reset_slow3 reset_slow2 VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel, the top plates' non-overlap at the edges of RST; switches only at those edges
-XNresetslow4 reset_slow4 reset_slow3 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel, the top plates' non-overlap at the edges of RST; switches only at those edges
-XPresetslow4 reset_slow4 reset_slow3 VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel, the top plates' non-overlap at the edges of RST; switches only at those edges
-XNresetslow5 reset_slow5 reset_slow4 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel, the top plates' non-overlap at the edges of RST; switches only at those edges
-XPresetslow5 reset_slow5 reset_slow4 VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel, the top plates' non-overlap at the edges of RST; switches only at those edges
-XNresetslow6 reset_slow6 reset_slow5 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel, the top plates' non-overlap at the edges of RST; switches only at those edges
-XPresetslow6 reset_slow6 reset_slow5 VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel, the top plates' non-overlap at the edges of RST; switches only at those edges
-XNresetslow7 reset_slow7 reset_slow6 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel, the top plates' non-overlap at the edges of RST; switches only at those edges
-XPresetslow7 reset_slow7 reset_slow6 VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel, the top plates' non-overlap at the edges of RST; switches only at those edges
-XNresetslow8 reset_slow reset_slow7 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel, the top plates' non-overlap at the edges of RST; switches only at those edges
-XPresetslow8 reset_slow reset_slow7 VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel, the top plates' non-overlap at the edges of RST; switches only at those edges
-XNtop1a top1_b phase1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
-XNtop1b top1_b reset_t top1_1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
-XNtop1c top1_1 reset_slow VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
-XPtop1a top1_2 phase1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
-XPtop1b top1_b reset_t top1_2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
-XPtop1c top1_b reset_slow top1_2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
-XNtop1buf top1 top1_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
-XPtop1buf top1 top1_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
+* each waits for the other's driven line, so p1r and p2r never overlap at the edges of RST
+XNtop1requesta top1_request_b phase1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
+XNtop1requestb top1_request_b reset_t VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
+XPtop1requesta top1request_1 phase1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
+XPtop1requestb top1_request_b reset_t top1request_1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
+XNtop1a top1 top1_request_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
+XNtop1b top1 p2r_seen VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
+XPtop1a top1_1 top1_request_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
+XPtop1b top1 p2r_seen top1_1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
 XNtop2a top2 p2_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
 XNtop2b top2 reset_t VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
-XNtop2c top2 reset_slow VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
+XNtop2c top2 p1r_seen VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
 XPtop2a top2_1 p2_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
 XPtop2b top2_2 reset_t top2_1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
-XPtop2c top2 reset_slow top2_2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
+XPtop2c top2 p1r_seen top2_2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
+XNp1rguard1 p1r_guard1 p1r VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel adds non-overlap at the edges of RST
+XPp1rguard1 p1r_guard1 p1r VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel adds non-overlap at the edges of RST
+XNp1rguard2 p1r_guard2 p1r_guard1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel adds non-overlap at the edges of RST
+XPp1rguard2 p1r_guard2 p1r_guard1 VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel adds non-overlap at the edges of RST
+XNp1rguard3 p1r_guard3 p1r_guard2 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel adds non-overlap at the edges of RST
+XPp1rguard3 p1r_guard3 p1r_guard2 VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel adds non-overlap at the edges of RST
+XNp1rguard4 p1r_guard4 p1r_guard3 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel adds non-overlap at the edges of RST
+XPp1rguard4 p1r_guard4 p1r_guard3 VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel adds non-overlap at the edges of RST
+XNp1rguard5 p1r_guard5 p1r_guard4 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel adds non-overlap at the edges of RST
+XPp1rguard5 p1r_guard5 p1r_guard4 VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel adds non-overlap at the edges of RST
+XNp1rguard6 p1r_seen p1r_guard5 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel adds non-overlap at the edges of RST
+XPp1rguard6 p1r_seen p1r_guard5 VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel adds non-overlap at the edges of RST
+XNp2rguard1 p2r_guard1 p2r VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel adds non-overlap at the edges of RST
+XPp2rguard1 p2r_guard1 p2r VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel adds non-overlap at the edges of RST
+XNp2rguard2 p2r_guard2 p2r_guard1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel adds non-overlap at the edges of RST
+XPp2rguard2 p2r_guard2 p2r_guard1 VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel adds non-overlap at the edges of RST
+XNp2rguard3 p2r_guard3 p2r_guard2 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel adds non-overlap at the edges of RST
+XPp2rguard3 p2r_guard3 p2r_guard2 VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel adds non-overlap at the edges of RST
+XNp2rguard4 p2r_guard4 p2r_guard3 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel adds non-overlap at the edges of RST
+XPp2rguard4 p2r_guard4 p2r_guard3 VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel adds non-overlap at the edges of RST
+XNp2rguard5 p2r_guard5 p2r_guard4 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel adds non-overlap at the edges of RST
+XPp2rguard5 p2r_guard5 p2r_guard4 VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel adds non-overlap at the edges of RST
+XNp2rguard6 p2r_seen p2r_guard5 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel adds non-overlap at the edges of RST
+XPp2rguard6 p2r_seen p2r_guard5 VDD VDD sg13_lv_pmos w=3.23u l=0.5u ng=1 as=1.098p ad=1.098p ps=7.14u pd=7.14u ; long channel adds non-overlap at the edges of RST
 
 * phase drivers
 XNp1pre p1_n phase1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; unit size, the final stage is small

@@ -100,8 +100,8 @@ order:
 #. p1 and p1r fall. The Cu1 and Cs2 top plates open, which is the sampling instant.
 #. p1d falls 2.7 ns later (design value of the RC delay). The input gates and the U branches of
    the summing networks open. The X1, X2 and threshold branches stay on their drivers.
-#. A two-stage long-channel guard sees p1d low and opens the strobe pc, a pulse of about 12 ns
-   set by an RC delay. The comparators decide, and the SR latches take the result only while pc is
+#. A four-stage guard chain sees p1d low and opens the strobe pc, a pulse of about 12 ns set by
+   an RC delay. The comparators decide, and the SR latches take the result only while pc is
    high.
 #. pc falls one gate before pcb clears the comparators, so the clear cannot write the latches.
 #. p2 rises once the gap delay has run out, and p2d follows 3.0 ns later (design value). The

@@ -226,8 +226,7 @@ generator, each checked with clockgen_timing at the four corners:
    run at tt and +0.5 of full scale had 3 solver stops, none at a clock-generator edge, and no
    wrong decision.
 
-The long-channel receivers therefore stay, and so does the p1d guard that depends on them (the
-top-plate guard chains were later replaced, Clock generator activity per cycle). The
+The long-channel receivers therefore stay, and so do the guard chains that depend on them. The
 finding stays open in signoff/pending: a receiver whose first stage leaves its gain region at
 once, or a delay whose edge is fast at the threshold, is the next step. The DC bench's restart
 stays in place and solver_stops is printed for every run.
@@ -673,8 +672,8 @@ as proposed:
 That would leave CI far above its aim of 60 minutes (114 minutes on a clean clone of e1f88cc,
 with 29 to 34 minutes a DC run), so the change is not made.
 
-Clock generator activity per cycle
-----------------------------------
+Clock generator activity per cycle (tried, not adopted)
+-------------------------------------------------------
 
 The time points of a DC run follow the clock generator, not the analog blocks. In the 10-cycle
 deck of `make cost` on 8a9f078 (tt, +0.5 of full scale) the steady cycles took about 620 accepted
@@ -685,14 +684,14 @@ the edges of RST: p1r and p2r each went through six long-channel inverters (p1r_
 so both chains rippled after every edge of p1r and p2r, and a four-stage chain delayed the strobe
 behind p1d.
 
-Fix (commit 711c830): the non-overlap of p1r and p2r at the edges of RST moves onto
+The change tried (commit 711c830, taken back in the commit after 460909e): the non-overlap of p1r and p2r at the edges of RST moves onto
 the reset path. reset_slow is reset_t through eight long-channel inverters and moves only at the
 edges of RST; p1r = phase1 or (reset and reset_slow) and p2r = p2 and not reset and not
 reset_slow. At each edge of RST the top-plate phase that turns off follows reset at once and the
 one that turns on waits for reset_slow; between the edges p1r and p2r are phase1 and p2, whose
 non-overlap the core sets as before, with the same number of gates from phase1 to p1r. The p1d
 guard became two inverters of 0.8 um length, which hold the strobe about as far behind p1d as
-the four of 0.5 um did. The clock generator goes from 160 to 148 MOS, and no guard switches in a
+the four of 0.5 um did. The clock generator went from 160 to 148 MOS, and no guard switched in a
 normal cycle.
 
 clockgen_timing (signoff sim, one corner a run) before and after:
@@ -775,6 +774,22 @@ Saving only the vectors that the bench reads, instead of every node, left the CP
 deck unchanged (141 s against 140 s, two decks at once): keeping every node, which the restart
 after a solver stop needs, costs no CPU.
 
+Why it was taken back: in the clean-clone CI run of 460909e, which carried this clock generator,
+the specification group met 30 of its 33 items in 3759 s (DC runs about 20 minutes each with
+eight on the machine) but missed three rows of the project's own: wrong_decisions, 5 at ff_cold
+and 0 of full scale; bubbles, 2 in the same run; and wrong_decisions_mismatch, 1 at tt, +0.5 of
+full scale, sample 3. The CI run of 8603b97, with the same circuits, gave the same counts in the
+same runs. In the ff_cold run the loop sat at code 2 with the same summing-node voltages every
+cycle (89.4, 30.7, -28.0 and -85.9 mV for the four comparators), yet at strobes 32 and 65 of 96
+the latched bits came out 0111 and 0101 where 1100 was due, and the strobes before and after
+with the same inputs were right. A bit 89 mV from its threshold that differs from the same
+cycle's neighbours points at the solver at trtol 20, as at the crossing corner (Crossing
+corners), rather than at the circuit; the run at a tighter tolerance that would show it is
+recorded below where it was made. Either way a row that was met is missed, so the clock
+generator of 8a9f078, whose DC runs met every row in the clean-clone CI runs of 8909f61 and
+e1f88cc, stays, and the gain of 15% a DC run waits for a tolerance or a receiver (Clock generator
+receivers) that keeps every decision.
+
 Repeated solver stop at one strobe
 ----------------------------------
 
@@ -783,8 +798,8 @@ never ended: the run from zero stopped on "timestep too small" at 63.9091 us, ab
 strobe, and the run from the quiet point 300 ns into that cycle's phase 1 stopped again at
 63.9077 us, 12 s later. The stop was within the first cycle of the quiet point, so the bench had
 no earlier quiet point to go to and started again from zero, at 1e-4, the first run's tolerance:
-that run retraced the first one to the same stop, and the two alternated until the bench's
-60-minute limit ended the run, so the specification group could not finish and CI was stopped.
+that run retraced the first one to the same stop, and the two alternated: four stops in 46
+minutes, with nothing to end the run but the bench's 60-minute limit, so CI was stopped there.
 Every other DC run of that CI run ended, with at most one stop each.
 
 Cause: the bench's fallback to zero after a second stop near the same point repeats the first

@@ -45,16 +45,12 @@ RESISTOR_WIDTH_UM = 0.5
 RPPD_OHM_SQ = 260.0
 RHIGH_OHM_SQ = 1360.0
 RECEIVER_LENGTH_UM = 0.5
-# two p1d guard stages at 0.8 um hold the strobe as far behind p1d as four at the receiver length
-P1D_GUARD_LENGTH_UM = 0.8
-# the delayed reset that gives the top-plate phases their non-overlap at the edges of RST
-RESET_SLOW_STAGES = 8
 
 # unit-size gates by input count
 LOGIC_GATES = {
     "clockin": 1, "clockbuf": 1, "resetin": 1, "resetbuf": 1, "phase1": 2, "phase2": 2,
     "p1dsrc": 1, "p2dsrc": 1, "gapbuf": 1, "strobe": 3, "strobegate": 2, "strobesrc": 1,
-    "top1": 3, "top1buf": 1, "top2": 3,
+    "top1request": 2, "top1": 2, "top2": 3,
     "resetpass": 1, "resetheld": 1, "resetfeed": 1, "resetkeep": 1,
 }
 
@@ -201,13 +197,11 @@ def derive():
             devices[f"XN{name}{suffix}"] = {"w": wn, "l": LENGTH_UM}
             devices[f"XP{name}{suffix}"] = {"w": wp, "l": LENGTH_UM}
     receiver_wp = round(wn * receiver_ratio(), 2)
-    for i in range(1, RESET_SLOW_STAGES + 1):
-        devices[f"XNresetslow{i}"] = {"w": wn, "l": RECEIVER_LENGTH_UM}
-        devices[f"XPresetslow{i}"] = {"w": receiver_wp, "l": RECEIVER_LENGTH_UM}
-    # the guard keeps the receivers' widths; its longer channel only slows it
-    for i in (1, 2):
-        devices[f"XNp1dguard{i}"] = {"w": wn, "l": P1D_GUARD_LENGTH_UM}
-        devices[f"XPp1dguard{i}"] = {"w": receiver_wp, "l": P1D_GUARD_LENGTH_UM}
+    guards = ([f"{line}guard{i}" for line in ("p1r", "p2r") for i in range(1, 7)]
+              + [f"p1dguard{i}" for i in range(1, 5)])
+    for name in guards:
+        devices[f"XN{name}"] = {"w": wn, "l": RECEIVER_LENGTH_UM}
+        devices[f"XP{name}"] = {"w": receiver_wp, "l": RECEIVER_LENGTH_UM}
     for name in ("p1d", "p2d", "gap", "hold"):
         devices[f"XN{name}rx"] = {"w": wn, "l": RECEIVER_LENGTH_UM}
         devices[f"XP{name}rx"] = {"w": receiver_wp, "l": RECEIVER_LENGTH_UM}
