@@ -65,7 +65,7 @@ DRC clean and matches its schematic in LVS; its own decision-time row comp_delay
 the extracted quantizer but stays pending, since the clock generator that drives it is not drawn
 yet.
 
-CI took 114 minutes of wall time and 797 minutes of CPU on a clean clone of e1f88cc: the 21 DC runs of the specification group took 29 to 34 minutes each with eight on the machine, in three waves, the group 99 minutes and the planted faults 11. The same CI content took 85 minutes and 597 minutes of CPU on a clean clone of 8909f61 (DC runs 21 to 26 minutes); on the day of the run of e1f88cc the 10-cycle deck of `make cost` took 167 s of CPU with seven at once, against 140.6 s recorded for it before, so the machine ran slower. Either way the aims of 60 minutes for CI and 12 minutes a DC run are not reached, and no solver tolerance is left that would reach them (design notes, Newton and charge tolerances of the DC bench).
+CI took 114 minutes of wall time and 797 minutes of CPU on a clean clone of e1f88cc: the 21 DC runs of the specification group took 29 to 34 minutes each with eight on the machine, in three waves, the group 99 minutes and the planted faults 11. The same CI content took 85 minutes and 597 minutes of CPU on a clean clone of 8909f61 (DC runs 21 to 26 minutes); on the day of the run of e1f88cc the 10-cycle deck of `make cost` took 167 s of CPU with seven at once, against 140.6 s recorded for it before, so the machine ran slower. Either way the aims of 60 minutes for CI and 12 minutes a DC run are not reached, and no solver tolerance is left that would reach them (design notes, Newton and charge tolerances of the DC bench). A clock generator whose guard chains no longer switch every cycle cut a DC run's CPU by 15% (the specification group took 63 minutes in the clean-clone CI run of 460909e), but its runs missed wrong_decisions and bubbles at ff_cold and in one mismatch sample, so it was taken back and the figures above are those of the clock generator of e1f88cc (design notes, Clock generator activity per cycle). Since 460909e the DC bench retries a run that stops twice near one point from the same quiet point with another tolerance, where it used to start again from zero and retrace the first stop (design notes, Repeated solver stop at one strobe).
 
 ## Ports
 
