@@ -784,8 +784,8 @@ cycle (89.4, 30.7, -28.0 and -85.9 mV for the four comparators), yet at strobes 
 the latched bits came out 0111 and 0101 where 1100 was due, and the strobes before and after
 with the same inputs were right. A bit 89 mV from its threshold that differs from the same
 cycle's neighbours points at the solver at trtol 20, as at the crossing corner (Crossing
-corners), rather than at the circuit; the run at a tighter tolerance that would show it is
-recorded below where it was made. Either way a row that was met is missed, so the clock
+corners), rather than at the circuit; a run at a tighter tolerance, which would show it, was
+started and stopped unfinished to leave the machine to CI, so this is not shown. Either way a row that was met is missed, so the clock
 generator of 8a9f078, whose DC runs met every row in the clean-clone CI runs of 8909f61 and
 e1f88cc, stays, and the gain of 15% a DC run waits for a tolerance or a receiver (Clock generator
 receivers) that keeps every decision.
