@@ -48,10 +48,16 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# the quantizer's sign-off runs beside the modulator's, whose DC runs leave cores idle at the
+# ends of their waves; its output is printed once it has ended, after the modulator's
+QUANTIZER_LOG := build/quantizer_signoff.log
+
 test: pytest layout
 	status=0; \
+	signoff run signoff/quantizer.toml > $(QUANTIZER_LOG) 2>&1 & quantizer=$$!; \
 	signoff run $(CONFIG) || status=1; \
-	signoff run signoff/quantizer.toml || status=1; \
+	wait $$quantizer || status=1; \
+	cat $(QUANTIZER_LOG); \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # datasheet records and plots
