@@ -265,8 +265,8 @@ the elements are used in turn and the element mismatch is first-order shaped.
 Electrical characteristics
 --------------------------
 
-The figures below are from the CI run of e1f88cc on a clean clone (the same as in the CI run of
-8909f61), with the DWA logic acting
+The figures below are from the CI run of e1f88cc on a clean clone (the same as in the CI runs of
+8909f61 and 4ad3b84, with the same circuits), with the DWA logic acting
 between T and E in every DC run. Min and max are taken over the four corners of the
 specification and, where the row has them, the mismatch samples. The corners are tt (1.2 V,
 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, 0 C) and ff_cold (1.32 V, 0 C), with the kit's
@@ -552,9 +552,10 @@ Every row below stands in signoff/pending, and no release is cut while one does.
    * - Clock generator receivers
      - Open. The RC delays end in long-channel receivers, where the DC runs stop and restart.
    * - Run time
-     - CI took 114 minutes on a clean clone of e1f88cc (aim 60), with 29 to 34 minutes a DC
-       run and eight on the machine (aim 12), and the modulator holds 550 MOS (aim 450). The
-       same runs took 85 minutes on a clean clone of 8909f61, on a faster day of the machine.
+     - CI took 83 minutes on a clean clone of 4ad3b84 (aim 60), with 20.7 to 25.1 minutes a
+       DC run and eight on the machine (aim 12), and the modulator holds 550 MOS (aim 450). The
+       same circuits took 114 minutes on a clean clone of e1f88cc, on a slower day of the
+       machine, and the project's CI run of 8a9f078 did not end within its 120 minutes.
        No solver tolerance is left that shortens the runs without corrupting a decision.
 
 Noise budget

@@ -810,3 +810,51 @@ looser than the first. The same case, run with the CI run's netlist and header t
 bench, stopped at 63.9091 us (1e-4) and at 63.9077 us (7e-5), then ran through at 5e-5 from the
 same point: solver_stops 2, no wrong decision, no bubble, DC error 0.0915%, start-up 5.5 cycles,
 reset common-mode error 6.58 mV, output common-mode error 4.33 mV, 1473 s of CPU.
+
+Where the CI time goes
+----------------------
+
+The project's CI run of 8a9f078, whose circuits are those of e1f88cc, did not end within CI's
+7200 s: `signoff run signoff/inumo.toml` printed SIGNOFF PASS, and CI
+was stopped while `signoff run signoff/quantizer.toml` ran after it. Three things were measured
+on this machine (8 cores) to see what can move:
+
+* Order of the runs. A `signoff run signoff/inumo.toml --only spec`, watched with `ps` for two
+  minutes and stopped, started the 12 sndr runs of the sndr_peak row first (8 at once), and the
+  DC runs in the slots that they freed, about 75 to 150 s in. The other benches of the
+  specification group follow the 21 DC runs, so they share the three slots that the third wave
+  of DC runs leaves (5 DC runs on 8 cores).
+* The quantizer's sign-off alone took 97 s of wall time and 198 s of CPU. `make test` now starts
+  it beside the modulator's and prints its output after the modulator's verdict; `make test`
+  still fails if either fails. Two sign-off runs with different names ran side by side here
+  without touching each other's folders.
+* A sndr run at tt (signoff sim, alone) took 75 s: 42 s for the comparator trip points (24
+  transients of 75 ns, 1.65 s each), 10 s for the OTA settling, 19 s for the model's nine
+  amplitudes of 65536 samples in Icarus, and the rest for the other block simulations. Two planted
+  faults each run the 12 sndr runs of sndr_peak, which is most of the faults group's 10 minutes.
+  The trip search sets the same figures whatever its speed, and nothing found cuts it without
+  changing what it measures, so it stays.
+
+The DC runs are the rest, three waves of them. Within one: the 10-cycle deck of `make cost` at tt
+and +0.5 of full scale (circuits of e1f88cc) took 166 s of CPU and 8660 accepted points. A steady
+cycle takes 614 accepted points: about 146 at the 5 ns maximum step and the rest in four
+clusters, CLK rising (0 to 10 ns after it, about 180 points: p2 and p2r falling, the DAC elements,
+p2d, phase 1, p1r, p1d and their guards), CLK falling (about 137: phase 1, p1r and its guard
+chain, p1d, its guard and the strobe), the end of the strobe (about 20) and p2 rising (about 75:
+p2, p2r and its guard, p2d, the DAC plates). Wherever a gate switches the steps are about 40 ps,
+six points to 0.25 ns, and the guard chains of p1r and p2r ripple for about 1.25 ns at each of
+four edges a cycle, about a fifth of the points, which is what the clock generator tried and not
+adopted above removed.
+
+Saving only the vectors that the bench reads, with eight decks on the machine at once, took 154.9
+s of CPU on average against 160.4 s with every node saved (the same 8660 accepted points), 3.4%;
+the restart after a solver stop needs every node voltage at the quiet point, so every node stays
+saved.
+
+The clean-clone CI run of 4ad3b84, the first with the quantizer's sign-off beside the
+modulator's, took 83 minutes of wall time and 585 minutes of CPU: the specification group 73
+minutes (33 of 33 items), its DC runs 20.7 to 25.1 minutes each with eight on the machine (the
+longest, ss_hot at 0 of full scale with two solver stops), the planted faults 527 s, and the
+quantizer's sign-off 138 s for its decision-time row, all of it within the modulator's run. The
+gain of running the two side by side is the quantizer's 97 to 140 s; the three waves of DC runs
+are still about 70 of the 83 minutes.

@@ -24,9 +24,9 @@ block a file in `circuits/`. Sizes come from the gm/ID, switch and delay tables 
 
 ## Results
 
-The figures are from the CI run of commit e1f88cc on a clean clone (run once, 8 cores, 114 minutes of wall time, 797 minutes of CPU),
+The figures are from the CI run of commit 4ad3b84 on a clean clone (run once, 8 cores, 83 minutes of wall time, 585 minutes of CPU),
 whose `signoff run signoff/inumo.toml` ended in SIGNOFF PASS, with all 33 items of the specification group met and all three planted faults caught, and `signoff run
-signoff/quantizer.toml` in SIGNOFF OPEN. Every figure below is the same as in the CI run of 8909f61. The quantizer is the drawn one, extracted with its
+signoff/quantizer.toml` in SIGNOFF OPEN. Every figure below is the same as in the CI runs of e1f88cc and 8909f61, which had the same circuits, but one: the output common mode at ss_hot and 0 of full scale is 1.90 mV against 1.84 mV, from a run that stopped twice near one point and that the DC bench now takes up again from the same quiet point (design notes, Repeated solver stop at one strobe). The quantizer is the drawn one, extracted with its
 wiring capacitance, in every DC, loop, comp_offset, comp_delay and sndr run; every other block is
 simulated from its schematic. The DC figures are from the dc bench, 96 cycles after the preset
 start state, with the DWA logic acting between T and E through d_cosim. The SNDR figures are
@@ -41,7 +41,7 @@ mismatch sample. The pending list holds every row that is missed or not measured
 | DC error, 3 mismatch samples at tt | 2% | 0.061 to 0.183% | | | | dc |
 | Supply power at -0.5, 0, +0.5 FS | 80 uW at tt | 52.5, 52.5, 52.5 uW | 48.2 uW | 45.8 to 45.9 uW | 62.6 uW | dc |
 | Start-up, cycles until both output common modes stay within 3 mV of their final value | 16 cycles | 5.5 (4.5 to 6.5 with mismatch) | 3.5 | 3.5 to 7.5 | 6.5 to 7.5 | dc |
-| Output common mode against VCM, last 16 cycles | 10 mV (own row) | 3.31 to 3.37 mV (3.05 to 6.42 with mismatch) | 1.75 to 1.84 mV | 1.14 to 1.19 mV | 5.98 to 6.28 mV | dc |
+| Output common mode against VCM, last 16 cycles | 10 mV (own row) | 3.31 to 3.37 mV (3.05 to 6.42 with mismatch) | 1.75 to 1.90 mV | 1.14 to 1.19 mV | 5.98 to 6.28 mV | dc |
 | Integrator common modes at the end of reset | 10 mV (own row) | 3.58 to 3.62 mV (7.22 to 9.18 with mismatch) | 2.74 to 2.76 mV | 2.75 to 2.78 mV | 7.82 to 7.88 mV | dc |
 | Wrong decisions, thermometer bubbles | 0 (own rows) | 0, 0 (0, 0 with mismatch) | 0, 0 | 0, 0 | 0, 0 | dc |
 | Element bits E with another count of ones than the code, at each p2d | | 0 | 0 | 0 | 0 | dc |
@@ -65,7 +65,7 @@ DRC clean and matches its schematic in LVS; its own decision-time row comp_delay
 the extracted quantizer but stays pending, since the clock generator that drives it is not drawn
 yet.
 
-CI took 114 minutes of wall time and 797 minutes of CPU on a clean clone of e1f88cc: the 21 DC runs of the specification group took 29 to 34 minutes each with eight on the machine, in three waves, the group 99 minutes and the planted faults 11. The same CI content took 85 minutes and 597 minutes of CPU on a clean clone of 8909f61 (DC runs 21 to 26 minutes); on the day of the run of e1f88cc the 10-cycle deck of `make cost` took 167 s of CPU with seven at once, against 140.6 s recorded for it before, so the machine ran slower. Either way the aims of 60 minutes for CI and 12 minutes a DC run are not reached, and no solver tolerance is left that would reach them (design notes, Newton and charge tolerances of the DC bench). A clock generator whose guard chains no longer switch every cycle cut a DC run's CPU by 15% (the specification group took 63 minutes in the clean-clone CI run of 460909e), but its runs missed wrong_decisions and bubbles at ff_cold and in one mismatch sample, so it was taken back and the figures above are those of the clock generator of e1f88cc (design notes, Clock generator activity per cycle). Since 460909e the DC bench retries a run that stops twice near one point from the same quiet point with another tolerance, where it used to start again from zero and retrace the first stop (design notes, Repeated solver stop at one strobe).
+CI took 83 minutes of wall time and 585 minutes of CPU on a clean clone of 4ad3b84: the 12 sndr runs first, then the 21 DC runs of the specification group, 20.7 to 25.1 minutes each with eight on the machine, in three waves, with the group's other benches in the slots that the third wave leaves; the group took 73 minutes and the planted faults 9, and the quantizer's sign-off ran beside them. The same circuits took 114 minutes on a clean clone of e1f88cc (DC runs 29 to 34 minutes, on a day when the machine ran slower) and 85 on one of 8909f61, and the project's CI run of 8a9f078, with the same circuits and the quantizer's sign-off after the modulator's, did not end within its 120 minutes. The aims of 60 minutes for CI and 12 minutes a DC run are not reached, and no solver tolerance is left that would reach them (design notes, Newton and charge tolerances of the DC bench; Where the CI time goes). A clock generator whose guard chains no longer switch every cycle cut a DC run's CPU by 15% (the specification group took 63 minutes in the clean-clone CI run of 460909e), but its runs missed wrong_decisions and bubbles at ff_cold and in one mismatch sample, so it was taken back (design notes, Clock generator activity per cycle). Since 460909e the DC bench retries a run that stops twice near one point from the same quiet point with another tolerance, where it used to start again from zero and retrace the first stop (design notes, Repeated solver stop at one strobe).
 
 ## Ports
 
