@@ -48,8 +48,8 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# the quantizer's sign-off runs beside the modulator's, whose DC runs leave cores idle at the
-# ends of their waves; its output is printed once it has ended, after the modulator's
+# the quantizer's sign-off starts with the modulator's, so its few minutes of CPU overlap the
+# modulator's runs instead of following them; its output is printed after the modulator's
 QUANTIZER_LOG := build/quantizer_signoff.log
 
 test: pytest layout

@@ -826,14 +826,13 @@ on this machine (8 cores) to see what can move:
   of DC runs leaves (5 DC runs on 8 cores).
 * The quantizer's sign-off alone took 97 s of wall time and 198 s of CPU. `make test` now starts
   it beside the modulator's and prints its output after the modulator's verdict; `make test`
-  still fails if either fails. Two sign-off runs with different names ran side by side here
-  without touching each other's folders.
+  still fails if either fails. In the CI run of 4ad3b84 the two ran side by side without
+  touching each other's folders.
 * A sndr run at tt (signoff sim, alone) took 75 s: 42 s for the comparator trip points (24
   transients of 75 ns, 1.65 s each), 10 s for the OTA settling, 19 s for the model's nine
   amplitudes of 65536 samples in Icarus, and the rest for the other block simulations. Two planted
   faults each run the 12 sndr runs of sndr_peak, which is most of the faults group's 10 minutes.
-  The trip search sets the same figures whatever its speed, and nothing found cuts it without
-  changing what it measures, so it stays.
+  No quicker search was found that gives the same trip points, so the search stays as it is.
 
 The DC runs are the rest, three waves of them. Within one: the 10-cycle deck of `make cost` at tt
 and +0.5 of full scale (circuits of e1f88cc) took 166 s of CPU and 8660 accepted points. A steady

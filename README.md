@@ -105,8 +105,8 @@ It runs the Python tests, draws the quantizer (`make layout`), runs `signoff run
 configurations, `signoff/inumo.toml` (the modulator, with the extracted quantizer in every DC,
 comparator offset and decision-time run) and `signoff/quantizer.toml` (the drawn quantizer: DRC,
 LVS, extraction and its own decision-time row), and prints `signoff/pending`. The quantizer's
-sign-off runs beside the modulator's, on the cores that the modulator's waves of DC runs leave
-idle, and its output is printed after the modulator's verdict; `make test` fails if either run
+sign-off starts with the modulator's, so that its few minutes of CPU overlap the modulator's runs
+instead of following them, and its output is printed after the modulator's verdict; `make test` fails if either run
 fails.
 `make` alone runs the typical DC bench (`CORNER` and `DCIN` select another run), and
 `make bench BENCH=ota1_loop CORNER=ss_cold` runs one bench at one corner.
