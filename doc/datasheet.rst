@@ -552,8 +552,8 @@ Every row below stands in signoff/pending, and no release is cut while one does.
    * - Clock generator receivers
      - Open. The RC delays end in long-channel receivers, where the DC runs stop and restart.
    * - Run time
-     - CI took 83 minutes on a clean clone of 4ad3b84 (aim 60), with 20.7 to 25.1 minutes a
-       DC run and eight on the machine (aim 12), and the modulator holds 550 MOS (aim 450). The
+     - CI took 83 minutes on a clean clone of 4ad3b84 and 95 on one of 4ef7dac (aim 60), with
+       20.7 to 31.1 minutes a DC run and eight on the machine (aim 12), and the modulator holds 550 MOS (aim 450). The
        same circuits took 114 minutes on a clean clone of e1f88cc, on a slower day of the
        machine, and the project's CI run of 8a9f078 did not end within its 120 minutes.
        No solver tolerance is left that shortens the runs without corrupting a decision.

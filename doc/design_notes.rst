@@ -857,3 +857,10 @@ longest, ss_hot at 0 of full scale with two solver stops), the planted faults 52
 quantizer's sign-off 138 s for its decision-time row, all of it within the modulator's run. The
 gain of running the two side by side is the quantizer's 97 to 140 s; the three waves of DC runs
 are still about 70 of the 83 minutes.
+
+The clean-clone CI run of 4ef7dac, whose changes from 4ad3b84 are comments and text, began about
+two hours later and took 95 minutes of wall time and 682 minutes of CPU, with the same verdicts
+and figures: the specification group 85 minutes, its DC runs 24.5 to 31.1 minutes each, the
+planted faults 555 s. ngspice's CPU time in each DC run, read from `ps` every 20 s, was 1385 to
+1778 s, the most at ff_cold and +0.5 of full scale. The same content thus took 83 and 95 minutes
+on one day, so the machine's speed moves CI by more than anything changed here.

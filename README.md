@@ -26,7 +26,7 @@ block a file in `circuits/`. Sizes come from the gm/ID, switch and delay tables 
 
 The figures are from the CI run of commit 4ad3b84 on a clean clone (run once, 8 cores, 83 minutes of wall time, 585 minutes of CPU),
 whose `signoff run signoff/inumo.toml` ended in SIGNOFF PASS, with all 33 items of the specification group met and all three planted faults caught, and `signoff run
-signoff/quantizer.toml` in SIGNOFF OPEN. Every figure below is the same as in the CI runs of e1f88cc and 8909f61, which had the same circuits, but one: the output common mode at ss_hot and 0 of full scale is 1.90 mV against 1.84 mV, from a run that stopped twice near one point and that the DC bench now takes up again from the same quiet point (design notes, Repeated solver stop at one strobe). The quantizer is the drawn one, extracted with its
+signoff/quantizer.toml` in SIGNOFF OPEN; the clean-clone CI run of 4ef7dac, whose changes from 4ad3b84 are comments and text, gave the same verdicts and figures. Every figure below is the same as in the CI runs of e1f88cc and 8909f61, which had the same circuits, but one: the output common mode at ss_hot and 0 of full scale is 1.90 mV against 1.84 mV, from a run that stopped twice near one point and that the DC bench now takes up again from the same quiet point (design notes, Repeated solver stop at one strobe). The quantizer is the drawn one, extracted with its
 wiring capacitance, in every DC, loop, comp_offset, comp_delay and sndr run; every other block is
 simulated from its schematic. The DC figures are from the dc bench, 96 cycles after the preset
 start state, with the DWA logic acting between T and E through d_cosim. The SNDR figures are
@@ -65,7 +65,7 @@ DRC clean and matches its schematic in LVS; its own decision-time row comp_delay
 the extracted quantizer but stays pending, since the clock generator that drives it is not drawn
 yet.
 
-CI took 83 minutes of wall time and 585 minutes of CPU on a clean clone of 4ad3b84: the 12 sndr runs first, then the 21 DC runs of the specification group, 20.7 to 25.1 minutes each with eight on the machine, in three waves, with the group's other benches in the slots that the third wave leaves; the group took 73 minutes and the planted faults 9, and the quantizer's sign-off ran beside them. The same circuits took 114 minutes on a clean clone of e1f88cc (DC runs 29 to 34 minutes, on a day when the machine ran slower) and 85 on one of 8909f61, and the project's CI run of 8a9f078, with the same circuits and the quantizer's sign-off after the modulator's, did not end within its 120 minutes. The aims of 60 minutes for CI and 12 minutes a DC run are not reached, and no solver tolerance is left that would reach them (design notes, Newton and charge tolerances of the DC bench; Where the CI time goes). A clock generator whose guard chains no longer switch every cycle cut a DC run's CPU by 15% (the specification group took 63 minutes in the clean-clone CI run of 460909e), but its runs missed wrong_decisions and bubbles at ff_cold and in one mismatch sample, so it was taken back (design notes, Clock generator activity per cycle). Since 460909e the DC bench retries a run that stops twice near one point from the same quiet point with another tolerance, where it used to start again from zero and retrace the first stop (design notes, Repeated solver stop at one strobe).
+CI took 83 minutes of wall time and 585 minutes of CPU on a clean clone of 4ad3b84: the 12 sndr runs first, then the 21 DC runs of the specification group, 20.7 to 25.1 minutes each with eight on the machine, in three waves, with the group's other benches in the slots that the third wave leaves; the group took 73 minutes and the planted faults 9, and the quantizer's sign-off ran beside them. The clean-clone CI run of 4ef7dac, later the same day, took 95 minutes and 682 minutes of CPU: DC runs 24.5 to 31.1 minutes each (1385 to 1778 s of ngspice CPU, read every 20 s), the group 85 minutes, the faults 9. The same circuits took 114 minutes on a clean clone of e1f88cc (DC runs 29 to 34 minutes, on a day when the machine ran slower) and 85 on one of 8909f61, and the project's CI run of 8a9f078, with the same circuits and the quantizer's sign-off after the modulator's, did not end within its 120 minutes. The aims of 60 minutes for CI and 12 minutes a DC run are not reached, and no solver tolerance is left that would reach them (design notes, Newton and charge tolerances of the DC bench; Where the CI time goes). A clock generator whose guard chains no longer switch every cycle cut a DC run's CPU by 15% (the specification group took 63 minutes in the clean-clone CI run of 460909e), but its runs missed wrong_decisions and bubbles at ff_cold and in one mismatch sample, so it was taken back (design notes, Clock generator activity per cycle). Since 460909e the DC bench retries a run that stops twice near one point from the same quiet point with another tolerance, where it used to start again from zero and retrace the first stop (design notes, Repeated solver stop at one strobe).
 
 ## Ports
 
