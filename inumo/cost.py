@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from inumo import dc_bench
+from inumo import dc_bench, start
 from sizing import spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -61,7 +61,7 @@ def main():
     (folder / ".spiceinit").write_text(spiceinit.read_text() + "set num_threads=1\n")
 
     reltol = os.environ.get("RELTOL", "1e-4")
-    text = dc_bench.deck(header, netlist, DCIN, dc_bench.start_code(DCIN), reltol, cycles=CYCLES)
+    text = dc_bench.deck(header, netlist, DCIN, start.start_code(DCIN), reltol, cycles=CYCLES)
     text = text.replace("\nquit\n", "\nrusage all\nquit\n", 1)
     (folder / "dc.sp").write_text(text)
     dc_bench.build_logic(folder)

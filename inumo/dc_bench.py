@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from inumo import dcmean, decisions, rawfile, stream
+from inumo.start import LEVELS, start_code
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 781.25e-9
@@ -20,7 +21,6 @@ START = 1e-6
 RESET_CYCLES = 5
 CYCLES = 96
 FIRST, LAST = 17, 96
-LEVELS = 5
 FULL_SCALE = 0.6
 VCMI = 0.35
 SETTLE_BAND = 0.003
@@ -45,14 +45,6 @@ def stop_time(cycles=CYCLES):
 
 class BenchError(RuntimeError):
     pass
-
-
-def start_code(dcin):
-    """Code one level above the input, as the preset of the four latches."""
-    level = int(round((dcin + 1.0) * (LEVELS - 1) / 2)) + 1
-    if not 0 <= level < LEVELS:
-        raise BenchError(f"dcin {dcin} has no level above it")
-    return [1 if k < level else 0 for k in range(LEVELS - 1)]
 
 
 def deck(header, netlist, dcin, preset, reltol="1e-4", t0=0.0, state=None, cycles=CYCLES, pointer=0):

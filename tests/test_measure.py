@@ -252,3 +252,12 @@ def test_final_value_is_taken_for_each_phase_end():
     assert np.nonzero(np.abs(settled - final) > 3e-3)[0][-1] == 3
     with pytest.raises(dc_bench.BenchError):
         dc_bench.phase_final(settled[:30])
+
+
+def test_start_code_one_level_above_input():
+    from inumo import start
+    assert start.start_code(-0.5) == [1, 1, 0, 0]
+    assert start.start_code(0.0) == [1, 1, 1, 0]
+    assert start.start_code(0.5) == [1, 1, 1, 1]
+    with pytest.raises(start.StartError):
+        start.start_code(1.0)
