@@ -367,6 +367,12 @@ instead of passing; in the CI run of 48dfd9e all 21 runs were clean. Going back 
 the 1.29 times of CPU that brought CI from over 120 to 91 minutes, so the tolerance stays at 20
 until the run time is cut another way, and the crossing corner is listed in signoff/pending.
 
+A DC run of 19c1e4d at ff, 1.32 V, 0 C with slow passives and +0.5 of full scale, with the DWA
+logic in the loop (signoff sim of benches/crossings.toml, as committed), made 24 wrong decisions
+and 8 bubbles. X1 reached 902 mV and X2 1303 mV differential, start-up read 75.5 cycles and the
+model's agreement 66.8%, while the DC error still read 0.27% and one solver stop was taken up. The
+cause, solver or circuit, is not found yet, and the corner stays in signoff/pending.
+
 Start-up figure at ff_cold
 --------------------------
 
@@ -864,3 +870,39 @@ and figures: the specification group 85 minutes, its DC runs 24.5 to 31.1 minute
 planted faults 555 s. ngspice's CPU time in each DC run, read from `ps` every 20 s, was 1385 to
 1778 s, the most at ff_cold and +0.5 of full scale. The same content thus took 83 and 95 minutes
 on one day, so the machine's speed moves CI by more than anything changed here.
+
+The clean-clone CI runs with the circuits of 8909f61 (the extracted quantizer, the DWA logic in the
+DC runs, the clock generator with its guard chains) took these times on 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Wall time
+     - CPU
+     - DC runs, each, eight on the machine
+   * - 8909f61
+     - 85 min
+     - 597 min
+     - 21 to 26 min
+   * - e1f88cc
+     - 114 min
+     - not read
+     - 29 to 34 min
+   * - 8a9f078 (project's CI run)
+     - over 120 min, stopped
+     - not read
+     - not read
+   * - 4ad3b84
+     - 83 min
+     - 585 min
+     - 20.7 to 25.1 min
+   * - 4ef7dac
+     - 95 min
+     - 682 min
+     - 24.5 to 31.1 min
+
+Every figure of these runs is the same, but one: the output common mode at ss_hot and 0 of full
+scale read 1.84 mV in the runs of 8909f61 and e1f88cc and 1.90 mV since 460909e, whose DC bench
+takes a run that stopped twice near one point up again from the same quiet point (Repeated solver
+stop at one strobe).

@@ -24,14 +24,14 @@ block a file in `circuits/`. Sizes come from the gm/ID, switch and delay tables 
 
 ## Results
 
-The figures are from the CI run of commit 4ad3b84 on a clean clone (run once, 8 cores, 83 minutes of wall time, 585 minutes of CPU),
-whose `signoff run signoff/inumo.toml` ended in SIGNOFF PASS, with all 33 items of the specification group met and all three planted faults caught, and `signoff run
-signoff/quantizer.toml` in SIGNOFF OPEN; the clean-clone CI run of 4ef7dac, whose changes from 4ad3b84 are comments and text, gave the same verdicts and figures. Every figure below is the same as in the CI runs of e1f88cc and 8909f61, which had the same circuits, but one: the output common mode at ss_hot and 0 of full scale is 1.90 mV against 1.84 mV, from a run that stopped twice near one point and that the DC bench now takes up again from the same quiet point (design notes, Repeated solver stop at one strobe). The quantizer is the drawn one, extracted with its
-wiring capacitance, in every DC, loop, comp_offset, comp_delay and sndr run; every other block is
-simulated from its schematic. The DC figures are from the dc bench, 96 cycles after the preset
-start state, with the DWA logic acting between T and E through d_cosim. The SNDR figures are
-from the real-number model with its parameters from block simulations at the same corner and
-mismatch sample. The pending list holds every row that is missed or not measured.
+The figures are from the clean-clone CI run of 4ad3b84 (8 cores), whose `signoff run
+signoff/inumo.toml` ended in SIGNOFF PASS (33 of 33 items, 3 of 3 planted faults caught) and whose
+`signoff run signoff/quantizer.toml` ended in SIGNOFF OPEN, with comp_delay_drawn pending. The quantizer
+is the drawn one, extracted with its wiring capacitance, in every DC, loop, comp_offset, comp_delay and
+sndr run; every other block is simulated from its schematic. The DC figures are from the dc bench, 96
+cycles after the preset start state, with the DWA logic acting between T and E through d_cosim. The
+SNDR figures are from the real-number model with its parameters from block simulations at the same
+corner and mismatch sample. The pending list holds every row that is missed or not measured.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|---|
@@ -59,13 +59,16 @@ mismatch sample. The pending list holds every row that is missed or not measured
 | DWA logic power, routed netlist, typical (stretch row, no limit) | | 1.03 uW | | | | dwa_flow |
 
 The model does not limit ota2's output swing, and its peak X2 over the amplitude sweep reaches
-1011.1 mV differential at -1 dBFS, beyond the ±0.3 V a side that ota2 is sized
-for, so the SNDR points near -1 dBFS are optimistic. In that run the planted faults x2_feedforward_inverted (model SNDR -17.6 to -17.8 dB, the model's loop runs away), cu1_element_half (74.2 to 76.0 dB in all 12 sndr runs, under the 76 dB row) and pointer_wraps_at_three (5190 testbench failures) were caught, as was the layout fault quantizer_x1_on_x2 (LVS). In the CI run of 8909f61, before the settling check's floor was raised to 10 mV, 4 of cu1_element_half's 12 sndr runs stopped on that check and the fault was not counted (design notes, Model and DWA benches). The drawn quantizer is
-DRC clean and matches its schematic in LVS; its own decision-time row comp_delay_drawn is met on
-the extracted quantizer but stays pending, since the clock generator that drives it is not drawn
-yet.
+1011.1 mV differential at -1 dBFS, beyond the ±0.3 V a side that ota2 is sized for, so the SNDR
+points near -1 dBFS are optimistic. The planted faults x2_feedforward_inverted (model SNDR -17.6 to
+-17.8 dB), cu1_element_half (74.2 to 76.0 dB, under the 76 dB row) and pointer_wraps_at_three (5190
+testbench failures) were caught, as was the layout fault quantizer_x1_on_x2 (LVS). The drawn quantizer
+is DRC clean and matches its schematic in LVS. Its own decision-time row comp_delay_drawn is met on
+the extracted quantizer but stays pending, since the clock generator that drives it is not drawn yet.
 
-CI took 83 minutes of wall time and 585 minutes of CPU on a clean clone of 4ad3b84: the 12 sndr runs first, then the 21 DC runs of the specification group, 20.7 to 25.1 minutes each with eight on the machine, in three waves, with the group's other benches in the slots that the third wave leaves; the group took 73 minutes and the planted faults 9, and the quantizer's sign-off ran beside them. The clean-clone CI run of 4ef7dac, later the same day, took 95 minutes and 682 minutes of CPU: DC runs 24.5 to 31.1 minutes each (1385 to 1778 s of ngspice CPU, read every 20 s), the group 85 minutes, the faults 9. The same circuits took 114 minutes on a clean clone of e1f88cc (DC runs 29 to 34 minutes, on a day when the machine ran slower) and 85 on one of 8909f61, and the project's CI run of 8a9f078, with the same circuits and the quantizer's sign-off after the modulator's, did not end within its 120 minutes. The aims of 60 minutes for CI and 12 minutes a DC run are not reached, and no solver tolerance is left that would reach them (design notes, Newton and charge tolerances of the DC bench; Where the CI time goes). A clock generator whose guard chains no longer switch every cycle cut a DC run's CPU by 15% (the specification group took 63 minutes in the clean-clone CI run of 460909e), but its runs missed wrong_decisions and bubbles at ff_cold and in one mismatch sample, so it was taken back (design notes, Clock generator activity per cycle). Since 460909e the DC bench retries a run that stops twice near one point from the same quiet point with another tolerance, where it used to start again from zero and retrace the first stop (design notes, Repeated solver stop at one strobe).
+CI took 83 minutes of wall time in that run, against an aim of 60. The 21 DC runs of the
+specification group take most of it, and the run times of every CI run are kept in the design notes
+(Where the CI time goes).
 
 ## Ports
 
