@@ -140,7 +140,8 @@ the case, or says why none does yet.
        reviewed and not adopted, because the floating shared U plate couples the comparators
        and the gain is at most about 14% of CPU (design notes). The DC bench runs
        at trtol 20 (1.29 times fewer CPU seconds in a 10-cycle deck), checked by a full run
-       at each corner with every decision judged.
+       at each corner with every decision judged. A synchronous clock generator without guard
+       chains or RC receivers is reviewed (L1 to L7, below) and not built yet.
      - `make cost`, with its figures in the design notes. The 450 MOS aim and the 12 minute
        aim for one DC run are not reached (signoff/pending, run_time).
    * - C4
@@ -156,3 +157,91 @@ the case, or says why none does yet.
      - VBIAS from a servoed replica of the second stage, and a longer, two-finger replica in
        ota2.
      - Rows output_cm_error and output_cm_error_mismatch (10 mV), reset_state_mismatch.
+
+Lean clock generator
+--------------------
+
+A synchronous clock generator was proposed to cut the cost of a DC run: RST latched while the
+internal phase 1 is high (reset_a, which drives rs, p1r = phase1 or reset_a and p2r = phase2 and
+not reset_a, so no guard chains), a second latch open in phase 2 (reset_b) holding the strobe off
+after reset, RST released by the DC bench in the middle of a phase 1, and the gap and the strobe
+width taken from one inverter delay line with two taps, started when p1db rises, in place of the
+RC delays and their long-channel receivers. The proposal was reviewed against the specification
+and the plan alone, by reading and hand calculation, with no circuit simulation (L1 to L7). It is
+not built yet, so the fixes below are those that the design will carry, and the last column names
+the bench that is to show each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - reset_b is written only in phase 2, which comes after each strobe. With RST held from
+       power-up, its first value is undefined, and if it is low the first strobe fires with
+       the integrators shorted. On a DC input that lies on a level the latches take that
+       level, the first X1 step is zero, and the preset start state is lost. Asserting RST in
+       a phase 1 also fires one strobe in reset.
+     - fatal
+     - The strobe is gated by reset_a or reset_b. reset_a is written in every phase 1, so it
+       is defined at the first strobe.
+     - dc bench (x1_first_mv, model_agreement); clockgen_timing (reset_ok, no strobe while
+       RST is high).
+   * - L2
+     - Tap 2 at 15 ns after the enable (a 10 ns strobe and 5 ns to p2) gives about 17.7 ns
+       from p1d falling to p2d rising at ff_cold, under the 20 ns of clock_gap.
+     - serious
+     - Tap 2 about 18 ns after the enable at ff_cold, which gives about 21 ns there and
+       41 ns at ss_cold.
+     - Row clock_gap at every corner and at the crossings.
+   * - L3
+     - Eight inverter stages need about 2.2 ns each at ff_cold and 4.4 ns at ss_cold, so each
+       output ramps at about 0.2 V/ns through the next threshold, the slope of the present
+       2.7 ns RC node where solver stops were found, sixteen times a cycle. With 1 ns stages
+       the line needs about 18 stages.
+     - serious
+     - Take the two taps from two RC or current-starved nodes, each with a receiver that
+       switches once, and check the time points and stops on a short deck before adopting it.
+     - `make cost` (accepted points a steady cycle), solver_stops in every DC run.
+   * - L4
+     - Counted with static latches, NOR gates and drivers, the proposal holds 88 to 110 MOS,
+       over the aim of 80. The modulator would hold about 470 MOS, not 460.
+     - moderate
+     - Complements that no switch uses are dropped (the top-plate and reset switches are
+       NMOS). The aim is judged on the count of the built circuit.
+     - MOS count in the design notes.
+   * - L5
+     - The DWA pointer advances at rising CLK and E changes about 1 ns later, while p2d is
+       still high for 2.5 ns (ff_cold) to 5 ns (ss_cold) and p2r opens 1 to 1.5 ns after CLK
+       at ss_cold. The new code can reach ota1 before the top plates open. The same order
+       holds in the present clock generator, whose DC bench checks E only at p2d rising.
+     - moderate
+     - Advance the pointer when phase 1 rises, after p2d has opened, or show by a
+       measurement that p2r opens before E moves at every corner.
+     - Open: no bench measures E against p2r falling yet.
+   * - L6
+     - RST falling within the aperture of reset_a as phase 1 falls can leave reset_a
+       unresolved, and p1r, which follows it, can fall late or slowly, after p1d.
+     - minor
+     - A release window for RST is stated in the datasheet, and the bench releases RST in the
+       middle of a phase 1.
+     - dc bench release time; datasheet.
+   * - L7
+     - The pointer is cleared by RST itself. A release outside phase 1 leaves one rising CLK
+       before reset_a falls, and the pointer advances by the ones of the preset code before
+       the first integration while the model starts at 0.
+     - minor
+     - The pointer is cleared from the synchronised reset rather than from RST, or RST is
+       released only in a phase 1.
+     - dwa_reset, model_agreement.
+
+Cases worked with no fault found: the non-overlap of p1 and p2, p1r and p2r, and p1d and p2d,
+since reset_a is static while phase 2 is high; a release early or in the middle of phase 1, in the
+gap, during the strobe and in phase 2; an assertion in the gap, during the strobe and in phase 2,
+with no glitch on p1r or p2r; no strobe cut short; the strobe about 0.7 ns (ff_cold) and 1.4 ns
+(ss_cold) after p1db crosses mid-rail; E settled about 16 ns (ff_cold) and 34 ns (ss_cold) before
+p2d rises with the fix of L2; the gap under 60 ns at ss_cold and at the crossings.
