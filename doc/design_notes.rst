@@ -906,3 +906,36 @@ Every figure of these runs is the same, but one: the output common mode at ss_ho
 scale read 1.84 mV in the runs of 8909f61 and e1f88cc and 1.90 mV since 460909e, whose DC bench
 takes a run that stopped twice near one point up again from the same quiet point (Repeated solver
 stop at one strobe).
+
+Element bits against the top plates at the end of phase 2
+---------------------------------------------------------
+
+The DWA pointer advances at each rising CLK, so E changes at the end of phase 2, and the DAC's
+negative-side selectors follow E directly while p2d still holds the plate switches closed. The
+charge that this moves is harmless only if p2r has already opened the Cu1 top plates. The
+clockgen_timing deck of 4f83ece (signoff sim at ss_cold and ff_cold, with the waveforms written by
+a copy of the deck) gives, from CLK crossing mid-rail at its rise:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - p2r below 0.8 V
+     - p2r below 0.3 V
+     - p2d below mid-rail
+   * - ss_cold
+     - 0.90 ns
+     - 1.27 ns
+     - 5.78 ns
+   * - ff_cold
+     - 0.48 ns
+     - 0.64 ns
+     - 3.53 ns
+
+The top-plate switches are NMOS at VCMI (0.35 V), so they are taken as open once p2r is below
+about 0.8 V. In the DC runs E moves about 1.1 ns after CLK (d_cosim's 1 ns and 0.1 ns in the
+wrapper), so the top plates open 0.2 ns (ss_cold) and 0.6 ns (ff_cold) before E moves. The order
+holds in every DC run, but by a fraction of a nanosecond, and a routed pointer register whose
+clock-to-output delay is shorter than the modelled 1.1 ns would move the plates while the top
+plates are still on the summing nodes. Advancing the pointer when phase 1 rises, after p2d has
+opened, removes the race, and the lean clock generator's review (L5) carries that fix.

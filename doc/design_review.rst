@@ -222,7 +222,9 @@ the bench that is to show each case.
      - moderate
      - Advance the pointer when phase 1 rises, after p2d has opened, or show by a
        measurement that p2r opens before E moves at every corner.
-     - Open: no bench measures E against p2r falling yet.
+     - Open. The present clock generator opens the top plates 0.2 ns (ss_cold) and 0.6 ns
+       (ff_cold) before E moves in the DC runs (design notes, Element bits against the top
+       plates at the end of phase 2); no row judges it.
    * - L6
      - RST falling within the aperture of reset_a as phase 1 falls can leave reset_a
        unresolved, and p1r, which follows it, can fall late or slowly, after p1d.
