@@ -434,8 +434,11 @@ alone, and 57.2, 57.7 and 61.7 with both (0.3 pF and 75 kohm, 0.3 pF and 100 koh
 80 kohm); the last was taken. ota1 gave 59.0 degrees with 40 kohm and 60.8 with 50 kohm, which was
 taken; its Miller capacitor, which sets its settling, is unchanged. The common-mode margins stay
 above 74 degrees. ota2's phase-2 unity-gain frequency falls from about 3.9 to 3.1 MHz at ss_hot.
-The phase-2 step of ota1 at ss_hot (ota1_step) and the step under RST (rst_step) were not run
-again after this change.
+The phase-2 step of ota1 at ss_hot (ota1_step) and the step under RST (rst_step) were run again
+on commit 9d14186, as plain ngspice decks behind a corner header written as signoff writes it.
+ota1 now settles to 0.1% 278 ns after p2d rises, 65 ns before p2 falls, against 233 and 110 ns
+before the change, so the larger nulling resistor costs 45 ns of the phase-2 settling margin.
+The steps under RST are within 0.2 mV of those before it (design review, R2 and R3).
 
 Truncation tolerance of the DC bench
 ------------------------------------

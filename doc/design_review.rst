@@ -45,10 +45,11 @@ the case, or says why none does yet.
        also run a supply-ramp transient under RST at their corner. The step under RST
        (benches/rst_step.sp, 50 fC from each output, plain ngspice with signoff's corner
        header on commit a8a6cbe) dipped ota1 by 5.6 to 7.8 mV and ota2 by 10.4 to 17.0 mV,
-       with no ringing and back within 0.1 mV in 1 to 3 cycles. It is not run in CI, and was
-       not run again after the nulling resistors and ota2's Miller capacitor were set for the
-       drawn quantizer's load (commit c859953), which had cut the hold-phase margins to 41.6
-       to 53.3 degrees (ota2) and 53.8 degrees (ota1 at ff_cold).
+       with no ringing and back within 0.1 mV in 1 to 3 cycles. It is not run in CI. After the
+       nulling resistors and ota2's Miller capacitor were set for the drawn quantizer's load
+       (commit c859953), the same deck on commit 9d14186, at the four corners, dipped ota1 by
+       5.7 to 7.9 mV and ota2 by 9.5 to 15.6 mV, rebounded by 0.36 to 0.84 mV and was back
+       within 0.1 mV in 1 to 3 cycles.
    * - R3
      - With E = T the DAC's element mismatch is unshaped and limits the loop to 74 to 87 dB
        from sample to sample. A model that varies only comparator offsets would miss it.
@@ -92,8 +93,9 @@ the case, or says why none does yet.
      - Row power (dc bench at tt). The phase-2 step of ota1 at ss_hot (benches/ota1_step.sp,
        commit ccc2ec1, plain ngspice with signoff's corner header): a 0.598 V step, a
        wrong-way kick of 0.372 V differential, settled to 0.1% 233 ns after p2d rose, 110 ns
-       before p2 falls. It is not run in CI, and was not run again after ota1's nulling
-       resistor went from 30.4 to 50 kohm (commit c859953).
+       before p2 falls. It is not run in CI. With ota1's nulling resistor at 50 kohm (commit
+       c859953) the same deck on commit 9d14186 gave a 0.598 V step, a wrong-way kick of
+       0.384 V and settling to 0.1% 278 ns after p2d rose, 65 ns before p2 falls.
    * - R8
      - X2 reaches 0.96 of full scale at -1 dBFS, about +-0.29 V per side.
      - minor
