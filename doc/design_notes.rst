@@ -438,7 +438,8 @@ The phase-2 step of ota1 at ss_hot (ota1_step) and the step under RST (rst_step)
 on commit 9d14186, as plain ngspice decks behind a corner header written as signoff writes it.
 ota1 now settles to 0.1% 278 ns after p2d rises, 65 ns before p2 falls, against 233 and 110 ns
 before the change, so the larger nulling resistor costs 45 ns of the phase-2 settling margin.
-The steps under RST are within 0.2 mV of those before it (design review, R2 and R3).
+Under RST, ota1's dip spans 5.7 to 7.9 mV over the corners against 5.6 to 7.8 mV before, and
+ota2's 9.5 to 15.6 mV against 10.4 to 17.0 mV (design review, R2 and R3).
 
 Truncation tolerance of the DC bench
 ------------------------------------
