@@ -794,8 +794,12 @@ cycle (89.4, 30.7, -28.0 and -85.9 mV for the four comparators), yet at strobes 
 the latched bits came out 0111 and 0101 where 1100 was due, and the strobes before and after
 with the same inputs were right. A bit 89 mV from its threshold that differs from the same
 cycle's neighbours points at the solver at trtol 20, as at the crossing corner (Crossing
-corners), rather than at the circuit; a run at a tighter tolerance, which would show it, was
-started and stopped unfinished to leave the machine to CI, so this is not shown. Either way a row that was met is missed, so the clock
+corners), rather than at the circuit. The same run at trtol 7 (the clock generator of 711c830 in
+commit 18585e9, with the DC bench's trtol and xtrtol set to 7, signoff sim at ff_cold and 0 of full
+scale, beside a CI run on the machine, 1626 s of wall time) made no wrong decision and no bubble,
+with no solver stop, start-up 6.5 cycles, peak X1 299.3 mV, model agreement 0.07% and output
+common-mode error 6.52 mV. The decisions that flipped at trtol 20 are therefore the solver's, not
+the circuit's. Either way a row that was met is missed at trtol 20, so the clock
 generator of 8a9f078, whose DC runs met every row in the clean-clone CI runs of 8909f61 and
 e1f88cc, stays, and the gain of 15% a DC run waits for a tolerance or a receiver (Clock generator
 receivers) that keeps every decision.
