@@ -909,8 +909,13 @@ DC runs, the clock generator with its guard chains) took these times on 8 cores:
      - 95 min
      - 682 min
      - 24.5 to 31.1 min
+   * - 19f7f2e (one more DC run and short decks beside it)
+     - 83 min
+     - 561 min
+     - not read
 
-Every figure of these runs is the same, but one: the output common mode at ss_hot and 0 of full
+The specification group took 4364 s and the planted faults 536 s in the run of 19f7f2e, whose
+21 DC runs had 0 to 2 solver stops each. Every figure of these runs is the same, but one: the output common mode at ss_hot and 0 of full
 scale read 1.84 mV in the runs of 8909f61 and e1f88cc and 1.90 mV since 460909e, whose DC bench
 takes a run that stopped twice near one point up again from the same quiet point (Repeated solver
 stop at one strobe).

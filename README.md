@@ -24,7 +24,7 @@ block a file in `circuits/`. Sizes come from the gm/ID, switch and delay tables 
 
 ## Results
 
-The figures are from the clean-clone CI run of 4ad3b84 (8 cores), whose `signoff run
+The figures are from the clean-clone CI run of 19f7f2e (8 cores), whose `signoff run
 signoff/inumo.toml` ended in SIGNOFF PASS (33 of 33 items, 3 of 3 planted faults caught) and whose
 `signoff run signoff/quantizer.toml` ended in SIGNOFF OPEN, with comp_delay_drawn pending. The quantizer
 is the drawn one, extracted with its wiring capacitance, in every DC, loop, comp_offset, comp_delay and
@@ -66,7 +66,8 @@ testbench failures) were caught, as was the layout fault quantizer_x1_on_x2 (LVS
 is DRC clean and matches its schematic in LVS. Its own decision-time row comp_delay_drawn is met on
 the extracted quantizer but stays pending, since the clock generator that drives it is not drawn yet.
 
-CI took 83 minutes of wall time in that run, against an aim of 60. The 21 DC runs of the
+CI took 83 minutes of wall time in that run, against an aim of 60, with one more DC run and a few
+short decks on the machine beside it. The 21 DC runs of the
 specification group take most of it, and the run times of every CI run are kept in the design notes
 (Where the CI time goes).
 
