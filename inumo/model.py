@@ -4,8 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from inumo import wiring
-from inumo.start import start_code as preset_code
+from inumo import start, wiring
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "dwa.sv", ROOT / "model" / "inumo_model.sv", ROOT / "model" / "inumo_model_tb.sv"]
@@ -101,7 +100,7 @@ def dc_run(folder, values, dcin, cycles=DC_CYCLES):
     the code one level above dcin, RST falling at the start of a phase 2. Returns the codes of
     the strobes after reset and X1 and X2 (volts differential) at the end of each phase 2 before
     them, as lists of `cycles` values."""
-    start_code = sum(preset_code(dcin))
+    start_code = sum(start.start_code(dcin))
     codes, x1, x2, _ = run(folder, values, samples=cycles, dcin=dcin, noise=False,
                            start_code=start_code, name=f"dc_{dcin:+.3f}")
     return [int(code) for code in codes], [float(value) for value in x1], [float(value) for value in x2]

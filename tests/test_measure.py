@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from inumo import corners, dc_bench, dcmean, decisions, rawfile, sndr, stream
+from inumo import corners, dc_bench, dcmean, decisions, rawfile, sndr, start, stream
 from tests.cases import decisions as decision_cases
 from tests.cases import rawfiles, streams
 
@@ -255,7 +255,6 @@ def test_final_value_is_taken_for_each_phase_end():
 
 
 def test_start_code_one_level_above_input():
-    from inumo import start
     assert start.start_code(-0.5) == [1, 1, 0, 0]
     assert start.start_code(0.0) == [1, 1, 1, 0]
     assert start.start_code(0.5) == [1, 1, 1, 1]
