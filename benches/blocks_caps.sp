@@ -12,11 +12,9 @@ Vvcmi vcmi 0 0.35
 
 * phase 1 top plates closed, input gates and transfer switches open
 Vp1r p1r 0 {vdd}
-Vp1rb p1rb 0 0
 Vp1d p1d 0 0
 Vp1db p1db 0 {vdd}
 Vp2r p2r 0 0
-Vp2rb p2rb 0 {vdd}
 Vinp inp vcm 0
 Vinn inn vcm 0
 Vsp sp vcmi 0
@@ -32,7 +30,7 @@ Vbn1 bn1 vcm dc 0 ac 0
 Vbn2 bn2 vcm dc 0 ac 0
 Vbn3 bn3 vcm dc 0 ac 0
 Vtop1 vcmi1 vcmi 0
-Xsampler1 inp inn bp0 bp1 bp2 bp3 bn0 bn1 bn2 bn3 sp sn vcmi1 p1r p1rb p1d p1db p2r p2rb vdd 0 sampler1
+Xsampler1 inp inn bp0 bp1 bp2 bp3 bn0 bn1 bn2 bn3 sp sn vcmi1 p1r p1d p1db p2r vdd 0 sampler1
 
 * sampler2 tracking its input, top plates closed
 Vq1 q1 0 {vdd}

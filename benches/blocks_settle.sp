@@ -41,8 +41,6 @@ Bp1b p1b 0 v={vdd}-v(p1)
 Bp1db p1db 0 v={vdd}-v(p1d)
 Bp2b p2b 0 v={vdd}-v(p2)
 Bp2db p2db 0 v={vdd}-v(p2d)
-Bp1rb p1rb 0 v={vdd}-v(p1r)
-Bp2rb p2rb 0 v={vdd}-v(p2r)
 Brsb rsb 0 v={vdd}-v(rs)
 
 * input: +30 mV sampled at the end of reset, then zero
@@ -62,7 +60,7 @@ Ve2 e2 0 pwl(0 0 {start+6*period+shift} 0 {start+6*period+shift+edge} {vdd} {sta
 Ve3 e3 0 pwl(0 0 {start+6*period+shift} 0 {start+6*period+shift+edge} {vdd} {start+7*period+shift} {vdd} {start+7*period+shift+edge} 0)
 
 * first integrator, as in the top cell
-Xsampler1 inp inn bp0 bp1 bp2 bp3 bn0 bn1 bn2 bn3 s1p s1n vcmi p1r p1rb p1d p1db p2r p2rb vdd 0 sampler1
+Xsampler1 inp inn bp0 bp1 bp2 bp3 bn0 bn1 bn2 bn3 s1p s1n vcmi p1r p1d p1db p2r vdd 0 sampler1
 Xdac e0 e1 e2 e3 bp0 bp1 bp2 bp3 bn0 bn1 bn2 bn3 vrefp vrefn p2d p2db vdd 0 dac
 Xota1 s1n s1p x1p x1n vcm ib1 p1 p1b p2 p2b vdd 0 ota1
 

@@ -10,7 +10,7 @@ VRST reset_source 0 pwl(0 {vdd} {2.5*period+100n} {vdd} {2.5*period+101n} 0
 + {6.5*period+100n} 0 {6.5*period+101n} {vdd} {8.5*period+150n} {vdd} {8.5*period+151n} 0)
 RRST reset_source reset 1k
 
-XDUT clock reset p1 p1b p1d p1db p2 p2b p2d p2db pc pcb p1r p1rb p2r p2rb rs rsb vdd 0 clockgen
+XDUT clock reset p1 p1b p1d p1db p2 p2b p2d p2db pc pcb p1r p2r rs rsb vdd 0 clockgen
 
 * estimated line loads as cap_cmim
 XL1 p1 0 cap_cmim w=6.27u l=6.27u
@@ -24,9 +24,7 @@ XL8 p2db 0 cap_cmim w=8.89u l=8.89u
 XL9 pc 0 cap_cmim w=5.11u l=5.11u
 XL10 pcb 0 cap_cmim w=5.11u l=5.11u
 XL11 p1r 0 cap_cmim w=6.27u l=6.27u
-XL12 p1rb 0 cap_cmim w=6.27u l=6.27u
 XL13 p2r 0 cap_cmim w=6.27u l=6.27u
-XL14 p2rb 0 cap_cmim w=6.27u l=6.27u
 XL15 rs 0 cap_cmim w=6.27u l=6.27u
 XL16 rsb 0 cap_cmim w=6.27u l=6.27u
 

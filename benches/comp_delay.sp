@@ -28,7 +28,7 @@ RCLK clk_s clk 1k
 VRST rst_s 0 0
 RRST rst_s rst 1k
 
-xclock clk rst p1 p1b p1d p1db p2 p2b p2d p2db pc pcb p1r p1rb p2r p2rb rs rsb vdd 0 clockgen
+xclock clk rst p1 p1b p1d p1db p2 p2b p2d p2db pc pcb p1r p2r rs rsb vdd 0 clockgen
 
 * unused phase lines
 XLP1 p1 0 cap_cmim w=5.75u l=5.75u ; 50 fF
@@ -36,9 +36,7 @@ XLP1B p1b 0 cap_cmim w=5.75u l=5.75u
 XLP2D p2d 0 cap_cmim w=5.75u l=5.75u
 XLP2DB p2db 0 cap_cmim w=5.75u l=5.75u
 XLP1R p1r 0 cap_cmim w=5.75u l=5.75u
-XLP1RB p1rb 0 cap_cmim w=5.75u l=5.75u
 XLP2R p2r 0 cap_cmim w=5.75u l=5.75u
-XLP2RB p2rb 0 cap_cmim w=5.75u l=5.75u
 XLRS rs 0 cap_cmim w=5.75u l=5.75u
 XLRSB rsb 0 cap_cmim w=5.75u l=5.75u
 

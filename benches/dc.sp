@@ -7,7 +7,7 @@ Inumo DC transfer, whole modulator on transistors
 .param period=781.25n ramp=1u start=1u reset_cycles=5
 .param vcm={vdd/2} vcmi=0.35 vrefp={vdd/2+0.3} vrefn={vdd/2-0.3}
 .param vinp={vdd/2+0.3*dcin} vinn={vdd/2-0.3*dcin}
-.param release={start+(reset_cycles-1)*period+period/2+12n}
+.param release={start+(reset_cycles-1)*period+period/4}
 .param unpreset={release-2*period}
 .param stop={start+(reset_cycles+cycles-1)*period+period/2+360n}
 

@@ -8,7 +8,7 @@ ota1 loop gain under its switched-capacitor load
 
 * one configuration of ota1 with its load, loop breaks at the input gates and at the cmfb output
 .subckt ota1_harness VDD VDDLOAD VSS VCM VCMI VREFP VREFN IB1 USOURCE XSOURCE E0 E1 E2 E3
-+ p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb p2r p2rb pc pcb rs rsb dm=0 cm=0
++ p1 p1b p1d p1db p2 p2b p2d p2db p1r p2r pc pcb rs rsb dm=0 cm=0
 XCORE gn gp OUTP OUTN ctrlcore vbias VCM IB1 VDD VSS ota1_core
 XCMFB OUTP OUTN ctrlcmfb VCM vbias p1 p1b p2 p2b VDD VSS ota1_cmfb
 
@@ -60,7 +60,7 @@ XMSP OUTP rsb OUTN VDD sg13_lv_pmos w=28.14u l=0.13u ng=8 as=6.402p ad=5.347p ps
 * the next-stage cells run from VDDLOAD, so that idd_ua stays the ota current alone
 Rinp inp USOURCE 1k
 Rinn inn USOURCE 1k
-Xsampler1 inp inn bp0 bp1 bp2 bp3 bn0 bn1 bn2 bn3 sp sn VCMI p1r p1rb p1d p1db p2r p2rb VDDLOAD VSS sampler1
+Xsampler1 inp inn bp0 bp1 bp2 bp3 bn0 bn1 bn2 bn3 sp sn VCMI p1r p1d p1db p2r VDDLOAD VSS sampler1
 Xdac E0 E1 E2 E3 bp0 bp1 bp2 bp3 bn0 bn1 bn2 bn3 VREFP VREFN p2d p2db VDDLOAD VSS dac
 
 * sampler2 and quantizer on the outputs
@@ -119,15 +119,15 @@ Vusource usource 0 {vdd/2}
 Vxsource xsource 0 {vdd/2}
 
 * configurations, gate levels held static, element code 1100
-*       VDD     VDDLOAD VSS VCM VCMI VREFP VREFN IB1      USOURCE XSOURCE E0  E1  E2 E3 p1  p1b p1d p1db p2  p2b p2d p2db p1r p1rb p2r p2rb pc pcb rs  rsb
+*       VDD     VDDLOAD VSS VCM VCMI VREFP VREFN IB1      USOURCE XSOURCE E0  E1  E2 E3 p1  p1b p1d p1db p2  p2b p2d p2db p1r p2r pc pcb rs  rsb
 Vidd vdd vddhold 0
-Xhold   vddhold vdd     0   vcm vcmi vrefp vrefn ibhold   usource xsource vdd vdd 0  0  vdd 0   vdd 0    0   vdd 0   vdd  vdd 0    0   vdd  0  vdd 0   vdd ota1_harness dm=1
-Xholdcm vdd     vdd     0   vcm vcmi vrefp vrefn ibholdcm usource xsource vdd vdd 0  0  vdd 0   vdd 0    0   vdd 0   vdd  vdd 0    0   vdd  0  vdd 0   vdd ota1_harness cm=1
-Xint    vdd     vdd     0   vcm vcmi vrefp vrefn ibint    usource xsource vdd vdd 0  0  0   vdd 0   vdd  vdd 0   vdd 0    0   vdd  vdd 0    0  vdd 0   vdd ota1_harness dm=1
-Xintcm  vdd     vdd     0   vcm vcmi vrefp vrefn ibintcm  usource xsource vdd vdd 0  0  0   vdd 0   vdd  vdd 0   vdd 0    0   vdd  vdd 0    0  vdd 0   vdd ota1_harness cm=1
+Xhold   vddhold vdd     0   vcm vcmi vrefp vrefn ibhold   usource xsource vdd vdd 0  0  vdd 0   vdd 0    0   vdd 0   vdd  vdd 0   0  vdd 0   vdd ota1_harness dm=1
+Xholdcm vdd     vdd     0   vcm vcmi vrefp vrefn ibholdcm usource xsource vdd vdd 0  0  vdd 0   vdd 0    0   vdd 0   vdd  vdd 0   0  vdd 0   vdd ota1_harness cm=1
+Xint    vdd     vdd     0   vcm vcmi vrefp vrefn ibint    usource xsource vdd vdd 0  0  0   vdd 0   vdd  vdd 0   vdd 0    0   vdd 0  vdd 0   vdd ota1_harness dm=1
+Xintcm  vdd     vdd     0   vcm vcmi vrefp vrefn ibintcm  usource xsource vdd vdd 0  0  0   vdd 0   vdd  vdd 0   vdd 0    0   vdd 0  vdd 0   vdd ota1_harness cm=1
 * under reset the outputs are shorted, so there is no differential loop to measure
-Xrst1   vdd     vdd     0   vcm vcmi vrefp vrefn ibrst1   usource xsource vdd vdd 0  0  vdd 0   vdd 0    0   vdd 0   vdd  vdd 0    0   vdd  0  vdd vdd 0   ota1_harness cm=1
-Xrst2   vdd     vdd     0   vcm vcmi vrefp vrefn ibrst2   usource xsource vdd vdd 0  0  0   vdd 0   vdd  vdd 0   vdd 0    vdd 0    0   vdd  0  vdd vdd 0   ota1_harness cm=1
+Xrst1   vdd     vdd     0   vcm vcmi vrefp vrefn ibrst1   usource xsource vdd vdd 0  0  vdd 0   vdd 0    0   vdd 0   vdd  vdd 0   0  vdd vdd 0   ota1_harness cm=1
+Xrst2   vdd     vdd     0   vcm vcmi vrefp vrefn ibrst2   usource xsource vdd vdd 0  0  0   vdd 0   vdd  vdd 0   vdd 0    vdd 0   0  vdd vdd 0   ota1_harness cm=1
 
 * operating point hints for the harnesses, without which ngspice fails to converge at ss_cold
 .nodeset v(xhold.xcore.an)=0.4 v(xhold.xcore.ap)=0.4 v(xhold.xcore.cm)=0.4 v(xhold.xcore.tail)=0.85

@@ -29,8 +29,8 @@ RE3 0 e3 1k
 IB1 ib1 0 1u
 
 * first integrator as in the top cell, with sampler2 and the four X1 summing branches as load
-XCLOCK clock reset p1 p1b p1d p1db p2 p2b p2d p2db pc pcb p1r p1rb p2r p2rb rs rsb vdd 0 clockgen
-XSAMPLE inp inn bp0 bp1 bp2 bp3 bn0 bn1 bn2 bn3 sp sn vcmi p1r p1rb p1d p1db p2r p2rb vdd 0 sampler1
+XCLOCK clock reset p1 p1b p1d p1db p2 p2b p2d p2db pc pcb p1r p2r rs rsb vdd 0 clockgen
+XSAMPLE inp inn bp0 bp1 bp2 bp3 bn0 bn1 bn2 bn3 sp sn vcmi p1r p1d p1db p2r vdd 0 sampler1
 XDAC e0 e1 e2 e3 bp0 bp1 bp2 bp3 bn0 bn1 bn2 bn3 vrefp vrefn p2d p2db vdd 0 dac
 XOTA sn sp x1p x1n vcm ib1 p1 p1b p2 p2b vdd 0 ota1
 XCFP sp x1p cap_cmim w=32.6u l=32.6u

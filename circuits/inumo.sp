@@ -3,10 +3,10 @@
 .subckt inumo INP INN VREFP VREFN VCM VCMI IB1 IB2 CLK RST D0 D1 D2 D3 E0 E1 E2 E3 VDD VSS
 
 * phases
-Xclock CLK RST p1 p1b p1d p1db p2 p2b p2d p2db pc pcb p1r p1rb p2r p2rb rs rsb VDD VSS clockgen
+Xclock CLK RST p1 p1b p1d p1db p2 p2b p2d p2db pc pcb p1r p2r rs rsb VDD VSS clockgen
 
 * first integrator
-Xsampler1 INP INN BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 S1P S1N VCMI p1r p1rb p1d p1db p2r p2rb VDD VSS sampler1
+Xsampler1 INP INN BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 S1P S1N VCMI p1r p1d p1db p2r VDD VSS sampler1
 Xdac E0 E1 E2 E3 BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 VREFP VREFN p2d p2db VDD VSS dac ; element bits from the dwa logic beside the analog top level
 Xota1 S1N S1P X1P X1N VCM IB1 p1 p1b p2 p2b VDD VSS ota1
 * cf1 is four units equal to cu1, so a1 = 4 cu1 / cf1 = 1 tracks without a ratio error
@@ -61,9 +61,7 @@ Cw_p1b p1b VSS 10f
 Cw_p2d p2d VSS 10f
 Cw_p2db p2db VSS 10f
 Cw_p1r p1r VSS 10f
-Cw_p1rb p1rb VSS 10f
 Cw_p2r p2r VSS 10f
-Cw_p2rb p2rb VSS 10f
 Cw_rs rs VSS 10f
 Cw_rsb rsb VSS 10f
 * dac lines to the cu1 bottom plates

@@ -1,4 +1,4 @@
-.subckt sampler1 INP INN BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 SP SN VCMI p1r p1rb p1d p1db p2r p2rb VDD VSS
+.subckt sampler1 INP INN BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 SP SN VCMI p1r p1d p1db p2r VDD VSS
 
 * input gates and unit capacitors, INP side
 XNinp0 BP0 p1d INP VSS sg13_lv_nmos w=5.63u l=0.13u ng=1 as=1.914p ad=1.914p ps=11.94u pd=11.94u ; 5 kohm over 0.27 to 0.87 V at ss_cold

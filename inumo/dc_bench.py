@@ -34,8 +34,8 @@ LOGIC_SOURCES = ("rtl/dwa.sv", "benches/dwa_cosim.sv")
 
 
 def release_time():
-    """RST falls 12 ns after the clock falls in the last reset cycle, as .param release in benches/dc.sp."""
-    return START + (RESET_CYCLES - 1) * PERIOD + PERIOD / 2 + 12e-9
+    """RST falls in the middle of phase 1 in the last reset cycle, as .param release in benches/dc.sp."""
+    return START + (RESET_CYCLES - 1) * PERIOD + PERIOD / 4
 
 
 def stop_time(cycles=CYCLES):

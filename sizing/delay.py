@@ -26,33 +26,31 @@ LINE_LOADS_FF = {
     "p2": 200, "p2b": 200,
     "p2d": 120, "p2db": 120,
     "pc": 60, "pcb": 40,  # pc also gates the four SR latches
-    "p1r": 60, "p1rb": 60, "p2r": 60, "p2rb": 60,
+    "p1r": 60, "p2r": 60,
     "rs": 60, "rsb": 60,
 }
 WIRE_LOAD_FF = 10
 EDGE_TARGET_NS = 1.5
-FANOUT = 4.0
 
-# delay targets at tt
-P1D_DELAY_NS = 3.35
-P2D_DELAY_NS = 3.6
-GAP_NS = 32.0
-# strobe width from the rise of its enable: decided and latched, and over before p2 rises
-STROBE_HOLD_NS = 12.0
+# delay elements at tt, from p1d falling to the receiver's threshold
+# the gap ends about 7 ns later at p2d, through the receiver, phase 2 and the p2 and p2d lines
+GAP_DELAY_NS = 26.0
+STROBE_HOLD_NS = 10.0
 
 # delay elements
 RESISTOR_WIDTH_UM = 0.5
-RPPD_OHM_SQ = 260.0
 RHIGH_OHM_SQ = 1360.0
-RECEIVER_LENGTH_UM = 0.5
 
 # unit-size gates by input count
 LOGIC_GATES = {
-    "clockin": 1, "clockbuf": 1, "resetin": 1, "resetbuf": 1, "phase1": 2, "phase2": 2,
-    "p1dsrc": 1, "p2dsrc": 1, "gapbuf": 1, "strobe": 3, "strobegate": 2, "strobesrc": 1,
-    "top1request": 2, "top1": 2, "top2": 3,
-    "resetpass": 1, "resetheld": 1, "resetfeed": 1, "resetkeep": 1,
+    "clockin": 1, "phase1": 2, "phase2": 2, "p1pre": 1, "p2pre": 1, "p1doff": 1,
+    "resetapass": 1, "resetainv": 1, "resetafeed": 1, "resetakeep": 1,
+    "resetbpass": 1, "resetbinv": 1, "resetbfeed": 1, "resetbkeep": 1,
 }
+
+# lines driven by a gate, so each stacked device is widened by its stack
+LINE_GATES = {"p1r": ("nand", ("phase", "reset")), "p2r": ("nor", ("phase", "reset")),
+              "pcb": ("nand", ("a", "b", "c", "d"))}
 
 
 def inverter(name, node_in, node_out, size, lines):
@@ -158,70 +156,47 @@ def resistor_length_um(resistance, sheet_ohm, width_um):
     return round(resistance / sheet_ohm * (width_um - 0.04), 2)
 
 
-def receiver_ratio(corner="tt"):
-    """pmos to nmos width that puts a receiver's threshold at half supply."""
-    half = spice.CORNERS[corner]["vdd"] / 2
-    current = {}
-    for kind in ("nmos", "pmos"):
-        rows = [r for r in gmid.load(f"gmid_{kind}_{corner}") if abs(r["l_um"] - RECEIVER_LENGTH_UM) < 1e-9]
-        rows.sort(key=lambda r: r["vgs"])
-        current[kind] = np.interp(half, [r["vgs"] for r in rows], [r["id_per_w"] for r in rows])
-    return float(current["nmos"] / current["pmos"])
+def derive():
+    devices = {}
+
+    # line drivers: each meets the edge, as an inverter or as the gate that ends the line
+    for line, load_ff in LINE_LOADS_FF.items():
+        wn, wp = widths(driver_size(load_ff + WIRE_LOAD_FF))
+        kind, inputs = LINE_GATES.get(line, ("inverter", ("",)))
+        stack = len(inputs)
+        if line == "pcb":
+            line = "strobe"
+        for suffix in inputs:
+            devices[f"XN{line}{suffix}"] = {"w": round(wn * (stack if kind == "nand" else 1), 2), "l": LENGTH_UM}
+            devices[f"XP{line}{suffix}"] = {"w": round(wp * (stack if kind == "nor" else 1), 2), "l": LENGTH_UM}
+
+    # logic gates and the receivers of the delay elements
+    wn, wp = widths(1)
+    for name, inputs in LOGIC_GATES.items():
+        for suffix in ("ab"[:inputs] if inputs > 1 else [""]):
+            devices[f"XN{name}{suffix}"] = {"w": wn, "l": LENGTH_UM}
+            devices[f"XP{name}{suffix}"] = {"w": wp, "l": LENGTH_UM}
+    for name in ("gap", "hold"):
+        devices[f"XN{name}rx"] = {"w": wn, "l": LENGTH_UM}
+        devices[f"XP{name}rx"] = {"w": wp, "l": LENGTH_UM}
+        devices[f"XP{name}charge"] = {"w": wp, "l": LENGTH_UM}
+
+    # delay elements, each a cap_cmim charged through a resistor once p1d falls
+    receiver_ff = receiver_gate_ff(wn, wp)
+    for name, (delay_ns, side) in {"gap": (GAP_DELAY_NS, 11.5), "hold": (STROBE_HOLD_NS, 8.0)}.items():
+        resistance = delay_ns * 1e-9 / math.log(2) / ((cmim_ff(side) + receiver_ff) * 1e-15)
+        devices[f"XR{name}"] = {"w": RESISTOR_WIDTH_UM, "l": resistor_length_um(resistance, RHIGH_OHM_SQ, RESISTOR_WIDTH_UM)}
+        devices[f"XC{name}"] = {"w": side, "l": side}
+    return {"circuits/clockgen.sp": devices}
 
 
 def receiver_gate_ff(wn, wp, gm_id=10.0):
     """Gate capacitance of a receiver, from fT of the gm/ID tables."""
     total = 0.0
     for kind, w in (("nmos", wn), ("pmos", wp)):
-        point = gmid.lookup(kind, RECEIVER_LENGTH_UM, gm_id)
+        point = gmid.lookup(kind, LENGTH_UM, gm_id)
         total += gm_id * point["id_per_w"] * w / (2 * math.pi * point["ft_hz"])
     return total * 1e15
-
-
-def derive():
-    devices = {}
-
-    # line drivers: final stage meets the edge, the stage before it drives the final at a fanout of four
-    for line, load_ff in LINE_LOADS_FF.items():
-        final = driver_size(load_ff + WIRE_LOAD_FF)
-        before = max(1.0, round(final / FANOUT * 4) / 4)
-        for name, size in ((line, final), (f"{line}pre", before)):
-            wn, wp = widths(size)
-            devices[f"XN{name}"] = {"w": wn, "l": LENGTH_UM}
-            devices[f"XP{name}"] = {"w": wp, "l": LENGTH_UM}
-
-    # logic gates and the delay receivers
-    wn, wp = widths(1)
-    for name, inputs in LOGIC_GATES.items():
-        for suffix in ("abc"[:inputs] if inputs > 1 else [""]):
-            devices[f"XN{name}{suffix}"] = {"w": wn, "l": LENGTH_UM}
-            devices[f"XP{name}{suffix}"] = {"w": wp, "l": LENGTH_UM}
-    receiver_wp = round(wn * receiver_ratio(), 2)
-    guards = ([f"{line}guard{i}" for line in ("p1r", "p2r") for i in range(1, 7)]
-              + [f"p1dguard{i}" for i in range(1, 5)])
-    for name in guards:
-        devices[f"XN{name}"] = {"w": wn, "l": RECEIVER_LENGTH_UM}
-        devices[f"XP{name}"] = {"w": receiver_wp, "l": RECEIVER_LENGTH_UM}
-    for name in ("p1d", "p2d", "gap", "hold"):
-        devices[f"XN{name}rx"] = {"w": wn, "l": RECEIVER_LENGTH_UM}
-        devices[f"XP{name}rx"] = {"w": receiver_wp, "l": RECEIVER_LENGTH_UM}
-
-    # delay elements, each an inverter into a resistor and a cap_cmim, then a long-channel receiver
-    logic_ns, _ = stage(1, 20, "tt")
-    # the short delays use rppd, whose corner shift cancels that of cap_cmim, to stay within 3 to 5 ns;
-    # the gap uses rhigh for area, and its wider spread still fits 20 to 60 ns
-    elements = {
-        "p1d": (P1D_DELAY_NS - 3 * logic_ns, RPPD_OHM_SQ, 11.5),
-        "p2d": (P2D_DELAY_NS - 3 * logic_ns, RPPD_OHM_SQ, 11.5),
-        "gap": (GAP_NS - P1D_DELAY_NS - 6 * logic_ns, RHIGH_OHM_SQ, 11.5),
-        "hold": (STROBE_HOLD_NS - 3 * logic_ns, RHIGH_OHM_SQ, 8.0),
-    }
-    receiver_ff = receiver_gate_ff(wn, receiver_wp)
-    for name, (delay_ns, sheet, side) in elements.items():
-        resistance = delay_ns * 1e-9 / math.log(2) / ((cmim_ff(side) + receiver_ff) * 1e-15)
-        devices[f"XR{name}"] = {"w": RESISTOR_WIDTH_UM, "l": resistor_length_um(resistance, sheet, RESISTOR_WIDTH_UM)}
-        devices[f"XC{name}"] = {"w": side, "l": side}
-    return {"circuits/clockgen.sp": devices}
 
 
 if __name__ == "__main__":
