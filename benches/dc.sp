@@ -93,7 +93,7 @@ set wr_vecnames
 set filetype=binary
 save all
 run
-wrdata dc_part.txt v(clk) v(d0) v(d1) v(d2) v(d3) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n) v(vdd) v(vcm) v(vcmi) i(vsupply) v(xdut.pc) v(xdut.xquantizer.xs0.sp) v(xdut.xquantizer.xs0.sn) v(xdut.xquantizer.xs1.sp) v(xdut.xquantizer.xs1.sn) v(xdut.xquantizer.xs2.sp) v(xdut.xquantizer.xs2.sn) v(xdut.xquantizer.xs3.sp) v(xdut.xquantizer.xs3.sn) v(e0) v(e1) v(e2) v(e3) v(xdut.p2d)
+wrdata dc_part.txt v(clk) v(d0) v(d1) v(d2) v(d3) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n) v(vdd) v(vcm) v(vcmi) i(vsupply) v(xdut.pc) v(xdut.xquantizer.xs0.sp) v(xdut.xquantizer.xs0.sn) v(xdut.xquantizer.xs1.sp) v(xdut.xquantizer.xs1.sn) v(xdut.xquantizer.xs2.sp) v(xdut.xquantizer.xs2.sn) v(xdut.xquantizer.xs3.sp) v(xdut.xquantizer.xs3.sn) v(e0) v(e1) v(e2) v(e3) v(xdut.p2d) v(xdut.p2r)
 let tend = time[length(time)-1]
 if tend < END_TIME
   write dc_state.raw

@@ -16,19 +16,19 @@ XPphase2a phase2_1 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 XPphase2b phase2 gap_b phase2_1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
 
 * reset synchroniser
-* reset_a follows RST only while phase 1 is high, so p1r, p2r and rs change only where p1r is
-* already high and p2r low; reset_b is reset_a taken in phase 2 and holds off the strobe that
+* rs follows RST only while phase 1 is high, so p1r, p2r and rs change only where p1r is
+* already high and p2r low; reset_b is rs taken in phase 2 and holds off the strobe that
 * ends the phase 1 in which RST falls, so the first integration uses the preset code
-XNresetapass reset_a_in phase1 RST VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
-XPresetapass reset_a_in p1_n RST VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
-XNresetainv reset_a_b reset_a_in VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
-XPresetainv reset_a_b reset_a_in VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
-XNresetafeed reset_a reset_a_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
-XPresetafeed reset_a reset_a_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
-XNresetakeep reset_a_in p1_n reset_a VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
-XPresetakeep reset_a_in phase1 reset_a VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
-XNresetbpass reset_b_in phase2 reset_a VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
-XPresetbpass reset_b_in p2_n reset_a VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
+XNresetapass rs_in phase1 RST VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
+XPresetapass rs_in p1_n RST VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
+XNresetainv rsb rs_in VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 ns edge into 70 fF at ss_cold
+XPresetainv rsb rs_in VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.5 ns edge into 70 fF at ss_cold
+XNresetafeed rs rsb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 ns edge into 70 fF at ss_cold
+XPresetafeed rs rsb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.5 ns edge into 70 fF at ss_cold
+XNresetakeep rs_in p1_n rs VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
+XPresetakeep rs_in phase1 rs VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
+XNresetbpass reset_b_in phase2 rs VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
+XPresetbpass reset_b_in p2_n rs VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
 XNresetbinv reset_b_b reset_b_in VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
 XPresetbinv reset_b_b reset_b_in VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
 XNresetbfeed reset_b reset_b_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
@@ -56,16 +56,21 @@ XPholdrx hold_b hold_rc VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p
 * it opens once the p1d line has fallen and closes when the hold delay ends, in the gap before p2
 XNp1doff p1d_off p1d VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, minimum load
 XPp1doff p1d_off p1d VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
-XNstrobea pcb p1d_off strobe_1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; four in series, 1.5 ns edge into 50 fF at ss_cold
-XNstrobeb strobe_1 hold_b strobe_2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; four in series, 1.5 ns edge into 50 fF at ss_cold
-XNstrobec strobe_2 reset_a_b strobe_3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; four in series, 1.5 ns edge into 50 fF at ss_cold
-XNstrobed strobe_3 reset_b_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; four in series, 1.5 ns edge into 50 fF at ss_cold
-XPstrobea pcb p1d_off VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.5 ns edge into 50 fF at ss_cold
-XPstrobeb pcb hold_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.5 ns edge into 50 fF at ss_cold
-XPstrobec pcb reset_a_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.5 ns edge into 50 fF at ss_cold
-XPstrobed pcb reset_b_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.5 ns edge into 50 fF at ss_cold
-XNpc pc pcb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 ns edge into 70 fF at ss_cold
-XPpc pc pcb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.5 ns edge into 70 fF at ss_cold
+XNstrobea strobe_n p1d_off strobe_1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; four in series, a unit pull-down
+XNstrobeb strobe_1 hold_b strobe_2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; four in series, a unit pull-down
+XNstrobec strobe_2 rsb strobe_3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; four in series, a unit pull-down
+XNstrobed strobe_3 reset_b_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; four in series, a unit pull-down
+XPstrobea strobe_n p1d_off VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
+XPstrobeb strobe_n hold_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
+XPstrobec strobe_n rsb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
+XPstrobed strobe_n reset_b_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, minimum load
+* pc falls one gate before pcb clears the comparators, so the clear cannot write the latches
+XNpc pc strobe_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 ns edge into 70 fF at ss_cold
+XPpc pc strobe_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.5 ns edge into 70 fF at ss_cold
+XNpcbpre pcb_n strobe_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; unit size, the final stage is small
+XPpcbpre pcb_n strobe_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit size, the final stage is small
+XNpcb pcb pcb_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 ns edge into 50 fF at ss_cold
+XPpcb pcb pcb_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.5 ns edge into 50 fF at ss_cold
 
 * phase 1 lines
 * p1d follows the p1 line through two stages, so it falls after p1 and p1r at every corner
@@ -76,9 +81,9 @@ XPp1 p1 p1_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XNp1b p1b phase1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 ns edge into 70 fF at ss_cold
 XPp1b p1b phase1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.5 ns edge into 70 fF at ss_cold
 XNp1rphase p1r p1_n p1r_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two in series, 1.5 ns edge into 70 fF at ss_cold
-XNp1rreset p1r_1 reset_a_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two in series, 1.5 ns edge into 70 fF at ss_cold
+XNp1rreset p1r_1 rsb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two in series, 1.5 ns edge into 70 fF at ss_cold
 XPp1rphase p1r p1_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.5 ns edge into 70 fF at ss_cold
-XPp1rreset p1r reset_a_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.5 ns edge into 70 fF at ss_cold
+XPp1rreset p1r rsb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.5 ns edge into 70 fF at ss_cold
 XNp1db p1db p1 VSS VSS sg13_lv_nmos w=0.88u l=0.13u ng=1 as=0.2992p ad=0.2992p ps=2.44u pd=2.44u ; 1.5 ns edge into 260 fF at ss_cold
 XPp1db p1db p1 VDD VDD sg13_lv_pmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u ; 1.5 ns edge into 260 fF at ss_cold
 XNp1d p1d p1db VSS VSS sg13_lv_nmos w=0.88u l=0.13u ng=1 as=0.2992p ad=0.2992p ps=2.44u pd=2.44u ; 1.5 ns edge into 260 fF at ss_cold
@@ -93,18 +98,12 @@ XPp2 p2 p2_n VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u
 XNp2b p2b phase2 VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; 1.5 ns edge into 210 fF at ss_cold
 XPp2b p2b phase2 VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5 ns edge into 210 fF at ss_cold
 XNp2rphase p2r p2_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 ns edge into 70 fF at ss_cold
-XNp2rreset p2r reset_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 ns edge into 70 fF at ss_cold
+XNp2rreset p2r rs VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 ns edge into 70 fF at ss_cold
 XPp2rphase p2r_1 p2_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; two in series, 1.5 ns edge into 70 fF at ss_cold
-XPp2rreset p2r reset_a p2r_1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; two in series, 1.5 ns edge into 70 fF at ss_cold
+XPp2rreset p2r rs p2r_1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; two in series, 1.5 ns edge into 70 fF at ss_cold
 XNp2db p2db p2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 ns edge into 130 fF at ss_cold
 XPp2db p2db p2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.5 ns edge into 130 fF at ss_cold
 XNp2d p2d p2db VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 ns edge into 130 fF at ss_cold
 XPp2d p2d p2db VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.5 ns edge into 130 fF at ss_cold
-
-* integrator reset
-XNrs rs reset_a_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 ns edge into 70 fF at ss_cold
-XPrs rs reset_a_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.5 ns edge into 70 fF at ss_cold
-XNrsb rsb reset_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 ns edge into 70 fF at ss_cold
-XPrsb rsb reset_a VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.5 ns edge into 70 fF at ss_cold
 
 .ends clockgen

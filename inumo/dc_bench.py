@@ -265,6 +265,17 @@ def measure(waves, vdd, dcin):
     if len(rises) < CYCLES:
         raise BenchError(f"{len(rises)} p2d edges after reset, expected at least {CYCLES}")
 
+    # element bits against the top plates as phase 2 ends: the pointer moves E at rising CLK,
+    # which must come after p2r has opened the Cu1 top plates (half supply)
+    after_top = []
+    for rise in rising_edges(waves, "v(clk)", vdd):
+        moved = changes[(changes > rise) & (changes < rise + PERIOD / 4)]
+        if len(moved):
+            low = time[(time > rise) & (waves["v(xdut.p2r)"] < vdd / 2)]
+            if not len(low):
+                raise BenchError(f"p2r does not fall after the clock edge at {rise * 1e6:.3f} us")
+            after_top.append(moved[0] - low[0])
+
     # operating point at the end of reset
     before = release - HOLD_GUARD
     def common(p, n):
@@ -290,6 +301,8 @@ def measure(waves, vdd, dcin):
         "reset_cm_error_mv": float(np.max(np.abs(reset_errors))) * 1e3,
         "element_count_errors": count_errors,
         "element_margin_ns": float(min(margins)) * 1e9,
+        # a run whose E never moves, at a code of 0 or 4, has no such edge and reads a quarter period
+        "element_after_p2r_ns": float(min(after_top, default=PERIOD / 4)) * 1e9,
     }
 
 

@@ -43,14 +43,15 @@ RHIGH_OHM_SQ = 1360.0
 
 # unit-size gates by input count
 LOGIC_GATES = {
-    "clockin": 1, "phase1": 2, "phase2": 2, "p1pre": 1, "p2pre": 1, "p1doff": 1,
-    "resetapass": 1, "resetainv": 1, "resetafeed": 1, "resetakeep": 1,
-    "resetbpass": 1, "resetbinv": 1, "resetbfeed": 1, "resetbkeep": 1,
+    "clockin": 1, "phase1": 2, "phase2": 2, "p1pre": 1, "p2pre": 1, "p1doff": 1, "pcbpre": 1,
+    "resetapass": 1, "resetakeep": 1, "resetbpass": 1, "resetbinv": 1, "resetbfeed": 1, "resetbkeep": 1,
 }
 
 # lines driven by a gate, so each stacked device is widened by its stack
-LINE_GATES = {"p1r": ("nand", ("phase", "reset")), "p2r": ("nor", ("phase", "reset")),
-              "pcb": ("nand", ("a", "b", "c", "d"))}
+LINE_GATES = {"p1r": ("nand", ("phase", "reset")), "p2r": ("nor", ("phase", "reset"))}
+
+# lines driven by the inverters of the reset latch
+LATCH_DRIVERS = {"rs": "resetafeed", "rsb": "resetainv"}
 
 
 def inverter(name, node_in, node_out, size, lines):
@@ -164,8 +165,7 @@ def derive():
         wn, wp = widths(driver_size(load_ff + WIRE_LOAD_FF))
         kind, inputs = LINE_GATES.get(line, ("inverter", ("",)))
         stack = len(inputs)
-        if line == "pcb":
-            line = "strobe"
+        line = LATCH_DRIVERS.get(line, line)
         for suffix in inputs:
             devices[f"XN{line}{suffix}"] = {"w": round(wn * (stack if kind == "nand" else 1), 2), "l": LENGTH_UM}
             devices[f"XP{line}{suffix}"] = {"w": round(wp * (stack if kind == "nor" else 1), 2), "l": LENGTH_UM}
@@ -176,6 +176,9 @@ def derive():
         for suffix in ("ab"[:inputs] if inputs > 1 else [""]):
             devices[f"XN{name}{suffix}"] = {"w": wn, "l": LENGTH_UM}
             devices[f"XP{name}{suffix}"] = {"w": wp, "l": LENGTH_UM}
+    for suffix in "abcd":
+        devices[f"XNstrobe{suffix}"] = {"w": round(wn * 4, 2), "l": LENGTH_UM}
+        devices[f"XPstrobe{suffix}"] = {"w": wp, "l": LENGTH_UM}
     for name in ("gap", "hold"):
         devices[f"XN{name}rx"] = {"w": wn, "l": LENGTH_UM}
         devices[f"XP{name}rx"] = {"w": wp, "l": LENGTH_UM}
