@@ -61,8 +61,8 @@ Block diagram
        an SR latch
      - Cu = 40 fF, weights U:X1:X2 = 1:2:1, thresholds at +-1/4 and +-3/4 of full scale
    * - clockgen
-     - Non-overlapping two-phase core, RC delays for p1d, p2d, the gap and the strobe, reset
-       gating and phase drivers
+     - Non-overlapping two-phase core, RST synchronised to phase 1, RC delays for the gap and
+       the strobe, phase drivers (78 MOS)
      - see Timing
    * - dwa (rtl/dwa.sv)
      - Two-bit pointer and a four-bit rotator between T and E, mapped to sg13g2_stdcell
@@ -98,14 +98,14 @@ references chosen by E, and resets the summing nodes to VCMI. The end of phase 1
 order:
 
 #. p1 and p1r fall. The Cu1 and Cs2 top plates open, which is the sampling instant.
-#. p1d falls 2.7 ns later (design value of the RC delay). The input gates and the U branches of
-   the summing networks open. The X1, X2 and threshold branches stay on their drivers.
-#. A four-stage guard chain sees p1d low and opens the strobe pc, a pulse of about 12 ns set by
-   an RC delay. The comparators decide, and the SR latches take the result only while pc is
-   high.
+#. p1d falls two gates after the p1 line. The input gates and the U branches of the summing
+   networks open. The X1, X2 and threshold branches stay on their drivers.
+#. A receiver on the p1d line opens the strobe pc, and p1d falling starts two RC delays. The
+   first ends the strobe about 12 ns later. The comparators decide, and the SR latches take the
+   result only while pc is high.
 #. pc falls one gate before pcb clears the comparators, so the clear cannot write the latches.
-#. p2 rises once the gap delay has run out, and p2d follows 3.0 ns later (design value). The
-   DAC connects its references to the Cu1 bottom plates only while p2d is high.
+#. p2 rises once the second RC delay has run out, and p2d follows two gates after the p2 line.
+   The DAC connects its references to the Cu1 bottom plates only while p2d is high.
 
 Phase 1 starts again only after p2d has fallen. The X1, X2 and threshold bottom plates are held
 until p2 rises because both OTAs hold their outputs through the gap, so each summing node keeps
@@ -190,11 +190,14 @@ on VCMI, the strobe is held off and the DWA pointer is cleared. Tying the summin
 keeps the PMOS input pairs in their headroom at 1.14 V, and Cf leaves reset holding VCM - VCMI
 with no differential charge.
 
-The clock generator holds the strobe off with a copy of RST taken at the end of each phase 1,
-so a release of RST in the gap between p1d falling and p2 rising does not start a decision.
-The DC testbench releases RST there with the SR latches preset to one level above the input, so
-that the first integration steps X1 by half of full scale. That is the only release that has
-been simulated. After the supply ramp and reset, both integrator output common modes settle
+The clock generator takes RST only while phase 1 is high, so rs, p1r and p2r change where p1r
+is already high and p2r low, whenever RST moves. A second latch, open in phase 2, holds the
+strobe off at the end of the phase 1 in which RST falls, so the first integration uses the code
+that the SR latches held through reset. RST must be released in the middle of a phase 1, at
+least 20 ns from either edge of CLK, so that the first latch has settled before phase 1 ends.
+The DC testbench releases RST 195 ns into a phase 1 with the SR latches preset to one level above
+the input, so that the first integration steps X1 by half of full scale. That is the only
+release that has been simulated. After the supply ramp and reset, both integrator output common modes settle
 within 3 mV in at most 7.5 cycles at every corner (row startup, limit 16 cycles), and the first
 16 codes are discarded in every DC figure.
 
@@ -700,8 +703,8 @@ and its reason follow.
        400 fF units limits the loop to 74 to 87 dB from sample to sample.
    * - Clock generator
      - SR-latch-based generator with digital delays (section 6.4, Figure 6.14)
-     - Non-overlapping core with rhigh or rppd and cap_cmim delays, and a fixed 12 ns strobe
-       in the gap
+     - Non-overlapping core with RST synchronised to phase 1, two rhigh and cap_cmim delays
+       started by p1d, and a fixed 12 ns strobe in the gap
      - RC delays give tens of nanoseconds with few devices at 1.28 MHz. The strobe must end
        before p2 resets the summing nodes, which overturned decisions in the first circuit.
    * - Capacitors

@@ -952,3 +952,78 @@ holds in every DC run, but by a fraction of a nanosecond, and a routed pointer r
 clock-to-output delay is shorter than the modelled 1.1 ns would move the plates while the top
 plates are still on the summing nodes. Advancing the pointer when phase 1 rises, after p2d has
 opened, removes the race, and the lean clock generator's review (L5) carries that fix.
+
+Lean clock generator
+--------------------
+
+The clock generator was redrawn to cut the cost of the whole-modulator transient, following the
+review of the proposal (design review, L1 to L7). RST passes a latch that is open only while
+phase 1 is high, and that latch drives rs and rsb itself. p1r is phase 1 or rs (a NAND of p1_n
+and rsb) and p2r is phase 2 and not rs (a NOR of p2_n and rs), so neither top-plate phase moves
+at an edge of RST and no guard chain is needed. A second latch, open in phase 2, copies rs, and
+the strobe is a NAND of four: the p1d line low, the hold delay not run out, rsb and the second
+latch's output. The strobe that ends the phase 1 in which RST falls is therefore held off, and
+the first integration uses the preset code, as before (First integration lost after reset).
+Since rs is defined from the first phase 1 on, the first strobe after power-up is held off too
+(L1). p1d and p2d follow the p1 and p2 lines through two inverters each, so they fall after the
+top plates at every corner without a delay element. The gap and the strobe width come from two
+rhigh and cap_cmim delays that p1d starts when it falls and a slow pull-down clears in phase 1,
+so each receiver crosses once a cycle on its slow edge, and the receivers are short-channel
+inverters. pc falls one gate before pcb rises, so the clear cannot write the SR latches. The DC
+bench now releases RST in the middle of a phase 1, 195 ns into it (L6, L7).
+
+The clock generator went from 160 to 78 MOS, and the modulator from 550 to 468 (aim 460). The
+eight MOS over the aim are not taken from the SR latches' output inverters, because the quantizer
+is drawn and its layout, LVS and extraction would change with them.
+
+clockgen_timing (signoff sim, one corner a run) on 8a9f078 and on d826b9e:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - clock_gap
+     - strobe margin
+     - strobe after p1d
+     - top-plate non-overlap
+     - clock generator power
+   * - tt
+     - 36.09 / 34.61 ns
+     - 15.57 / 19.30 ns
+     - 1.37 / 0.37 ns
+     - 1.64 / 2.23 ns
+     - 7.10 / 3.95 uW
+   * - ss_hot
+     - 42.86 / 42.32 ns
+     - 17.77 / 23.14 ns
+     - 1.95 / 0.57 ns
+     - 2.31 / 3.52 ns
+     - 6.31 / 3.68 uW
+   * - ss_cold
+     - 51.70 / 50.40 ns
+     - 23.57 / 27.70 ns
+     - 1.78 / 0.61 ns
+     - 2.03 / 3.48 ns
+     - 6.05 / 3.56 uW
+   * - ff_cold
+     - 26.26 / 24.63 ns
+     - 10.87 / 13.87 ns
+     - 0.95 / 0.22 ns
+     - 1.18 / 1.34 ns
+     - 9.36 / 4.96 uW
+
+reset_ok holds at every corner, and the non-overlap covers every edge of the bench, the edges of
+RST included. The strobe now opens 0.22 to 0.61 ns after p1d crosses mid-rail, against about 1 to
+2 ns behind the old guard chain. At mid-rail every p1d switch of the summing networks is already
+off (its source is at most 0.9 V), and the tail of each comparator turns on through its 4 um
+pull-down over the next nanoseconds, so no guard is added. comp_delay with the new phases
+(signoff sim at the two slow corners, d826b9e) is 4.28 ns at ss_hot and 3.91 ns at ss_cold, as
+before. The first cut of this clock generator (999bc19) drove pcb from the NAND and pc one gate
+later, so at the end of the strobe the clears turned on while pc still held the SR latches
+open and the tails on. The quantizer's supply power in comp_delay at ss_hot was 1.26 uW with it
+and is 1.04 uW with pc first.
+
+The pointer moves E about 1.1 ns after CLK rises in the DC runs. p2r now falls three gates after
+CLK instead of five, and the DC bench prints element_after_p2r_ns, the least time from p2r
+falling through half supply to E's first change in each cycle, held at 0 ns or more by the row
+element_after_top_plates. The DC runs below read 0.60 to 0.87 ns.

@@ -169,9 +169,10 @@ not reset_a, so no guard chains), a second latch open in phase 2 (reset_b) holdi
 after reset, RST released by the DC bench in the middle of a phase 1, and the gap and the strobe
 width taken from one inverter delay line with two taps, started when p1db rises, in place of the
 RC delays and their long-channel receivers. The proposal was reviewed against the specification
-and the plan alone, by reading and hand calculation, with no circuit simulation (L1 to L7). It is
-not built yet, so the fixes below are those that the design will carry, and the last column names
-the bench that is to show each case.
+and the plan alone, by reading and hand calculation, with no circuit simulation (L1 to L7). The
+circuit built from it (commit d826b9e, design notes, Lean clock generator) carries the fixes
+below. It keeps two RC delays instead of the delay line, each with a short-channel receiver that
+crosses once a cycle (L3), and the last column names the bench that shows each case.
 
 .. list-table::
    :header-rows: 1
@@ -191,15 +192,17 @@ the bench that is to show each case.
      - fatal
      - The strobe is gated by reset_a or reset_b. reset_a is written in every phase 1, so it
        is defined at the first strobe.
-     - dc bench (x1_first_mv, model_agreement); clockgen_timing (reset_ok, no strobe while
-       RST is high).
+     - Built: the strobe is a NAND of the p1d line, the hold delay, rsb and the second latch.
+       dc bench (x1_first_mv -299 mV at +0.5 of full scale, model_agreement); clockgen_timing
+       (reset_ok at every corner).
    * - L2
      - Tap 2 at 15 ns after the enable (a 10 ns strobe and 5 ns to p2) gives about 17.7 ns
        from p1d falling to p2d rising at ff_cold, under the 20 ns of clock_gap.
      - serious
      - Tap 2 about 18 ns after the enable at ff_cold, which gives about 21 ns there and
        41 ns at ss_cold.
-     - Row clock_gap at every corner and at the crossings.
+     - Built with an RC gap delay. Row clock_gap: 24.6 ns (ff_cold) to 50.4 ns (ss_cold),
+       clockgen_timing of d826b9e.
    * - L3
      - Eight inverter stages need about 2.2 ns each at ff_cold and 4.4 ns at ss_cold, so each
        output ramps at about 0.2 V/ns through the next threshold, the slope of the present
@@ -208,14 +211,17 @@ the bench that is to show each case.
      - serious
      - Take the two taps from two RC or current-starved nodes, each with a receiver that
        switches once, and check the time points and stops on a short deck before adopting it.
-     - `make cost` (accepted points a steady cycle), solver_stops in every DC run.
+     - Two RC delays, each charged once a cycle into a short-channel receiver. `make cost`
+       and solver_stops in the design notes (Lean clock generator). The stops remain, at the
+       hold receiver, so C2 stays open.
    * - L4
      - Counted with static latches, NOR gates and drivers, the proposal holds 88 to 110 MOS,
        over the aim of 80. The modulator would hold about 470 MOS, not 460.
      - moderate
      - Complements that no switch uses are dropped (the top-plate and reset switches are
        NMOS). The aim is judged on the count of the built circuit.
-     - MOS count in the design notes.
+     - Built with 78 MOS: rs and rsb come from the reset latch itself, p1r and p2r from one
+       gate each, p1rb and p2rb are dropped. The modulator holds 468 MOS.
    * - L5
      - The DWA pointer advances at rising CLK and E changes about 1 ns later, while p2d is
        still high for 2.5 ns (ff_cold) to 5 ns (ss_cold) and p2r opens 1 to 1.5 ns after CLK
@@ -224,16 +230,19 @@ the bench that is to show each case.
      - moderate
      - Advance the pointer when phase 1 rises, after p2d has opened, or show by a
        measurement that p2r opens before E moves at every corner.
-     - Open. The present clock generator opens the top plates 0.2 ns (ss_cold) and 0.6 ns
-       (ff_cold) before E moves in the DC runs (design notes, Element bits against the top
-       plates at the end of phase 2); no row judges it.
+     - p2r now falls three gates after CLK. The dc bench measures from p2r at half supply to
+       E's first change in each cycle, and the row element_after_top_plates holds it at 0 ns
+       or more: 0.60 to 0.87 ns in the DC runs of d826b9e at the four corners. The margin
+       rests on d_cosim's modelled 1.1 ns, so a faster routed pointer register would need the
+       pointer moved to phase 1.
    * - L6
      - RST falling within the aperture of reset_a as phase 1 falls can leave reset_a
        unresolved, and p1r, which follows it, can fall late or slowly, after p1d.
      - minor
      - A release window for RST is stated in the datasheet, and the bench releases RST in the
        middle of a phase 1.
-     - dc bench release time; datasheet.
+     - Built: the bench releases RST 195 ns into a phase 1, and the datasheet asks for a
+       release at least 20 ns from either edge of CLK.
    * - L7
      - The pointer is cleared by RST itself. A release outside phase 1 leaves one rising CLK
        before reset_a falls, and the pointer advances by the ones of the preset code before
@@ -241,7 +250,9 @@ the bench that is to show each case.
      - minor
      - The pointer is cleared from the synchronised reset rather than from RST, or RST is
        released only in a phase 1.
-     - dwa_reset, model_agreement.
+     - Built by releasing RST only in a phase 1, so the first rising CLK after the release
+       comes after the first integration, as the model assumes. model_agreement 0.037% at
+       ff_cold and 0 of full scale (d826b9e).
 
 Cases worked with no fault found: the non-overlap of p1 and p2, p1r and p2r, and p1d and p2d,
 since reset_a is static while phase 2 is high; a release early or in the middle of phase 1, in the
