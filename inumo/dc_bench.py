@@ -30,6 +30,8 @@ HOLD_GUARD = 5e-9        # integrator states sampled this long before phase 2 en
 MAX_STOPS = 12
 READ_DELAYS = (100e-9, 300e-9)   # latched bits read after p2d has risen and late in phase 2
 DECISION_SIGN = 1            # a bit is one where its summing node SP is above SN
+STEP_WINDOW = 30e-9          # from each falling CLK edge, past the end of the strobe
+STEP_BOUND = 1e-9
 LOGIC_SOURCES = ("rtl/dwa.sv", "benches/dwa_cosim.sv")
 
 
@@ -47,6 +49,21 @@ class BenchError(RuntimeError):
     pass
 
 
+def step_bound(t0, length):
+    """A source on a node of its own with a corner every STEP_BOUND within STEP_WINDOW of each
+    falling CLK edge, in the time of a run that starts at t0 and lasts `length`."""
+    corners = []
+    fall = START + PERIOD / 2
+    while fall - t0 < length:
+        for k in range(round(STEP_WINDOW / STEP_BOUND) + 1):
+            when = fall + k * STEP_BOUND - t0
+            if 0 < when < length:
+                corners.append(f"{when:.9e} 0")
+        fall += PERIOD
+    rows = [" ".join(corners[i:i + 8]) for i in range(0, len(corners), 8)]
+    return "\n".join(["Vstep_bound step_bound 0 pwl(0 0"] + [f"+ {row}" for row in rows] + ["+ )"])
+
+
 def deck(header, netlist, dcin, preset, reltol="1e-4", t0=0.0, state=None, cycles=CYCLES, pointer=0):
     """benches/dc.sp with its includes and parameters; from t0 > 0 on, a run that starts from the
     node voltages in `state`, with every source at its value from that time on."""
@@ -62,6 +79,11 @@ def deck(header, netlist, dcin, preset, reltol="1e-4", t0=0.0, state=None, cycle
              # specification, but it corrupted decisions at ff, 1.32 V, 0 C with slow passives,
              # where trtol 7 is clean (design notes, Crossing corners)
              ".option trtol=20",
+             # at trtol 20 a 5 ns trial step across the end of the strobe was rejected, and the
+             # shorter step tried next, with pc still high, landed on the other state of held
+             # latches; breakpoints keep every step from CLK falling to past the strobe's end
+             # within 1 ns (design notes, Latches flipped after the strobe)
+             step_bound(t0, stop_time(cycles) - t0),
              f".include {ROOT / 'circuits' / 'inumo.sp'}",
              f".param dcin={dcin} cycles={cycles}",
              ".param " + " ".join(f"preset{k}={bit}" for k, bit in enumerate(preset))]
