@@ -75,14 +75,14 @@ def deck(header, netlist, dcin, preset, reltol="1e-4", t0=0.0, state=None, cycle
              # decisions are judged at every strobe and the run keeps 1e-4 (design notes)
              f".option reltol={reltol}",
              # truncation error overestimated by 20 instead of 7: 1.29x fewer CPU seconds, with every
-             # decision judged against its summing nodes; clean at the four corners of the
-             # specification, but it corrupted decisions at ff, 1.32 V, 0 C with slow passives,
-             # where trtol 7 is clean (design notes, Crossing corners)
+             # decision judged against its summing nodes; on its own it corrupted decisions at ff,
+             # 1.32 V, 0 C with slow passives, where trtol 7 is clean (design notes, Crossing corners)
              ".option trtol=20",
-             # at trtol 20 a 5 ns trial step across the end of the strobe was rejected, and the
-             # shorter step tried next, with pc still high, landed on the other state of held
-             # latches; breakpoints keep every step from CLK falling to past the strobe's end
-             # within 1 ns (design notes, Latches flipped after the strobe)
+             # at trtol 20 the steps grew to 4 or 5 ns while the latches held their decisions, and
+             # the next step, tried across the end of the strobe and cut back, overturned some of
+             # them with pc still high; corners every 1 ns from each falling CLK edge to past the
+             # strobe's end keep the steps there short (design notes, Latches overturned before the
+             # end of the strobe)
              step_bound(t0, stop_time(cycles) - t0),
              f".include {ROOT / 'circuits' / 'inumo.sp'}",
              f".param dcin={dcin} cycles={cycles}",
