@@ -371,7 +371,8 @@ A DC run of 19c1e4d at ff, 1.32 V, 0 C with slow passives and +0.5 of full scale
 logic in the loop (signoff sim of benches/crossings.toml, as committed), made 24 wrong decisions
 and 8 bubbles. X1 reached 902 mV and X2 1303 mV differential, start-up read 75.5 cycles and the
 model's agreement 66.8%, while the DC error still read 0.27% and one solver stop was taken up. The
-cause, solver or circuit, is not found yet, and the corner stays in signoff/pending.
+cause was the solver, which overturned held latches before the end of the strobe, and a bound on
+the steps after each falling CLK edge removes it (Latches overturned before the end of the strobe).
 
 Start-up figure at ff_cold
 --------------------------
@@ -1027,3 +1028,116 @@ The pointer moves E about 1.1 ns after CLK rises in the DC runs. p2r now falls t
 CLK instead of five, and the DC bench prints element_after_p2r_ns, the least time from p2r
 falling through half supply to E's first change in each cycle, held at 0 ns or more by the row
 element_after_top_plates. The DC runs below read 0.60 to 0.87 ns.
+
+Latches overturned before the end of the strobe
+-----------------------------------------------
+
+At ff, 1.32 V, 0 C with slow passives and +0.5 of full scale, the DC bench of ffd7792 made 24
+wrong decisions and 8 bubbles, and X1 reached 902 mV. A copy of the same run that also wrote the
+comparator outputs, the SR latch nodes and the strobe at every time point gave the same figures.
+Every comparator had regenerated the right way 7.4 to 7.9 ns after CLK fell, and its SR latch
+had taken the decision. All 24 wrong decisions came later, from one accepted step of 0.50 to
+0.80 ns that ended 23.5 to 26.0 ns after CLK fell, while pc was still high and after steps of
+2.6 to 5 ns through the hold. In the first of them, at 6.1029 to 6.1037 us, comparator 0 had
++207 mV on its summing nodes. Within that one step its outputs swapped (outp from 1.32 to
+0.06 V, outn from 0 to 0.99 V) and its SR latch followed (q from 1.32 to 0.08 V, T from 1.32 to
+0.04 V). Comparator 1 was pushed half way and regenerated back, and comparators 2 and 3 kept
+their state. No input moved, and pc fell only at 28.1 ns. The regeneration and the latch write
+were right, and the solver overturned a held state.
+
+ngspice accepts a step only where the next step it allows is over 0.9 of it, so after the
+accepted 5 ns step the next one was tried at 4.5 ns or more. That trial reached past the fall of
+pc and the comparator clear, and was cut back to 0.8 ns. A Newton failure would have cut it to an
+eighth, so the cut came from the truncation error and the step kept its order. The PSP devices,
+loaded through OSDI, start each Newton solve from the last solution found, here the rejected
+trial, and over a step far longer than its time constant a held latch has two solutions. This is
+the likely path, not one traced inside ngspice. A single breakpoint 27 or 29 ns after that
+falling CLK edge changed the steps that followed, and every latch held. At tt the 10-cycle deck
+of `make cost` at trtol 20 swapped comparators 1 and 3 the same way at its tenth strobe, in a
+0.61 ns step ending 19.4 ns after CLK fell, 2.2 ns before pc fell. That is the signature of the
+swap at reltol 3e-4 (Decisions corrupted at reltol 3e-4).
+
+The DC bench now adds a voltage source on a node of its own with a corner every 1 ns from each
+falling CLK edge to 30 ns after it. ngspice takes each corner as a breakpoint, so no step there
+is longer than 1 ns, and a trial step can no longer span the end of the strobe from deep in the
+hold. The window covers pc falling 21.6 ns after CLK at tt and 28.1 ns at the slow-passives
+corner, and a clock generator whose strobe follows CLK by a few nanoseconds. The 10-cycle deck
+of `make cost`, two decks on the machine at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU
+     - Accepted points
+     - Rejected points
+     - Newton iterations
+     - Wrong decisions
+   * - trtol 20 (ffd7792)
+     - 177.1 s
+     - 8660
+     - 2733
+     - 50159
+     - 1
+   * - trtol 7
+     - 209.1 s
+     - 12223
+     - 4189
+     - 63310
+     - 0
+   * - trtol 20, a corner every 1 ns
+     - 178.1 s
+     - 10193
+     - 2593
+     - 50591
+     - 0
+   * - trtol 20, a corner every 2 ns
+     - 172.6 s
+     - 9432
+     - 2643
+     - 49554
+     - 0
+
+All four gave the same ten codes, and X1 at the end of each phase 2 agreed within 0.1 mV. The
+corners add 18% of accepted points, but they fall where nothing moves, fewer points are
+rejected, and the Newton iterations rise by 1%. The CPU is within the spread between decks on a
+shared machine. The bench keeps trtol 20 with a corner every 1 ns.
+
+Full DC runs at ff, 1.32 V, 0 C with slow passives and +0.5 of full scale (signoff sim of
+benches/crossings.toml):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - trtol 20 (ffd7792)
+     - trtol 7 (ffd7792, trtol and xtrtol 7)
+     - trtol 20, a corner every 1 ns
+   * - Wrong decisions, bubbles
+     - 24, 8
+     - 0, 0
+     - 0, 0
+   * - Peak X1, X2
+     - 902, 1303 mV
+     - 304, 294 mV
+     - 304, 294 mV
+   * - Start-up
+     - 75.5 cycles
+     - 7.5 cycles
+     - 7.5 cycles
+   * - DC error
+     - 0.27%
+     - 0.03%
+     - 0.03%
+   * - Solver stops
+     - 1
+     - 1
+     - 0
+   * - CPU
+     - 1538 s
+     - 1914 s
+     - 1441 s
+
+Each run had one other of these runs beside it on the machine, and other DC runs at times. With
+the corners the run took 25% less CPU than at trtol 7, and its figures match that run's within
+0.3 mV. Its solver made no stop, where both others made one.

@@ -243,6 +243,24 @@ def test_probes_follow_the_extracted_quantizer(tmp_path):
                                              "i=v(xdut.xquantizer.xs0_xsr_q)")
 
 
+
+def test_step_bound_follows_each_falling_clock_edge():
+    def corners(t0, length):
+        text = dc_bench.step_bound(t0, length)
+        words = " ".join(line.lstrip("+") for line in text.splitlines()[1:-1]).split()
+        return np.array([float(w) for w in words[::2]])
+
+    length = dc_bench.stop_time(2)
+    fresh = corners(0.0, length)
+    falls = dc_bench.START + (np.arange(dc_bench.RESET_CYCLES + 2) + 0.5) * dc_bench.PERIOD
+    assert len(fresh) == 31 * len(falls)
+    assert np.allclose(fresh[:31], falls[0] + np.arange(31) * 1e-9, rtol=0, atol=1e-15)
+    assert fresh[-1] == pytest.approx(falls[-1] + 30e-9, abs=1e-15)
+    t0 = falls[3] - 300e-9
+    later = corners(t0, length - t0)
+    assert np.all((later > 0) & (later < length - t0))
+    assert later[0] == pytest.approx(falls[3] - t0, abs=1e-15)
+
 def test_final_value_is_taken_for_each_phase_end():
     settled = np.tile([-1.15e-3, -5.31e-3], 40)
     settled[:6] += [20e-3, 15e-3, 8e-3, 6e-3, 2e-3, 1e-3]
