@@ -205,8 +205,8 @@ and was cut to 80 fF by reordering the tracks with an empty one between them. Th
 refused a TopMetal1 strap narrower than 1.64 um on the small capacitor units (TM1.a) and metal3
 tracks with a single pin under the minimum area (M3.d).
 
-Clock generator receivers (open)
---------------------------------
+Clock generator receivers
+-------------------------
 
 Every solver stop found in the DC runs of commit 6141ae3 fell where an RC-delayed node crossed
 the threshold of its long-channel receiver inverter, about 4 ns after CLK rises (p2d) and at the
@@ -230,6 +230,11 @@ The long-channel receivers therefore stay, and so do the guard chains that depen
 finding stays open in signoff/pending: a receiver whose first stage leaves its gain region at
 once, or a delay whose edge is fast at the threshold, is the next step. The DC bench's restart
 stays in place and solver_stops is printed for every run.
+
+The lean clock generator replaced them with short-channel receivers that cross once a cycle,
+and the stops moved to the hold receiver as it began to turn. The DC bench's step bound after
+each falling CLK edge covers that crossing, and the seven DC runs of 2f24d38 made no stop (Lean
+clock generator). The restart stays in the bench for any stop that remains.
 
 Run time of the whole-modulator transient
 -----------------------------------------
@@ -1029,6 +1034,125 @@ CLK instead of five, and the DC bench prints element_after_p2r_ns, the least tim
 falling through half supply to E's first change in each cycle, held at 0 ns or more by the row
 element_after_top_plates. The DC runs below read 0.60 to 0.87 ns.
 
+`make cost` on 19c1e4d and on the new clock generator with the DC bench's step bound (commit
+2f24d38), side by side on the machine with seven DC runs beside them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - MOS
+     - CPU
+     - Accepted points
+     - Rejected points
+     - Newton iterations
+     - Accepted points, steady cycle
+   * - 19c1e4d
+     - 550
+     - 176.7 s
+     - 8660
+     - 2733
+     - 50159
+     - 621
+   * - 2f24d38
+     - 468
+     - 94.7 s
+     - 7576
+     - 1321
+     - 30976
+     - 504
+
+The CPU ratio is 0.54. A steady cycle still takes about 115 points at the 5 ns maximum step
+through the quiet stretches of both phases and 31 at the corners of the step bound, and the rest
+at the clock edges, where the analog blocks settle from their switches. The aim of 350 points is
+not reached. A 10 ns maximum step gave about 320 points a steady cycle in the same deck of 999bc19
+at trtol 20, and is not adopted, since no full DC run was made with it. Without the step bound
+and at trtol 20, the deck of 999bc19 took 76.1 s against 159.6 s for 19c1e4d (ratio 0.48, 395
+points a steady cycle), and the same deck of d826b9e stopped on "timestep too small" 12 ns after
+a falling CLK edge, as the hold receiver began to turn.
+
+Full DC runs of 2f24d38 (signoff sim, seven at once with two more DC runs on the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, input
+     - Wrong decisions, bubbles
+     - Solver stops
+     - Start-up
+     - Supply power
+     - element_after_p2r
+     - CPU
+   * - tt, +0.5
+     - 0, 0
+     - 0
+     - 5.5 cycles
+     - 49.6 uW
+     - 0.76 ns
+     - 781 s
+   * - ss_hot, +0.5
+     - 0, 0
+     - 0
+     - 6.5 cycles
+     - 45.8 uW
+     - 0.58 ns
+     - 769 s
+   * - ss_cold, +0.5
+     - 0, 0
+     - 0
+     - 7.5 cycles
+     - 43.6 uW
+     - 0.61 ns
+     - 803 s
+   * - ff_cold, 0
+     - 0, 0
+     - 0
+     - 6.5 cycles
+     - 58.4 uW
+     - 0.87 ns
+     - 813 s
+   * - ff, 1.14 V, 85 C, fast passives, +0.5
+     - 0, 0
+     - 0
+     - 6 cycles
+     - 49.8 uW
+     - 0.81 ns
+     - 726 s
+   * - ss, 1.14 V, 0 C, fast passives, +0.5
+     - 0, 0
+     - 0
+     - 4.5 cycles
+     - 43.4 uW
+     - 0.63 ns
+     - 760 s
+   * - ff, 1.32 V, 0 C, slow passives, +0.5
+     - 0, 0
+     - 0
+     - 7.5 cycles
+     - 59.6 uW
+     - 0.88 ns
+     - 848 s
+
+The CPU is that of the whole signoff sim process, the extraction of the quantizer and the model's
+block simulations included. A DC run of 19c1e4d took 1385 to 1778 s of ngspice CPU alone. The
+same seven runs of d826b9e without the step bound (trtol 20) made 0 to 3 solver stops each, every
+one 8 to 25 ns after a falling CLK edge as the short-channel hold receiver began to turn, and the
+slow-passives crossing made 32 wrong decisions and 5 bubbles with X1 at 1190 mV. The same crossing
+of d826b9e at trtol 7 was clean (0, 0, no stop). With the step bound, every step from CLK falling
+to 30 ns after it is at most 1 ns, the hold receiver's crossing included, and none of the seven
+runs stopped.
+
+A receiver with positive feedback, a PMOS across each delay resistor gated by the receiver's
+output, was tried on a copy: clockgen_timing stopped on "timestep too small" at ff_cold where the
+gap receiver snapped, as the Schmitt triggers did before (Clock generator receivers), and it was
+dropped.
+
+The crossing corners' block benches with the new clock generator (`make crossings`, 05060cf):
+clock_gap 21.4 ns (ff, 1.14 V, 85 C, fast passives), 26.9 ns (ss, 1.14 V, 0 C, fast passives) and
+48.0 ns (ff, 1.32 V, 0 C, slow passives); strobe margin 11.7, 14.0 and 27.8 ns; comp_delay 2.84,
+3.96 and 1.91 ns; reset_ok at all three; ota1 and ota2 phase margins as before (57.2 degrees the
+least, ota2 at ff, 1.14 V, 85 C).
+
 Latches overturned before the end of the strobe
 -----------------------------------------------
 
@@ -1141,3 +1265,34 @@ benches/crossings.toml):
 Each run had one other of these runs beside it on the machine, and other DC runs at times. With
 the corners the run took 25% less CPU than at trtol 7, and its figures match that run's within
 0.3 mV. Its solver made no stop, where both others made one.
+
+Output common mode after a slewing phase 2 (open)
+-------------------------------------------------
+
+Between the quantizer levels the code pattern is busy, and X1's common mode at the end of a
+phase 2 follows the size of that phase's step. In shortened DC runs at ss_cold (48 cycles, the
+bench's deck of ffd7792 with more saved nodes), the phase-2 end of X1 at 0.05 of full scale sat
+0.2 mV above VCM after a step of 0.1 level and 1.9 to 2.7 mV below it after steps of 0.9 to 1.1
+level. At 0.225 of full scale it reached 4.1 mV below VCM after a step of 1.6 levels. The inputs
+of the rows give steps of at most half a level, where the spread stays below 0.5 mV, and the full
+DC run at 0.25 of full scale (ss_cold, ffd7792) read a start-up of 3.5 cycles. The start-up of 80
+cycles read earlier between levels was not reproduced, since no full 96-cycle run was made at
+0.225 or 0.275.
+
+A large step steers the whole tail current of ota1's input pair, an and ap swing by 220 mV apart,
+and X1's common mode falls by 56 mV for a few tens of nanoseconds. The cm node, which takes the
+mean of an and ap through two 1 Mohm resistors and drives the load gates and the replica, holds
+part of that excursion into the phase end, with a time constant near 350 ns. Ideal switches in
+the DAC and the sampler's top plates, ideal references and VCMI, and element bits held while p2d
+is high changed the spread by less than 0.3 mV, and ideal CMFB switches by 0.3 to 0.4 mV. With
+the two resistors at 250 kohm the spread fell from 2.9 mV to 0.3 mV at 0.05 of full scale, and
+from 3.9 to 0.35 mV at 0.225. The first stage then loses gain to the lower load: ota1_loop at
+ss_cold reads 52.7 dB of DC gain instead of 60.0 dB, with 72 degrees of phase margin and 97 degrees
+in the common-mode loop (67 and 75 before), and ota_noise 1.52e-10 to 2.30e-10 V² over the four
+corners against the 3e-10 V² row.
+
+Not adopted yet: the lower gain needs the sndr row, the DC runs at every corner and the mismatch
+rows run again, which were not made. A start-up figure that compares each phase end with the
+final value of the same phase end after the same code, with the movement printed as a figure of
+its own, was written and tested on these runs, and is not adopted either, since no row for the
+movement has been chosen. The case stays in signoff/pending (cm_movement_between_levels).

@@ -129,9 +129,11 @@ the case, or says why none does yet.
        long-channel receiver (p2d and the strobe hold), which dwells in its high-gain region
        for nanoseconds while it feeds bistable latches.
      - serious
-     - Open. Three receivers were tried (design notes, Clock generator receivers) and each
-       stopped the clockgen_timing bench at some corner, so the long-channel receivers stay.
-       The dc bench restarts after a stop and prints solver_stops.
+     - Closed. The lean clock generator has two RC delays, each charged once a cycle into a
+       short-channel receiver, and the dc bench bounds every step to 1 ns for 30 ns after
+       each falling CLK edge. The seven DC runs of 2f24d38 (four corners, three crossings)
+       made no solver stop. Receivers with positive feedback stopped clockgen_timing and were
+       dropped (design notes, Clock generator receivers; Lean clock generator).
      - dc bench, figure solver_stops; listed in signoff/pending.
    * - C3
      - One DC run cost about 25 minutes of CPU, five times the plan, and CI took 93 of its
@@ -142,10 +144,13 @@ the case, or says why none does yet.
        reviewed and not adopted, because the floating shared U plate couples the comparators
        and the gain is at most about 14% of CPU (design notes). The DC bench runs
        at trtol 20 (1.29 times fewer CPU seconds in a 10-cycle deck), checked by a full run
-       at each corner with every decision judged. A synchronous clock generator without guard
-       chains or RC receivers is reviewed (L1 to L7, below) and not built yet.
-     - `make cost`, with its figures in the design notes. The 450 MOS aim and the 12 minute
-       aim for one DC run are not reached (signoff/pending, run_time).
+       at each corner with every decision judged, and with a step bound after each falling CLK
+       edge that keeps held latches from being overturned. The synchronous clock generator
+       (L1 to L7, below) has 78 MOS instead of 160, and the modulator 468.
+     - `make cost`: 94.7 s of CPU against 176.7 s for 19c1e4d (ratio 0.54), 504 accepted
+       points a steady cycle (aim 350), design notes. A DC run takes 726 to 848 s of CPU
+       (2f24d38). The aims of 450 MOS and 350 points are not reached (signoff/pending,
+       run_time).
    * - C4
      - ota1's in-band input-referred noise was 1.3e-9 to 1.7e-9 V², thirteen times its
        budget, almost all flicker noise, and no correlated double sampling removes it.
