@@ -547,19 +547,14 @@ Every row below stands in signoff/pending, and no release is cut while one does.
    * - comp_delay_drawn of the quantizer configuration (10 ns)
      - Met on the extracted quantizer but pending, because the clock generator that drives it
        is not drawn.
-   * - Crossing corner ff, 1.32 V, 0 C, slow passives
-     - Missed at the DC bench's trtol of 20 (7 wrong decisions, 3 bubbles, start-up 57.5
-       cycles, before the DWA logic was in the run). The same run at trtol 7 was clean, so the
-       solver corrupted it. A tolerance that is safe there and keeps CI within its time is not
-       found yet.
-   * - Clock generator receivers
-     - Open. The RC delays end in long-channel receivers, where the DC runs stop and restart.
-   * - Run time
-     - CI took 83 minutes on a clean clone of 4ad3b84 and 95 on one of 4ef7dac (aim 60), with
-       20.7 to 31.1 minutes a DC run and eight on the machine (aim 12), and the modulator holds 550 MOS (aim 450). The
-       same circuits took 114 minutes on a clean clone of e1f88cc, on a slower day of the
-       machine, and the project's CI run of 8a9f078 did not end within its 120 minutes.
-       No solver tolerance is left that shortens the runs without corrupting a decision.
+   * - Run time aims
+     - A steady cycle of the 10-cycle DC deck of `make cost` takes 504 accepted points (aim
+       350), and the modulator holds 468 MOS (aim 460). The deck's CPU is 0.54 of the old
+       clock generator's (design notes, Lean clock generator).
+   * - Common-mode movement between levels
+     - Open. At inputs between the quantizer levels at ss_cold, X1's common mode at the end of
+       phase 2 moves by up to 4 mV with the size of the step, which the start-up figure's 3 mV
+       band reads as start-up. The rows' inputs show at most 0.5 mV.
 
 Noise budget
 ------------

@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from inumo import dc_bench, start
 from sizing import spice
 
@@ -88,6 +90,13 @@ def main():
         if not match:
             sys.exit(f"cost: no '{label}' in the ngspice statistics")
         print(f"{name} = {match.group(1)}")
+
+    # accepted points in each of the last five cycles, from the time column of the written waves
+    time = dc_bench.read_waves(folder / "dc_part.txt")["time"]
+    cycle = np.floor((time - dc_bench.START) / dc_bench.PERIOD).astype(int)
+    last = dc_bench.RESET_CYCLES + CYCLES - 1
+    counts = [int(np.count_nonzero(cycle == k)) for k in range(last - 4, last + 1)]
+    print(f"steady_cycle_points = {int(np.median(counts))}")
 
 
 if __name__ == "__main__":

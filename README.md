@@ -141,9 +141,10 @@ The project's configuration adds rows of its own to the specification's.
 | dc_error_typ_half_scale | 1% | the typical DC row at +0.5 of full scale, where the inverted X2 feedforward moved the DC error most |
 | strobe_before_p2 | 5 ns | the strobe ends before p2 resets the summing nodes |
 | clock_gap | 20 to 60 ns | from p1d falling to p2d rising |
+| element_after_top_plates | 0 ns | the DWA pointer moves E only after p2r has fallen through half supply at the end of phase 2 |
 
 `make cost` runs a 10-cycle DC deck at tt and prints ngspice's time points and Newton
-iterations with the CPU time. `make crossings` runs the block benches and one DC run at three
+iterations with the CPU time, and the accepted points of a steady cycle. `make crossings` runs the block benches and one DC run at three
 corners outside the specification's table, from `benches/crossings.toml`, and is not part of CI.
 
 The limits are the specification's and are kept in `signoff/inumo.limits.toml`, an exact copy of
