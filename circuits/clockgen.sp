@@ -74,12 +74,16 @@ XPpcb pcb pcb_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 
 * phase 1 lines
 * p1d follows the p1 line through two stages, so it falls after p1 and p1r at every corner
+* p1b follows p1 by one gate, as the cmfb and sampler2 switches were sized with; with p1b a gate
+* ahead, ota2's common mode under RST moved by 9 mV at one mismatch sample
 XNp1pre p1_n phase1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; unit size, the final stages are small
 XPp1pre p1_n phase1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit size, the final stages are small
 XNp1 p1 p1_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 ns edge into 70 fF at ss_cold
 XPp1 p1 p1_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.5 ns edge into 70 fF at ss_cold
-XNp1b p1b phase1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 ns edge into 70 fF at ss_cold
-XPp1b p1b phase1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.5 ns edge into 70 fF at ss_cold
+XNp1bpre p1b_n p1_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; unit size, the final stage is small
+XPp1bpre p1b_n p1_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit size, the final stage is small
+XNp1b p1b p1b_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 ns edge into 70 fF at ss_cold
+XPp1b p1b p1b_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.5 ns edge into 70 fF at ss_cold
 XNp1rphase p1r p1_n p1r_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two in series, 1.5 ns edge into 70 fF at ss_cold
 XNp1rreset p1r_1 rsb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two in series, 1.5 ns edge into 70 fF at ss_cold
 XPp1rphase p1r p1_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.5 ns edge into 70 fF at ss_cold
@@ -91,12 +95,15 @@ XPp1d p1d p1db VDD VDD sg13_lv_pmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=
 
 * phase 2 lines
 * p2d follows the p2 line through two stages, so it falls after p2 and p2r at every corner
+* p2b follows p2 by one gate, as p1b follows p1
 XNp2pre p2_n phase2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; unit size, the final stages are small
 XPp2pre p2_n phase2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit size, the final stages are small
 XNp2 p2 p2_n VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; 1.5 ns edge into 210 fF at ss_cold
 XPp2 p2 p2_n VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5 ns edge into 210 fF at ss_cold
-XNp2b p2b phase2 VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; 1.5 ns edge into 210 fF at ss_cold
-XPp2b p2b phase2 VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5 ns edge into 210 fF at ss_cold
+XNp2bpre p2b_n p2_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; unit size, the final stage is small
+XPp2bpre p2b_n p2_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit size, the final stage is small
+XNp2b p2b p2b_n VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; 1.5 ns edge into 210 fF at ss_cold
+XPp2b p2b p2b_n VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5 ns edge into 210 fF at ss_cold
 XNp2rphase p2r p2_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 ns edge into 70 fF at ss_cold
 XNp2rreset p2r rs VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 ns edge into 70 fF at ss_cold
 XPp2rphase p2r_1 p2_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; two in series, 1.5 ns edge into 70 fF at ss_cold
