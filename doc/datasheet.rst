@@ -62,7 +62,7 @@ Block diagram
      - Cu = 40 fF, weights U:X1:X2 = 1:2:1, thresholds at +-1/4 and +-3/4 of full scale
    * - clockgen
      - Non-overlapping two-phase core, RST synchronised to phase 1, RC delays for the gap and
-       the strobe, phase drivers (78 MOS)
+       the strobe, phase drivers (82 MOS)
      - see Timing
    * - dwa (rtl/dwa.sv)
      - Two-bit pointer and a four-bit rotator between T and E, mapped to sg13g2_stdcell
@@ -549,7 +549,7 @@ Every row below stands in signoff/pending, and no release is cut while one does.
        is not drawn.
    * - Run time aims
      - A steady cycle of the 10-cycle DC deck of `make cost` takes 504 accepted points (aim
-       350), and the modulator holds 468 MOS (aim 460). The deck's CPU is 0.54 of the old
+       350), and the modulator holds 472 MOS (aim 460). The deck's CPU is 0.54 of the old
        clock generator's (design notes, Lean clock generator).
    * - Common-mode movement between levels
      - Open. At inputs between the quantizer levels at ss_cold, X1's common mode at the end of

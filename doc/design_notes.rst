@@ -978,9 +978,10 @@ so each receiver crosses once a cycle on its slow edge, and the receivers are sh
 inverters. pc falls one gate before pcb rises, so the clear cannot write the SR latches. The DC
 bench now releases RST in the middle of a phase 1, 195 ns into it (L6, L7).
 
-The clock generator went from 160 to 78 MOS, and the modulator from 550 to 468 (aim 460). The
-eight MOS over the aim are not taken from the SR latches' output inverters, because the quantizer
-is drawn and its layout, LVS and extraction would change with them.
+The clock generator went from 160 to 82 MOS, and the modulator from 550 to 472 (aims 80 and
+460). The MOS over the aims are not taken from the SR latches' output inverters, because the
+quantizer is drawn and its layout, LVS and extraction would change with them, nor from p1b and
+p2b, whose own stages ota2's common mode needs (below).
 
 clockgen_timing (signoff sim, one corner a run) on 8a9f078 and on d826b9e:
 
@@ -1152,6 +1153,22 @@ clock_gap 21.4 ns (ff, 1.14 V, 85 C, fast passives), 26.9 ns (ss, 1.14 V, 0 C, f
 48.0 ns (ff, 1.32 V, 0 C, slow passives); strobe margin 11.7, 14.0 and 27.8 ns; comp_delay 2.84,
 3.96 and 1.91 ns; reset_ok at all three; ota1 and ota2 phase margins as before (57.2 degrees the
 least, ota2 at ff, 1.14 V, 85 C).
+
+In the first cut (78 MOS, up to 2f24d38) p1b and p2b were driven straight from phase 1 and phase
+2, a gate ahead of p1 and p2, where the old clock generator had them a gate behind. The
+clean-clone CI run of 59cd85b was stopped after its 21 DC runs had ended, because
+reset_state_mismatch read 15.3 mV at tt, -0.5 of full scale and mismatch sample 2 (limit 10 mV,
+9.4 mV at sample 1); every other DC figure of those runs met its row, with no wrong decision, no
+bubble and one solver stop in all 21. Under RST, X2's common mode at that sample drifted from -5
+to -15 mV over the last three reset cycles, against -3 to -6 mV with the old clock generator, in a
+7-cycle copy of that run's deck with each clock generator. With p1b and p2b each one gate behind
+p1 and p2 again (p1b_n and p2b_n, four MOS), the same copy read -1.2 mV at the release, and with
+p1db and p2db also moved behind p1d and p2d, -0.2 mV. The switches of ota2's common-mode
+feedback and of sampler2 were sized with the complement a gate late, and their charge injection
+into the feedback capacitors depends on that order, so the first change is kept and p1db and p2db
+stay as they are. clockgen_timing of 9f20175 gives clock_gap 24.58 to 50.29 ns, strobe margin
+13.83 to 27.59 ns, top-plate non-overlap 1.32 to 3.48 ns and 3.58 to 4.98 uW, within 0.1 ns and
+0.05 uW of 2f24d38, and reset_ok at every corner.
 
 Latches overturned before the end of the strobe
 -----------------------------------------------

@@ -146,7 +146,7 @@ the case, or says why none does yet.
        at trtol 20 (1.29 times fewer CPU seconds in a 10-cycle deck), checked by a full run
        at each corner with every decision judged, and with a step bound after each falling CLK
        edge that keeps held latches from being overturned. The synchronous clock generator
-       (L1 to L7, below) has 78 MOS instead of 160, and the modulator 468.
+       (L1 to L7, below) has 82 MOS instead of 160, and the modulator 472.
      - `make cost`: 94.7 s of CPU against 176.7 s for 19c1e4d (ratio 0.54), 504 accepted
        points a steady cycle (aim 350), design notes. A DC run takes 726 to 848 s of CPU
        (2f24d38). The aims of 450 MOS and 350 points are not reached (signoff/pending,
@@ -225,8 +225,10 @@ crosses once a cycle (L3), and the last column names the bench that shows each c
      - moderate
      - Complements that no switch uses are dropped (the top-plate and reset switches are
        NMOS). The aim is judged on the count of the built circuit.
-     - Built with 78 MOS: rs and rsb come from the reset latch itself, p1r and p2r from one
-       gate each, p1rb and p2rb are dropped. The modulator holds 468 MOS.
+     - Built with 82 MOS: rs and rsb come from the reset latch itself, p1r and p2r from one
+       gate each, p1rb and p2rb are dropped. p1b and p2b keep a stage of their own, which
+       ota2's common mode under RST needs (design notes, Lean clock generator). The modulator
+       holds 472 MOS.
    * - L5
      - The DWA pointer advances at rising CLK and E changes about 1 ns later, while p2d is
        still high for 2.5 ns (ff_cold) to 5 ns (ss_cold) and p2r opens 1 to 1.5 ns after CLK
