@@ -1156,10 +1156,10 @@ least, ota2 at ff, 1.14 V, 85 C).
 
 In the first cut (78 MOS, up to 2f24d38) p1b and p2b were driven straight from phase 1 and phase
 2, a gate ahead of p1 and p2, where the old clock generator had them a gate behind. The
-clean-clone CI run of 59cd85b was stopped after its 21 DC runs had ended, because
+clean-clone CI run of 59cd85b was stopped once 16 of its 21 DC runs had ended, because
 reset_state_mismatch read 15.3 mV at tt, -0.5 of full scale and mismatch sample 2 (limit 10 mV,
-9.4 mV at sample 1); every other DC figure of those runs met its row, with no wrong decision, no
-bubble and one solver stop in all 21. Under RST, X2's common mode at that sample drifted from -5
+9.4 mV at sample 1). Every other figure of those 16 runs met its row, with no wrong decision, no
+bubble and one solver stop in all 16. Under RST, X2's common mode at that sample drifted from -5
 to -15 mV over the last three reset cycles, against -3 to -6 mV with the old clock generator, in a
 7-cycle copy of that run's deck with each clock generator. With p1b and p2b each one gate behind
 p1 and p2 again (p1b_n and p2b_n, four MOS), the same copy read -1.2 mV at the release, and with
