@@ -95,7 +95,9 @@ the case, or says why none does yet.
        wrong-way kick of 0.372 V differential, settled to 0.1% 233 ns after p2d rose, 110 ns
        before p2 falls. It is not run in CI. With ota1's nulling resistor at 50 kohm (commit
        c859953) the same deck on commit 9d14186 gave a 0.598 V step, a wrong-way kick of
-       0.384 V and settling to 0.1% 278 ns after p2d rose, 65 ns before p2 falls.
+       0.384 V and settling to 0.1% 278 ns after p2d rose, 65 ns before p2 falls. With the
+       lean clock generator (commit 9f20175, same deck) it gives a 0.598 V step, a kick of
+       0.381 V and settling 279 ns after p2d rose, 70 ns before p2 falls.
    * - R8
      - X2 reaches 0.96 of full scale at -1 dBFS, about +-0.29 V per side.
      - minor
