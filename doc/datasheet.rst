@@ -129,7 +129,7 @@ edge of CLK. The DWA pointer advances at the rising edge of CLK, after the DAC h
 phase 2, so E changes there and again when T changes. E follows T through the rotation with no
 register in between and must settle before p2d rises.
 
-.. list-table:: Timing, transistors, clockgen_timing and comp_delay, CI run of e1f88cc
+.. list-table:: Timing, transistors, clockgen_timing and comp_delay, CI run of 9f20175
    :header-rows: 1
    :widths: 40 12 12 12 12 12
 
@@ -146,22 +146,22 @@ register in between and must settle before p2d rises.
      -
      - MHz
    * - Gap from p1d falling to p2d rising (ff_cold to ss_cold)
-     - 26.3
-     - 36.1
-     - 51.7
+     - 24.6
+     - 34.5
+     - 50.3
      - 20 to 60
      - ns
    * - Strobe end to p2 rising (ff_cold to ss_cold)
-     - 10.9
-     - 15.6
-     - 23.6
+     - 13.8
+     - 19.2
+     - 27.6
      - at least 5
      - ns
    * - Comparator decision time at 10 mV overdrive, extracted quantizer, slow corners
        (ss_cold, ss_hot)
-     - 3.93
+     - 3.91
      -
-     - 4.29
+     - 4.28
      - at most 10
      - ns
 
@@ -268,14 +268,13 @@ the elements are used in turn and the element mismatch is first-order shaped.
 Electrical characteristics
 --------------------------
 
-The figures below are from the CI run of e1f88cc on a clean clone (the same as in the CI runs of
-8909f61 and 4ad3b84, with the same circuits), with the DWA logic acting
+The figures below are from the CI run of 9f20175 on a clean clone, with the DWA logic acting
 between T and E in every DC run. Min and max are taken over the four corners of the
 specification and, where the row has them, the mismatch samples. The corners are tt (1.2 V,
 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, 0 C) and ff_cold (1.32 V, 0 C), with the kit's
 slow or fast passives at the slow or fast corners.
 
-.. list-table:: Transistor figures, CI run of e1f88cc
+.. list-table:: Transistor figures, CI run of 9f20175
    :header-rows: 1
    :widths: 34 9 9 9 13 8 18
 
@@ -288,43 +287,43 @@ slow or fast passives at the slow or fast corners.
      - Bench, netlist
    * - DC error at -0.5, 0 and +0.5 of full scale, triangular-window mean of codes 17 to 96
      - 0
-     - 0.0305
+     - 0
      - 0.0305
      - 1 at tt, 2 at every corner
      - % of FS
      - dc, extracted quantizer
    * - DC error with mismatch, 3 samples at tt
-     - 0.061
+     - 0.0305
      -
-     - 0.183
+     - 0.213
      - 2
      - % of FS
      - dc, extracted quantizer
    * - Supply power (analog blocks, clock generator, DAC drivers), every corner
-     - 45.8
-     - 52.5
-     - 62.6
+     - 43.6
+     - 49.6
+     - 58.5
      - 80 at tt
      - uW
      - dc, extracted quantizer
    * - Start-up, cycles until both output common modes stay within 3 mV
      - 3.5
-     - 5.5
+     - 6.5
      - 7.5
      - 16
      - cycles
      - dc, extracted quantizer
    * - Output common mode against VCM, last 16 cycles
-     - 1.14
-     - 3.37
-     - 6.42
+     - 1.19
+     - 3.28
+     - 6.26
      - 10
      - mV
      - dc, extracted quantizer
    * - Integrator common modes at the end of reset
-     - 2.74
-     - 3.62
-     - 9.18
+     - 1.80
+     - 2.76
+     - 6.99
      - 10
      - mV
      - dc, extracted quantizer
@@ -343,16 +342,23 @@ slow or fast passives at the slow or fast corners.
      - count
      - dc, DWA logic through d_cosim
    * - Time from the last change of E to p2d rising
-     - 21.6
-     - 30.1
+     - 21.1
+     - 30.3
      -
      -
+     - ns
+     - dc, DWA logic through d_cosim
+   * - Time from p2r falling through half supply to the first change of E
+     - 0.60
+     - 0.75
+     - 0.91
+     - at least 0
      - ns
      - dc, DWA logic through d_cosim
    * - Solver stops a run, each taken up again by the bench
      - 0
      -
-     - 2
+     - 0
      -
      - count
      - dc
@@ -399,23 +405,23 @@ slow or fast passives at the slow or fast corners.
      - mV
      - comp_offset, extracted quantizer
    * - Comparator decision time at 10 mV of overdrive, slow corners
-     - 3.93
+     - 3.91
      -
-     - 4.29
+     - 4.28
      - 10
      - ns
      - comp_delay, extracted quantizer
    * - Gap from p1d falling to p2d rising
-     - 26.3
-     - 36.1
-     - 51.7
+     - 24.6
+     - 34.5
+     - 50.3
      - 20 to 60
      - ns
      - clockgen_timing, schematic
    * - Strobe end to p2 rising
-     - 10.9
-     - 15.6
-     - 23.6
+     - 13.8
+     - 19.2
+     - 27.6
      - at least 5
      - ns
      - clockgen_timing, schematic

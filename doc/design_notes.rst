@@ -919,9 +919,14 @@ DC runs, the clock generator with its guard chains) took these times on 8 cores:
      - 83 min
      - 561 min
      - not read
+   * - 9f20175 (lean clock generator, step bound; one short deck beside it)
+     - 54 min
+     - 381 min
+     - 12 to 14 min
 
 The specification group took 4364 s and the planted faults 536 s in the run of 19f7f2e, whose
-21 DC runs had 0 to 2 solver stops each. Every figure of these runs is the same, but one: the output common mode at ss_hot and 0 of full
+21 DC runs had 0 to 2 solver stops each. In the run of 9f20175 the specification group took 2621 s and the
+planted faults 548 s, and none of the 21 DC runs stopped. Every figure of these runs is the same, but one: the output common mode at ss_hot and 0 of full
 scale read 1.84 mV in the runs of 8909f61 and e1f88cc and 1.90 mV since 460909e, whose DC bench
 takes a run that stopped twice near one point up again from the same quiet point (Repeated solver
 stop at one strobe).
