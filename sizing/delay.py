@@ -43,7 +43,8 @@ RHIGH_OHM_SQ = 1360.0
 
 # unit-size gates by input count
 LOGIC_GATES = {
-    "clockin": 1, "phase1": 2, "phase2": 2, "p1pre": 1, "p2pre": 1, "p1doff": 1, "pcbpre": 1, "p1bpre": 1, "p2bpre": 1,
+    "clockin": 1, "phase1": 2, "phase2": 2, "p1doff": 1,
+    "p1pre": 1, "p1bpre": 1, "p2pre": 1, "p2bpre": 1, "pcbpre": 1,
     "resetapass": 1, "resetakeep": 1, "resetbpass": 1, "resetbinv": 1, "resetbfeed": 1, "resetbkeep": 1,
 }
 
