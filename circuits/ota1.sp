@@ -11,8 +11,9 @@ XM2 ap INN tail tail sg13_lv_pmos w=25.3u l=3u ng=4 as=6.705p ad=4.807p ps=40.07
 XM3 an cm VSS VSS sg13_lv_nmos w=4.27u l=6u ng=1 as=1.452p ad=1.452p ps=9.22u pd=9.22u ; gm/id 12, 2.5 uA, long for flicker noise and gain
 XM4 ap cm VSS VSS sg13_lv_nmos w=4.27u l=6u ng=1 as=1.452p ad=1.452p ps=9.22u pd=9.22u ; gm/id 12, 2.5 uA, long for flicker noise and gain
 * the loads are diodes for the common mode only, which sets the first stage level at the second stage gate bias
-XRC1 an cm VSS rhigh w=0.5u l=338.24u b=0 ; 1 Mohm, cm node pole above the cmfb crossover
-XRC2 ap cm VSS rhigh w=0.5u l=338.24u b=0 ; 1 Mohm, cm node pole above the cmfb crossover
+* at 1 Mohm the cm node held part of a slewing step's common mode to the phase end, up to 4 mV at ss_cold
+XRC1 an cm VSS rhigh w=0.5u l=84.56u b=0 ; 250 kohm, cm node settles within a phase after slewing
+XRC2 ap cm VSS rhigh w=0.5u l=84.56u b=0 ; 250 kohm, cm node settles within a phase after slewing
 
 * second stage
 XM5 OUTP an VSS VSS sg13_lv_nmos w=5.64u l=2u ng=3 as=1.354p ad=1.354p ps=8.96u pd=8.96u ; 3 fingers of 2.5 uA, gm2 90 uS for the hold phase

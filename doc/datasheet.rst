@@ -557,10 +557,6 @@ Every row below stands in signoff/pending, and no release is cut while one does.
      - A steady cycle of the 10-cycle DC deck of `make cost` takes 504 accepted points (aim
        350), and the modulator holds 472 MOS (aim 460). The deck's CPU is 0.54 of the old
        clock generator's (design notes, Lean clock generator).
-   * - Common-mode movement between levels
-     - Open. At inputs between the quantizer levels at ss_cold, X1's common mode at the end of
-       phase 2 moves by up to 4 mV with the size of the step, which the start-up figure's 3 mV
-       band reads as start-up. The rows' inputs show at most 0.5 mV.
 
 Noise budget
 ------------

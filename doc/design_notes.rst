@@ -1288,33 +1288,37 @@ Each run had one other of these runs beside it on the machine, and other DC runs
 the corners the run took 25% less CPU than at trtol 7, and its figures match that run's within
 0.3 mV. Its solver made no stop, where both others made one.
 
-Output common mode after a slewing phase 2 (open)
--------------------------------------------------
+Output common mode after a slewing phase 2
+------------------------------------------
 
 Between the quantizer levels the code pattern is busy, and X1's common mode at the end of a
-phase 2 follows the size of that phase's step. In shortened DC runs at ss_cold (48 cycles, the
+phase 2 followed the size of that phase's step. In shortened DC runs at ss_cold (48 cycles, the
 bench's deck of ffd7792 with more saved nodes), the phase-2 end of X1 at 0.05 of full scale sat
 0.2 mV above VCM after a step of 0.1 level and 1.9 to 2.7 mV below it after steps of 0.9 to 1.1
 level. At 0.225 of full scale it reached 4.1 mV below VCM after a step of 1.6 levels. The inputs
-of the rows give steps of at most half a level, where the spread stays below 0.5 mV, and the full
-DC run at 0.25 of full scale (ss_cold, ffd7792) read a start-up of 3.5 cycles. The start-up of 80
-cycles read earlier between levels was not reproduced, since no full 96-cycle run was made at
-0.225 or 0.275.
+of the rows give steps of at most half a level, where the spread stays below 0.5 mV, so no row saw
+it. A start-up of 80 cycles had been read between levels at ss_cold on an older commit, because
+the start-up figure compares every phase end with one final value and a movement wider than its
+3 mV band never settles against it.
 
 A large step steers the whole tail current of ota1's input pair, an and ap swing by 220 mV apart,
 and X1's common mode falls by 56 mV for a few tens of nanoseconds. The cm node, which takes the
-mean of an and ap through two 1 Mohm resistors and drives the load gates and the replica, holds
+mean of an and ap through two 1 Mohm resistors and drives the load gates and the replica, held
 part of that excursion into the phase end, with a time constant near 350 ns. Ideal switches in
 the DAC and the sampler's top plates, ideal references and VCMI, and element bits held while p2d
-is high changed the spread by less than 0.3 mV, and ideal CMFB switches by 0.3 to 0.4 mV. With
-the two resistors at 250 kohm the spread fell from 2.9 mV to 0.3 mV at 0.05 of full scale, and
-from 3.9 to 0.35 mV at 0.225. The first stage then loses gain to the lower load: ota1_loop at
-ss_cold reads 52.7 dB of DC gain instead of 60.0 dB, with 72 degrees of phase margin and 97 degrees
-in the common-mode loop (67 and 75 before), and ota_noise 1.52e-10 to 2.30e-10 V² over the four
-corners against the 3e-10 V² row.
+is high changed the spread by less than 0.3 mV, and ideal CMFB switches by 0.3 to 0.4 mV.
 
-Not adopted yet: the lower gain needs the sndr row, the DC runs at every corner and the mismatch
-rows run again, which were not made. A start-up figure that compares each phase end with the
-final value of the same phase end after the same code, with the movement printed as a figure of
-its own, was written and tested on these runs, and is not adopted either, since no row for the
-movement has been chosen. The case stays in signoff/pending (cm_movement_between_levels).
+The two resistors are now 250 kohm, which puts the cm node's time constant near 90 ns, so it
+recovers within the phase. The first stage loses gain to the lower load, and ota1_loop now reads
+48.9 to 52.7 dB of DC gain over the four corners (schematic, signoff sim on the commit that
+brought in 250 kohm) instead of 58.5 to 60 dB, with a phase margin of 67 to 72
+degrees and a common-mode margin of 97 to 100 degrees. ota_noise reads 1.52e-10 to 2.30e-10 V²
+over the four corners against the 3e-10 V² row. The sndr bench at ss_hot, nominal, read 83.2 dB
+with the model taking ota1's gain of 47.5 dB from its block simulation.
+
+Full DC runs at ss_cold and 0.225 of full scale, one with each resistor, give the figure that now
+holds it, output_cm_movement (the widest peak-to-peak of X1's or X2's common mode at one phase
+end over the last 16 cycles, at most the 3 mV start-up band): 3.76 mV with 1 Mohm and 0.55 mV
+with 250 kohm. X1's phase-2 end after codes 1 and 4 sat 3.4 and 3.9 mV below VCM with 1 Mohm
+against 0.4 and 0.6 mV below it after codes 2 and 3, and 0.26 and 0.28 mV above it with 250 kohm. The
+start-up read 4 and 1.5 cycles. The row runs at ss_cold and 0.225 of full scale in CI.

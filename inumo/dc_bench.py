@@ -228,6 +228,16 @@ def phase_final(values, cycles=FINAL_CYCLES):
     return final
 
 
+def phase_movement(values, cycles=FINAL_CYCLES):
+    """Widest peak-to-peak of a series taken at both phase ends, over the last `cycles` cycles of
+    each phase end: what a steady state still moves with the code pattern."""
+    values = np.asarray(values, dtype=float)
+    if len(values) < 2 * cycles:
+        raise BenchError(f"{len(values)} phase ends, fewer than {2 * cycles}")
+    recent = values[-2 * cycles:]
+    return float(max(np.ptp(recent[0::2]), np.ptp(recent[1::2])))
+
+
 def measure(waves, vdd, dcin):
     time = waves["time"]
     falls = START + (np.arange(RESET_CYCLES + CYCLES) + 0.5) * PERIOD
@@ -263,6 +273,9 @@ def measure(waves, vdd, dcin):
     outside = np.nonzero((np.abs(cm1 - phase_final(cm1)) > SETTLE_BAND)
                          | (np.abs(cm2 - phase_final(cm2)) > SETTLE_BAND))[0]
     startup = 0.0 if len(outside) == 0 else (outside[-1] + 1) / 2
+
+    # a steady movement wider than the band would read as a start-up that never ends
+    movement = max(phase_movement(cm1), phase_movement(cm2))
 
     # decisions against the summing-node signs at each strobe after reset
     differentials = [DECISION_SIGN * (waves[f"v(xdut.xquantizer.xs{k}.sp)"] - waves[f"v(xdut.xquantizer.xs{k}.sn)"])
@@ -316,6 +329,7 @@ def measure(waves, vdd, dcin):
         "output_cm_error_mv": max(abs(final1), abs(final2)) * 1e3,
         "power_uw": power * 1e6,
         "startup_cycles": startup,
+        "output_cm_movement_mv": movement * 1e3,
         "x1_peak_mv": float(np.max(np.abs(x1))) * 1e3,
         "x2_peak_mv": float(np.max(np.abs(x2))) * 1e3,
         "x1_first_mv": float(x1[0]) * 1e3,

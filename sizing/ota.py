@@ -31,12 +31,13 @@ SERVO_CC = 0.2e-12
 # rz and ota2's cc are now the values that the loop benches gave on the drawn load (design notes).
 # ota1's pair and loads are long for flicker noise: at equal gm/ID and current the gate area
 # grows with the square of the length. The load gates then put a pole on the cm node, so its
-# resistors are halved to keep that pole above the cmfb crossover.
+# resistors are 250 kohm, which keeps that pole above the cmfb crossover and lets the cm node
+# recover within a phase after a step that slews the pair (design notes)
 # The cmfb replica is a number of second-stage fingers; ota2's small second stage is long and
 # its replica two fingers so that their mismatch stays near ota1's
 OTAS = {
     "ota1": {"tail": 5e-6, "second": 7.5e-6, "finger": 0.5e-6, "cc": 0.5e-12, "hold_load": 0.87e-12, "rz": 50e3,
-             "sense": 100e-15, "sample": 100e-15, "cm_resistor": 1e6, "input_l": 3.0, "load_l": 6.0,
+             "sense": 100e-15, "sample": 100e-15, "cm_resistor": 250e3, "input_l": 3.0, "load_l": 6.0,
              "second_l": 2.0, "replica": 1},
     "ota2": {"tail": 2e-6, "second": 4e-6, "finger": 1e-6, "cc": 0.33e-12, "hold_load": 0.35e-12, "rz": 80e3,
              "sense": 50e-15, "sample": 50e-15, "cm_resistor": 2e6, "input_l": 1.0, "load_l": 2.0,

@@ -272,6 +272,16 @@ def test_final_value_is_taken_for_each_phase_end():
         dc_bench.phase_final(settled[:30])
 
 
+def test_movement_is_the_wider_phase_end_over_the_final_cycles():
+    settled = np.tile([0.0, -2.3e-3], 40)
+    settled[-32::2] += np.tile([0.0, -3.8e-3, -0.4e-3, 0.0], 4)
+    settled[1] += 9e-3
+    assert dc_bench.phase_movement(settled) == pytest.approx(3.8e-3)
+    assert dc_bench.phase_movement(np.tile([0.0, -2.3e-3], 40)) == 0
+    with pytest.raises(dc_bench.BenchError):
+        dc_bench.phase_movement(settled[:30])
+
+
 def test_start_code_one_level_above_input():
     assert start.start_code(-0.5) == [1, 1, 0, 0]
     assert start.start_code(0.0) == [1, 1, 1, 0]
