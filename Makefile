@@ -37,6 +37,7 @@ limits:
 
 layout:
 	$(PYTHON) layout/quantizer.py build/layout/quantizer.gds
+	$(PYTHON) layout/clockgen.py build/layout/clockgen.gds
 
 pytest:
 	$(PYTHON) -m pytest -q tests
