@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
 
 # drawn layers worth seeing at this scale
-SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0), (31, 0)}
+SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0), (31, 0), (128, 0)}
 
 
 def plot(gds, png, width=1200):
@@ -29,5 +29,9 @@ def plot(gds, png, width=1200):
 
 
 if __name__ == "__main__":
-    plot(Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "layout" / "quantizer.gds",
-         Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc" / "quantizer_layout.png")
+    if len(sys.argv) > 1:
+        gds = Path(sys.argv[1])
+        plot(gds, Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc" / f"{gds.stem}_layout.png")
+    else:
+        for cell in ("quantizer", "clockgen"):
+            plot(ROOT / "build" / "layout" / f"{cell}.gds", ROOT / "doc" / f"{cell}_layout.png")
