@@ -2,6 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/inumo.toml
 CORNER ?= tt
 DCIN ?= 0.0
+DRAWN ?=
 
 .PHONY: dc bench cost crossings layout tables limits pytest signoff pending test
 
@@ -11,8 +12,9 @@ dc:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
+# DRAWN="quantizer clockgen" takes those blocks' extracted netlists (make layout first)
 cost:
-	$(PYTHON) -m inumo.cost
+	DRAWN="$(DRAWN)" $(PYTHON) -m inumo.cost
 
 CROSSINGS := ff_hot_low ss_cold_fastpassives ff_cold_slowpassives
 CROSSING_BENCHES := ota1_loop ota2_loop ota_noise comp_delay clockgen_timing
@@ -49,16 +51,18 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# the quantizer's sign-off starts with the modulator's, so its few minutes of CPU overlap the
-# modulator's runs instead of following them; its output is printed after the modulator's
-QUANTIZER_LOG := build/quantizer_signoff.log
+# the drawn blocks' sign-offs start with the modulator's, so their few minutes of CPU overlap the
+# modulator's runs instead of following them; their output is printed after the modulator's
+BLOCKS := quantizer clockgen
 
 test: pytest layout
-	status=0; \
-	signoff run signoff/quantizer.toml > $(QUANTIZER_LOG) 2>&1 & quantizer=$$!; \
+	status=0; pids=""; \
+	for block in $(BLOCKS); do \
+	  signoff run signoff/$$block.toml > build/$${block}_signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
 	signoff run $(CONFIG) || status=1; \
-	wait $$quantizer || status=1; \
-	cat $(QUANTIZER_LOG); \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for block in $(BLOCKS); do cat build/$${block}_signoff.log; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # datasheet records and plots

@@ -50,8 +50,9 @@ Cw_x1n X1N VSS 15f
 Cw_x2p X2P VSS 15f
 Cw_x2n X2N VSS 15f
 
-* phase lines to the integrators and the dac
-* the quantizer's own wiring, 89 to 291 fF a phase line, comes with its extracted netlist
+* phase lines from the clock generator's edge to the integrators and the dac
+* the wiring inside the quantizer (89 to 291 fF a phase line) and inside the clock generator
+* (6 to 46 fF) comes with their extracted netlists
 Cw_p1d p1d VSS 10f
 Cw_p1db p1db VSS 10f
 Cw_p2 p2 VSS 10f

@@ -1322,3 +1322,31 @@ end over the last 16 cycles, at most the 3 mV start-up band): 3.76 mV with 1 Moh
 with 250 kohm. X1's phase-2 end after codes 1 and 4 sat 3.4 and 3.9 mV below VCM with 1 Mohm
 against 0.4 and 0.6 mV below it after codes 2 and 3, and 0.26 and 0.28 mV above it with 250 kohm. The
 start-up read 4 and 1.5 cycles. The row runs at ss_cold and 0.225 of full scale in CI.
+
+Clock generator layout
+----------------------
+
+layout/clockgen.py draws the clock generator as one NMOS row and one PMOS row, each with a gate
+channel under it and a source and drain channel over it, and the two rhigh delay resistors as
+straight bars along the bottom edge with their capacitors at the ends. There is no modulator
+floorplan yet, so the script assumes one: sampler1 and the DAC to the left (p1d, p1db, p2d,
+p2db, p1r, p2r, CLK, RST and the supplies leave there), the OTAs, sampler2 and the integrator
+resets above (p1, p1b, p2, p2b, rs, rsb), and the quantizer to the right (pc, pcb). Each driver
+pair sits at its edge with mirrored devices and neighbouring tracks of common length. The delay
+capacitors return to VSS on a wire of their own that meets the rail only at the port, so the
+drivers' supply current does not move the delay's reference. The cell is 91.35 um by 48.3 um
+(4412 um²) and carries 396 fF of wiring (signoff run of signoff/clockgen.toml on f2867d7).
+
+The drawn gap is longer than the schematic's: 37.7, 46.3, 55.3 and 26.7 ns at tt, ss_hot,
+ss_cold and ff_cold against 34.5, 42.2, 50.3 and 24.6 ns, which leaves 4.7 ns to the 60 ns limit
+at ss_cold. Most of it is wiring on the gap path: 11.7 fF on gap_rc beside its 200 fF capacitor,
+and the wiring on the gap receiver's output, the phase-2 gate and the p2 drivers. Moving the gap
+receiver and the phase-2 half of the reset synchroniser beside the gates they feed took 0.8 ns
+off at ss_cold (56.0 ns before). The true phase lines also feed gates inside the cell, so they
+carry more wiring than their complements (p1 20.1 against p1b 6.1 fF, p2 31.2 against 6.5 fF,
+p1d 45.9 against 9.4 fF); only the part from the driver to the edge is matched. pc and pcb feed
+nothing inside and come out at 6.1 and 6.5 fF. The clockgen_timing runs on the extracted netlist
+took about the same CPU as on the schematic (22 to 31 s against 20 to 27 s).
+
+The planted layout fault lands the drain of the p1b driver's NMOS on the p1 line. LVS refuses it
+(port p1 with one NMOS source or drain too many, p1b with one too few).

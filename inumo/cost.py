@@ -1,6 +1,9 @@
 """Cost of the whole-modulator transient: a short DC run at tt on one thread, with ngspice's
-statistics and the MOS count of the top cell."""
+statistics and the MOS count of the top cell. DRAWN names the blocks that take their extracted
+netlist (signoff extract, after make layout) in place of the schematic."""
+import fcntl
 import os
+import shutil
 import re
 import resource
 import subprocess
@@ -52,13 +55,37 @@ def mos_count(cell, cells):
     return count
 
 
+def netlists(folder, drawn):
+    """The cells' files for the deck, with each drawn block's extracted netlist copied into the
+    run's folder under a lock, since two cost runs side by side extract into the same place."""
+    extracted = ROOT / "build" / "extracted"
+    extracted.mkdir(parents=True, exist_ok=True)
+    paths = []
+    with open(extracted / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if drawn:
+            subprocess.run(["signoff", "extract", "signoff/inumo.toml", *drawn], cwd=ROOT, check=True,
+                           stdout=subprocess.DEVNULL)
+        for cell in CELLS:
+            if cell in drawn:
+                paths.append(folder / f"{cell}.extracted.spice")
+                shutil.copyfile(extracted / f"{cell}.spice", paths[-1])
+            else:
+                paths.append(ROOT / "circuits" / f"{cell}.sp")
+    return paths
+
+
 def main():
-    folder = ROOT / "build" / "cost"
+    drawn = os.environ.get("DRAWN", "").split()
+    unknown = [cell for cell in drawn if cell not in CELLS]
+    if unknown:
+        sys.exit(f"cost: no cell {' '.join(unknown)}")
+    folder = ROOT / "build" / "cost" / ("-".join(drawn) if drawn else "schematic")
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(spice.header("tt") + ".option abstol=1e-10 method=gear seed=1\n")
     netlist = folder / "cells.spice"
-    netlist.write_text("".join(f".include {ROOT / 'circuits' / cell}.sp\n" for cell in CELLS))
+    netlist.write_text("".join(f".include {path}\n" for path in netlists(folder, drawn)))
     spiceinit = spice.KIT / "libs.tech" / "ngspice" / ".spiceinit"
     (folder / ".spiceinit").write_text(spiceinit.read_text() + "set num_threads=1\n")
 
@@ -81,6 +108,7 @@ def main():
     if (folder / "dc_state.raw").exists():
         sys.exit("cost: the run stopped on a solver failure before its end")
 
+    print(f"drawn = {' '.join(drawn) or 'none'}")
     print(f"mos = {mos_count('inumo', subcircuits())}")
     print(f"cycles = {CYCLES}")
     print(f"reltol = {reltol}")
