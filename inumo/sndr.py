@@ -12,8 +12,10 @@ def spectrum(samples):
     return np.abs(np.fft.rfft(samples * window)) ** 2
 
 
-def sndr_db(samples, osr, signal_bin=None):
-    """Signal over noise and distortion in bins 0 .. N/(2 OSR), the signal taking its Hann main lobe."""
+def sndr_db(samples, osr, signal_bin=None, passband=None):
+    """Signal over noise and distortion in bins 0 .. N/(2 OSR), the signal taking its Hann main lobe.
+    A passband, the power response of a filter ahead of the samples at bins 0 .. N/(2 OSR), divides
+    the band before it is summed."""
     samples = np.asarray(samples, dtype=float)
     count = len(samples)
     if count < 64 or count & (count - 1):
@@ -24,6 +26,11 @@ def sndr_db(samples, osr, signal_bin=None):
     if band_edge <= DC_BINS + 2 * SIGNAL_HALF_WIDTH:
         raise ValueError(f"band of {band_edge} bins is too narrow")
     power = spectrum(samples)
+    if passband is not None:
+        passband = np.asarray(passband, dtype=float)
+        if passband.shape != (band_edge + 1,) or not np.all(passband > 0):
+            raise ValueError(f"passband needs {band_edge + 1} positive values")
+        power[:band_edge + 1] /= passband
     if signal_bin is None:
         signal_bin = DC_BINS + int(np.argmax(power[DC_BINS:band_edge + 1]))
     if not DC_BINS <= signal_bin <= band_edge:
