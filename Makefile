@@ -93,6 +93,18 @@ dwa_reset:
 dwa_flow:
 	bash flow/dwa_flow.sh
 
+# sinc-cubed decimator
+.PHONY: sinc3 sinc3_bench sinc3_reset
+
+sinc3:
+	$(PYTHON) -m inumo.sinc3
+
+sinc3_bench:
+	$(PYTHON) -m inumo.sinc3_bench
+
+sinc3_reset:
+	$(PYTHON) -m inumo.sinc3_reset
+
 # real-number model and its records
 SNDR_CONFIG ?= $(CONFIG)
 RECORDS := doc/records
