@@ -49,7 +49,7 @@ def test_dc_gain_is_ratio_cubed(ratio):
 
 @RATIOS
 def test_full_scale_does_not_overflow(ratio):
-    # the integrators wrap many times over this run; the words must not
+    # the second and third integrators wrap many times over this run; the words must not
     for code, level in ((4, 2), (0, -2)):
         words = sinc3.decimate(np.full(4096 * ratio // 16, code), ratio)
         assert np.all(words[3:] == level * ratio ** 3)
