@@ -91,7 +91,7 @@ dwa_reset:
 	$(PYTHON) -m inumo.dwa_reset
 
 dwa_flow:
-	bash flow/dwa_flow.sh
+	bash flow/logic_flow.sh dwa
 
 # sinc-cubed decimator
 .PHONY: sinc3 sinc3_bench sinc3_reset

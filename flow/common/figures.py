@@ -14,10 +14,10 @@ def last_number(path, pattern):
     return float(values[-1])
 
 
-def main(run):
+def main(run, design):
     run = Path(run)
-    logs = run / "logs/ihp-sg13g2/dwa/base"
-    reports = run / "reports/ihp-sg13g2/dwa/base"
+    logs = run / f"logs/ihp-sg13g2/{design}/base"
+    reports = run / f"reports/ihp-sg13g2/{design}/base"
     signoff = run / "signoff"
 
     # routing: the router's last count, and its marker file as a cross-check
@@ -25,9 +25,11 @@ def main(run):
     markers = (reports / "5_route_drc.rpt").read_text().count("violation type")
     violations = max(violations, markers)
 
+    area = last_number(signoff / "extract.log", r"cell_area_um2 ([\d.]+)")
+
     setup = []
     hold = []
-    delay = {}
+    extra = {}
     for corner in ("slow", "fast", "typ"):
         log = signoff / f"sta_{corner}.log"
         for kind in ("unannotated", "partially unannotated"):
@@ -37,7 +39,8 @@ def main(run):
         log = signoff / f"sta_{corner}.log"
         setup.append(last_number(log, r"worst slack max (-?[\d.]+)"))
         hold.append(last_number(log, r"worst slack min (-?[\d.]+)"))
-        delay[corner] = last_number(log, r"tdwa_ns (-?[\d.]+)")
+        for name, value in re.findall(r"(?m)^figure (\w+) (-?[\d.]+)$", log.read_text()):
+            extra[name] = float(value)
 
     power = last_number(signoff / "sta_typ.log", r"(?m)^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s+100")
 
@@ -45,13 +48,14 @@ def main(run):
     print(f"setup_slack_ns = {min(setup):.3f}")
     print(f"hold_slack_ns = {min(hold):.3f}")
     print(f"power_uw = {power * 1e6:.3f}")
-    print(f"tdwa_slow_ns = {delay['slow']:.3f}")
-    print(f"tdwa_fast_ns = {delay['fast']:.3f}")
+    print(f"area_um2 = {area:.1f}")
+    for name, value in extra.items():
+        print(f"{name} = {value:.3f}")
 
 
 if __name__ == "__main__":
     try:
-        main(sys.argv[1])
+        main(sys.argv[1], sys.argv[2])
     except (FlowError, OSError) as error:
-        print(f"dwa_flow: {error}", file=sys.stderr)
+        print(f"logic_flow: {error}", file=sys.stderr)
         sys.exit(1)
