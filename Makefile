@@ -94,7 +94,7 @@ dwa_flow:
 	bash flow/logic_flow.sh dwa
 
 # sinc-cubed decimator
-.PHONY: sinc3 sinc3_bench sinc3_reset
+.PHONY: sinc3 sinc3_bench sinc3_reset sinc3_flow
 
 sinc3:
 	$(PYTHON) -m inumo.sinc3
@@ -104,6 +104,9 @@ sinc3_bench:
 
 sinc3_reset:
 	$(PYTHON) -m inumo.sinc3_reset
+
+sinc3_flow:
+	bash flow/logic_flow.sh sinc3
 
 # real-number model and its records
 SNDR_CONFIG ?= $(CONFIG)

@@ -32,9 +32,8 @@ def main(run, design):
     extra = {}
     for corner in ("slow", "fast", "typ"):
         log = signoff / f"sta_{corner}.log"
-        for kind in ("unannotated", "partially unannotated"):
-            if last_number(log, rf"Found (\d+) {kind} drivers") > 0:
-                raise FlowError(f"{log}: drivers without extracted parasitics")
+        if last_number(log, r"drivers without parasitics (\d+)") > 0:
+            raise FlowError(f"{log}: drivers without extracted parasitics")
     for corner in ("slow", "fast"):
         log = signoff / f"sta_{corner}.log"
         setup.append(last_number(log, r"worst slack max (-?[\d.]+)"))

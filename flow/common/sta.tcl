@@ -11,7 +11,19 @@ read_liberty $::env(FLOW_HOME)/platforms/ihp-sg13g2/lib/[dict get $libs $corner]
 read_verilog $run/signoff/$design.v
 link_design $design
 read_spef $run/signoff/$design.spef
-report_parasitic_annotation
+
+# drivers without parasitics; the clock tree's dummy loads drive no net and are left out
+with_output_to_variable annotation { report_parasitic_annotation -report_unannotated }
+puts $annotation
+set missing 0
+foreach line [split $annotation \n] {
+    set name [string trim $line]
+    if { $name eq "" || [string match Found* $name] } { continue }
+    set pin [get_pins -quiet $name]
+    if { $pin eq "" || [$pin net] ne "NULL" } { incr missing }
+}
+puts "drivers without parasitics $missing"
+
 read_sdc $config/$design.sdc
 set_propagated_clock [all_clocks]
 
