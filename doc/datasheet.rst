@@ -13,10 +13,10 @@ The specification asks for a peak SNDR of at least 76 dB at the worst corner and
 of at most 80 uW at 1.2 V and 27 C.
 
 Every figure below is from simulation and names the run that made it. "Transistors" means the
-whole modulator or a block in ngspice on the kit's models. In every DC, loop, comp_offset and
-comp_delay run the quantizer is the drawn one, extracted with its wiring capacitance, and every
-other block is simulated from its schematic with estimated wire loads. The ota_noise and
-clockgen_timing runs contain no quantizer and are schematic only. Figures marked "model" come
+whole modulator or a block in ngspice on the kit's models. The quantizer and the clock
+generator are drawn, and every run that contains them simulates their extracted netlists with
+the wiring capacitance. Every other block is simulated from its schematic with estimated wire
+loads. The ota_noise runs contain neither drawn block and are schematic only. Figures marked "model" come
 from the real-number SystemVerilog model.
 
 Block diagram
@@ -550,9 +550,6 @@ Every row below stands in signoff/pending, and no release is cut while one does.
 
    * - Row or part
      - State
-   * - comp_delay_drawn of the quantizer configuration (10 ns)
-     - Met on the extracted quantizer but pending, because the clock generator that drives it
-       is not drawn.
    * - Run time aims
      - A steady cycle of the 10-cycle DC deck of `make cost` takes 504 accepted points (aim
        350), and the modulator holds 472 MOS (aim 460). The deck's CPU is 0.54 of the old
@@ -614,11 +611,47 @@ comparator rows are mirrored about one axis so that the two outputs see nearly t
 carries one summing node, which keeps the coupling between SP and SN at 2.4 fF. The bounding box
 of the drawn cell is 357.5 um by 194.4 um (0.0695 mm²). The drawing is DRC clean and matches its
 schematic in LVS (signoff run of signoff/quantizer.toml in the CI run of e1f88cc). Its
-extraction is capacitance only. The other blocks are not drawn yet.
+extraction is capacitance only.
 
 .. figure:: quantizer_layout.png
 
    Quantizer, four slices, drawn layers only (made by layout/plot.py)
+
+The clock generator is drawn by layout/clockgen.py in the same manner, as one NMOS row and one
+PMOS row with a gate channel under each row and a source and drain channel over it. Each line
+leaves at the edge that faces its loads: p1d, p1db, p2d, p2db, p1r and p2r to the left (sampler1
+and the DAC), p1, p1b, p2, p2b, rs and rsb at the top (the OTAs, sampler2 and the integrator
+resets), pc and pcb to the right (the quantizer). The drivers of a phase and its complement sit
+side by side with mirrored devices and neighbouring tracks. The two rhigh delay resistors run
+along the bottom edge with their MIM capacitors at the ends, and the capacitors return to VSS on
+a wire of their own. The cell is 91.35 um by 48.3 um (4412 um²) with 396 fF of wiring, is DRC
+clean and matches its schematic in LVS, and its extraction is capacitance only (signoff run of
+signoff/clockgen.toml on f32af33). The drawn gap from p1d falling to p2d rising is 37.6, 46.3,
+55.3 and 26.7 ns at tt, ss_hot, ss_cold and ff_cold, 2 to 5 ns longer than the schematic's.
+
+.. figure:: clockgen_layout.png
+
+   Clock generator, drawn layers only (made by layout/plot.py)
+
+.. list-table:: Drawn blocks
+   :header-rows: 1
+   :widths: 30 30 20 20
+
+   * - Block
+     - Size
+     - Area
+     - Wiring
+   * - Quantizer (four slices and their summing capacitors)
+     - 357.5 um by 194.4 um
+     - 0.0695 mm²
+     - 89 to 291 fF a phase line
+   * - Clock generator
+     - 91.35 um by 48.3 um
+     - 0.0044 mm²
+     - 396 fF in all
+
+The other analog blocks (sampler1, the DAC, ota1, ota2 and sampler2) and the Cf1 and Cf2
+capacitors are not drawn yet.
 
 Porting notes
 -------------

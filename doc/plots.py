@@ -6,12 +6,15 @@ from collections import defaultdict
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(1, str(Path(__file__).resolve().parents[1]))
 from records.record import RecordError, read
+from inumo import sinc3 as decimator
 
 DOC = Path(__file__).resolve().parent
 BAND_HZ = 10e3
@@ -132,6 +135,25 @@ def ota1_loop(records, out):
     finish(plot, out / "ota1_loop_tt.png", comments)
 
 
+def sinc3_response(records, out):
+    # the transfer function itself, so there is no record behind this plot
+    frequency = np.linspace(1.0, decimator.RATE / 2, 20000)
+    plot, (axis,) = figure(1, 3.4)
+    for ratio in decimator.RATIOS:
+        gain = 20 * np.log10(np.maximum(decimator.response(frequency, ratio), 1e-12))
+        axis.plot(frequency / 1e3, gain, linewidth=0.8,
+                  label=f"ratio {ratio}, {decimator.RATE / ratio / 1e3:.0f} kS/s, droop {decimator.droop_db(ratio):.2f} dB "
+                        f"at 10 kHz, folded bands {decimator.alias_attenuation_db(ratio):.1f} dB down")
+    axis.axvspan(0, decimator.BAND_HZ / 1e3, color="0.9")
+    axis.set_ylim(-120, 5)
+    axis.set_xlim(0, decimator.RATE / 2 / 1e3)
+    axis.set_xlabel("Frequency (kHz)")
+    axis.set_ylabel("Gain against DC (dB)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=6.5, loc="upper right")
+    finish(plot, out / "sinc3_response.png", ["computed from inumo/sinc3.py (response, droop_db, alias_attenuation_db)"])
+
+
 def layout(records, out):
     # drawn by layout/plot.py from the built GDS, and only checked here
     if not LAYOUT.is_file():
@@ -144,8 +166,10 @@ MADE_BY = {
     "dc": "make record-dc, after signoff run signoff/inumo.toml",
     "ota1_loop": "make record-ota1-loop",
     "layout": "layout/plot.py",
+    "sinc3": "inumo/sinc3.py",
 }
-PLOTS = {"sndr": sndr_sweep, "spectrum": spectrum, "dc": dc_transfer, "ota1_loop": ota1_loop, "layout": layout}
+PLOTS = {"sndr": sndr_sweep, "spectrum": spectrum, "dc": dc_transfer, "ota1_loop": ota1_loop, "layout": layout,
+         "sinc3": sinc3_response}
 
 
 def main():

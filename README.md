@@ -88,6 +88,19 @@ and gives E as T rotated by a two-bit pointer, which RST clears and which advanc
 CLK by the number of ones in T, modulo four. E follows T through the gap between the strobe and
 p2d, and the pointer moves in phase 1, when the DAC does not use E.
 
+The sinc-cubed decimator (`rtl/sinc3.sv`) also sits beside the analog top level. It takes D[3:0]
+as a signed level from -2 to +2 (the count of ones minus 2), runs three integrators at 1.28 MHz
+and three combs at the output rate, and gives an 18-bit two's-complement word with a one-cycle
+valid strobe. The ratio is 16 (80 kS/s) or 32 (40 kS/s).
+
+| Port | Direction | Function |
+|---|---|---|
+| clk, rst | input | CLK and RST of the modulator; rst clears every register asynchronously |
+| ratio_32 | input | 0 for ratio 16, 1 for ratio 32; read only while rst is high |
+| d[3:0] | input | the thermometer code D[3:0], taken at the rising edge of clk |
+| word[17:0] | output | signed PCM word, DC gain R³ on the level, held between strobes |
+| valid | output | high for one clk cycle with each new word |
+
 ## Verification
 
 Sign-off is the `signoff` command installed on the design machines, which this project needs
@@ -102,13 +115,14 @@ The test command, which CI runs, is
 make test
 ```
 
-It runs the Python tests, draws the quantizer (`make layout`), runs `signoff run` on both
-configurations, `signoff/inumo.toml` (the modulator, with the extracted quantizer in every DC,
-comparator offset and decision-time run) and `signoff/quantizer.toml` (the drawn quantizer: DRC,
-LVS, extraction and its own decision-time row), and prints `signoff/pending`. The quantizer's
-sign-off starts with the modulator's, so that its few minutes of CPU overlap the modulator's runs
-instead of following them, and its output is printed after the modulator's verdict; `make test` fails if either run
-fails.
+It runs the Python tests, draws the quantizer and the clock generator (`make layout`), runs
+`signoff run` on the three configurations and prints `signoff/pending`. `signoff/inumo.toml` is
+the modulator, with the extracted quantizer and clock generator in every DC, loop, comparator
+and SNDR run, and the logic's benches and flows. `signoff/quantizer.toml` and
+`signoff/clockgen.toml` are the drawn blocks (DRC, LVS, extraction and a row on each block). The
+drawn blocks' sign-offs start with the modulator's, so that their few minutes of CPU overlap the
+modulator's runs, and their output is printed after the modulator's verdict. `make test` fails
+if any of the three runs fails.
 `make` alone runs the typical DC bench (`CORNER` and `DCIN` select another run), and
 `make bench BENCH=ota1_loop CORNER=ss_cold` runs one bench at one corner.
 
@@ -123,7 +137,10 @@ fails.
 | sndr | command, `python3 -m inumo.sndr_bench` | block simulations at the run's corner and mismatch sample (OTA gain, closed-loop bandwidth and slew, comparator trip points, the eight Cu1 elements, Cf1, Cs2 and Cf2, ota1's noise from `.noise`), then the real-number model with the DWA logic and seeded noise for 65536 samples from -60 to -1 dBFS; prints sndr_peak_db and the peak X2 |
 | dwa_bench | command, `python3 -m inumo.dwa_bench` | the self-checking DWA testbench around the model in Icarus: ones of E against T, the pointer's step, and each element's use within one of every other's |
 | dwa_reset | command, `python3 -m inumo.dwa_reset` | the DWA logic's reset test in Icarus: unknown outputs after reset |
-| dwa_flow | command, `bash flow/dwa_flow.sh` | the DWA logic through the kit's stock OpenROAD flow on sg13g2_stdcell: routing violations, worst setup and hold slack at the slow and fast corners with a 5% derate, and power |
+| dwa_flow | command, `bash flow/logic_flow.sh dwa` | the DWA logic through the kit's stock OpenROAD flow on sg13g2_stdcell: routing violations, worst setup and hold slack at the slow and fast corners with a 5% derate, cell area and power |
+| sinc3_bench | command, `python3 -m inumo.sinc3_bench` | the model's code streams at -2 and -60 dBFS through the decimator in Icarus at both ratios, word by word against the bit-true reference, and the in-band SNDR of the words with the droop undone against the stream's |
+| sinc3_reset | command, `python3 -m inumo.sinc3_reset` | the decimator's reset test in Icarus at both ratios: unknown word and valid bits after reset |
+| sinc3_flow | command, `bash flow/logic_flow.sh sinc3` | the decimator through the same flow: routing violations, worst setup and hold slack, cell area and power |
 | rst_step, ota1_step | plain deck, not in CI | common-mode step of both integrators under RST, and ota1's first phase-2 step at ss_hot with its bottom-plate kick |
 
 The project's configuration adds rows of its own to the specification's.
@@ -132,6 +149,7 @@ The project's configuration adds rows of its own to the specification's.
 |---|---|---|
 | reset_state, reset_state_mismatch | 10 mV | integrator common modes at the end of reset |
 | output_cm_error, output_cm_error_mismatch | 10 mV | integrator output common modes against VCM over the last 16 cycles |
+| output_cm_movement | 3 mV | widest peak-to-peak of either output common mode at one phase end over the last 16 cycles, at ss_cold and 0.225 of full scale, between the quantizer levels |
 | wrong_decisions, wrong_decisions_mismatch | 0 | latched bits against the summing-node sign, where it is more than 25 mV from zero |
 | bubbles, bubbles_mismatch | 0 | thermometer codes out of order |
 | ota1_noise | 3e-10 V² | ota1 input-referred noise in the band |
@@ -139,9 +157,13 @@ The project's configuration adds rows of its own to the specification's.
 | strobe_before_p2 | 5 ns | the strobe ends before p2 resets the summing nodes |
 | clock_gap | 20 to 60 ns | from p1d falling to p2d rising |
 | element_after_top_plates | 0 ns | the DWA pointer moves E only after p2r has fallen through half supply at the end of phase 2 |
+| sinc3_word_differences, sinc3_reset, sinc3_routing | 0 | decimator words against the bit-true reference, unknown outputs after reset, routing violations |
+| sinc3_setup_slack, sinc3_hold_slack | 0 ns | decimator setup slack at the slow corner and hold slack at the fast corner, 5% derate |
+| sinc3_sndr_loss | 0.5 dB | in-band SNDR of the decimator's words at ratio 16, droop undone, below the code stream's |
 
 `make cost` runs a 10-cycle DC deck at tt and prints ngspice's time points and Newton
-iterations with the CPU time, and the accepted points of a steady cycle. `make crossings` runs the block benches and one DC run at three
+iterations with the CPU time, and the accepted points of a steady cycle; `DRAWN="quantizer
+clockgen"` takes those blocks' extracted netlists. `make crossings` runs the block benches and one DC run at three
 corners outside the specification's table, from `benches/crossings.toml`, and is not part of CI.
 
 The limits are the specification's and are kept in `signoff/inumo.limits.toml`, an exact copy of
@@ -156,11 +178,11 @@ the locked limits (`make limits` copies it again).
 | sizing | gm/ID, switch and delay tables with their generators, and each block's sizing |
 | inumo | measurement code: code streams, the triangular-window DC mean, SNDR, worst corner, the block simulations and the model's runs |
 | model | the real-number model of the modulator in SystemVerilog and its testbench |
-| rtl | the DWA pointer logic |
-| flow | the DWA logic's OpenROAD flow script and its settings |
-| signoff | the sign-off configuration, the copy of the locked limits, and the pending list |
+| rtl | the DWA pointer logic and the sinc-cubed decimator |
+| flow | the logic designs' OpenROAD flow script (`logic_flow.sh DESIGN`), shared settings in `flow/common` and each design's own in `flow/dwa` and `flow/sinc3` |
+| signoff | the sign-off configurations, the copies of the locked limits, and the pending list |
 | tests | Python tests, their inputs in `tests/cases`, planted faults in `tests/faults` |
-| layout | the quantizer's drawing script (gdstk, with the kit's PCells made by KLayout) and its picture |
+| layout | the drawing scripts of the quantizer and the clock generator (gdstk, with the kit's PCells made by KLayout), their shared drawing code, and the plot script |
 | doc | the datasheet, the design review, the design notes, the plots and their script, and the records they are drawn from |
 
 ## Requirements
