@@ -1321,7 +1321,10 @@ holds it, output_cm_movement (the widest peak-to-peak of X1's or X2's common mod
 end over the last 16 cycles, at most the 3 mV start-up band): 3.76 mV with 1 Mohm and 0.55 mV
 with 250 kohm. X1's phase-2 end after codes 1 and 4 sat 3.4 and 3.9 mV below VCM with 1 Mohm
 against 0.4 and 0.6 mV below it after codes 2 and 3, and 0.26 and 0.28 mV above it with 250 kohm. The
-start-up read 4 and 1.5 cycles. The row runs at ss_cold and 0.225 of full scale in CI.
+start-up read 4 and 1.5 cycles. With 250 kohm the same input read 0.27 mV at tt, 0.58 mV at
+ss_hot and 0.89 mV at ff_cold (full DC runs on 5a5045a, schematic clock generator). The row runs
+at ss_cold and 0.225 of full scale in CI, the corner and input where the movement was found; the
+other corners print the figure at the inputs of the other rows.
 
 Clock generator layout
 ----------------------
