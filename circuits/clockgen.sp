@@ -96,16 +96,16 @@ XPp1d p1d p1db VDD VDD sg13_lv_pmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=
 * phase 2 lines
 * p2d follows the p2 line through two stages, so it falls after p2 and p2r at every corner
 * p2b follows p2 by one gate, as p1b follows p1
-XNp2pre p2_n phase2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; unit size, the final stages are small
-XPp2pre p2_n phase2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit size, the final stages are small
+XNp2pre p2_n phase2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the unit, p2_n carries 28 fF of wiring and four stages
+XPp2pre p2_n phase2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the unit, p2_n carries 28 fF of wiring and four stages
 XNp2 p2 p2_n VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; 1.5 ns edge into 210 fF at ss_cold
 XPp2 p2 p2_n VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5 ns edge into 210 fF at ss_cold
 XNp2bpre p2b_n p2_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; unit size, the final stage is small
 XPp2bpre p2b_n p2_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit size, the final stage is small
 XNp2b p2b p2b_n VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; 1.5 ns edge into 210 fF at ss_cold
 XPp2b p2b p2b_n VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5 ns edge into 210 fF at ss_cold
-XNp2rphase p2r p2_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 ns edge into 70 fF at ss_cold
-XNp2rreset p2r rs VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 ns edge into 70 fF at ss_cold
+XNp2rphase p2r p2_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; doubled, p2r opens the top plates before the pointer moves E
+XNp2rreset p2r rs VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; doubled with its partner
 XPp2rphase p2r_1 p2_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; two in series, 1.5 ns edge into 70 fF at ss_cold
 XPp2rreset p2r rs p2r_1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; two in series, 1.5 ns edge into 70 fF at ss_cold
 XNp2db p2db p2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 ns edge into 130 fF at ss_cold

@@ -1338,7 +1338,9 @@ resets above (p1, p1b, p2, p2b, rs, rsb), and the quantizer to the right (pc, pc
 pair sits at its edge with mirrored devices and neighbouring tracks of common length. The delay
 capacitors return to VSS on a wire of their own that meets the rail only at the port, so the
 drivers' supply current does not move the delay's reference. The cell is 91.35 um by 48.3 um
-(4412 um²) and carries 396 fF of wiring (signoff run of signoff/clockgen.toml on f2867d7).
+(4412 um²) and carries 396 fF of wiring (signoff run of signoff/clockgen.toml on f2867d7, before
+p2_n's stage and p2r's pull-downs were doubled; see Element bits against the top plates with the
+drawn clock generator).
 
 The drawn gap is longer than the schematic's: 37.7, 46.3, 55.3 and 26.7 ns at tt, ss_hot,
 ss_cold and ff_cold against 34.5, 42.2, 50.3 and 24.6 ns, which leaves 4.7 ns to the 60 ns limit
@@ -1353,3 +1355,17 @@ took about the same CPU as on the schematic (22 to 31 s against 20 to 27 s).
 
 The planted layout fault lands the drain of the p1b driver's NMOS on the p1 line. LVS refuses it
 (port p1 with one NMOS source or drain too many, p1b with one too few).
+
+Element bits against the top plates with the drawn clock generator
+------------------------------------------------------------------
+
+The first DC runs with the extracted clock generator read element_after_top_plates at 0.20 ns
+at ss_cold and 0.225 of full scale (0.62 ns with the schematic), and 0.46 ns at tt and +0.5
+(0.79 ns before). The DWA pointer moves E a fixed delay after CLK rises, so the margin is what
+is left once p2r has fallen. From CLK rising to p2r at half supply took 1.22 ns at ss_cold on
+the extracted netlist against 0.79 ns on the schematic (clockgen_timing with one more measure,
+signoff sim at ss_cold and ss_hot). The drawing put 28 fF of wiring on p2_n, which a unit
+inverter drives into the gates of four stages, and 14 fF on phase2. p2_n's stage is now twice
+the unit and p2r's pull-downs are doubled, which brings the delay to 0.86 ns at ss_cold on the
+extracted netlist, with the gap at 55.1 ns and DRC, LVS and the clock_gap row passing (signoff
+run of signoff/clockgen.toml on the commit that resized them).

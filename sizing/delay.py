@@ -48,6 +48,13 @@ LOGIC_GATES = {
     "resetapass": 1, "resetakeep": 1, "resetbpass": 1, "resetbinv": 1, "resetbfeed": 1, "resetbkeep": 1,
 }
 
+# p2_n carries about 28 fF of drawn wiring besides the gates of four stages, so its stage is doubled
+GATE_SIZES = {"p2pre": 2}
+
+# the DWA pointer moves E just after CLK rises, so p2r must open the Cu1 top plates first; its
+# pull-down is doubled
+FALL_STRENGTH = {"p2r": 2}
+
 # lines driven by a gate, so each stacked device is widened by its stack
 LINE_GATES = {"p1r": ("nand", ("phase", "reset")), "p2r": ("nor", ("phase", "reset"))}
 
@@ -168,15 +175,18 @@ def derive():
         stack = len(inputs)
         line = LATCH_DRIVERS.get(line, line)
         for suffix in inputs:
-            devices[f"XN{line}{suffix}"] = {"w": round(wn * (stack if kind == "nand" else 1), 2), "l": LENGTH_UM}
+            strength = FALL_STRENGTH.get(line, 1)
+            devices[f"XN{line}{suffix}"] = {"w": round(wn * strength * (stack if kind == "nand" else 1), 2),
+                                            "l": LENGTH_UM}
             devices[f"XP{line}{suffix}"] = {"w": round(wp * (stack if kind == "nor" else 1), 2), "l": LENGTH_UM}
 
     # logic gates and the receivers of the delay elements
     wn, wp = widths(1)
     for name, inputs in LOGIC_GATES.items():
+        gate_wn, gate_wp = widths(GATE_SIZES.get(name, 1))
         for suffix in ("ab"[:inputs] if inputs > 1 else [""]):
-            devices[f"XN{name}{suffix}"] = {"w": wn, "l": LENGTH_UM}
-            devices[f"XP{name}{suffix}"] = {"w": wp, "l": LENGTH_UM}
+            devices[f"XN{name}{suffix}"] = {"w": gate_wn, "l": LENGTH_UM}
+            devices[f"XP{name}{suffix}"] = {"w": gate_wp, "l": LENGTH_UM}
     for suffix in "abcd":
         devices[f"XNstrobe{suffix}"] = {"w": round(wn * 4, 2), "l": LENGTH_UM}
         devices[f"XPstrobe{suffix}"] = {"w": wp, "l": LENGTH_UM}
