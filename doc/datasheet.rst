@@ -539,6 +539,127 @@ noise rises, at -100.7 to -105.7 dBFS.
 With the DWA logic bypassed (E = T) the same three mismatch samples at ss_hot gave
 78.9, 79.9 and 82.4 dB of peak SNDR, against 83.4, 82.2 and 83.0 dB with it (record doc/records/dwa_bypass.csv, ``make dwa-bypass``).
 
+Decimator
+---------
+
+The sinc-cubed decimator (rtl/sinc3.sv) is the first decimation stage for the code stream. It
+is synthesisable logic beside the DWA logic, clocked by CLK and cleared by RST. Each code
+D[3:0] enters as a signed level from -2 to +2 (the count of ones minus 2). Three integrators run
+at 1.28 MHz and three combs with a differential delay of one run at the output rate, in 18-bit
+two's complement, which holds the R³ growth at ratio 32 (a full-scale input gives 2^16). The
+integrators wrap, and the combs undo the wrap. The ratio is latched while RST is high and
+ignored afterwards.
+
+.. list-table:: Decimator ports
+   :header-rows: 1
+   :widths: 18 12 12 58
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - input
+     - 1
+     - CLK, 1.28 MHz; every register acts on the rising edge
+   * - rst
+     - input
+     - 1
+     - RST, asynchronous, active high; clears the integrators, combs, phase counter and outputs
+   * - ratio_32
+     - input
+     - 1
+     - 0 for ratio 16 (80 kS/s, the default), 1 for ratio 32 (40 kS/s); followed only while rst is high
+   * - d
+     - input
+     - 4
+     - the thermometer code D[3:0], taken at the rising edge of clk
+   * - word
+     - output
+     - 18, signed
+     - PCM word, DC gain R³ on the level, held between strobes
+   * - valid
+     - output
+     - 1
+     - high for one clk cycle with each new word, once every R cycles
+
+The response below and its figures are computed from the transfer function in inumo/sinc3.py.
+Ratio 16 is meant for a later half-band stage that takes the rate on to 20 kS/s.
+
+.. list-table:: Decimator transfer
+   :header-rows: 1
+   :widths: 16 18 30 36
+
+   * - Ratio
+     - Output rate
+     - Droop at 10 kHz
+     - Least attenuation of the bands that fold into 0 to 10 kHz
+   * - 16
+     - 80 kS/s
+     - 0.67 dB
+     - 51.3 dB (near 70 kHz)
+   * - 32
+     - 40 kS/s
+     - 2.73 dB
+     - 31.3 dB (near 30 kHz)
+
+.. figure:: sinc3_response.png
+
+   Decimator gain against frequency for both ratios (computed from inumo/sinc3.py)
+
+The bench runs the model's code streams (its own nominal parameters at 300 K, kT/C noise on,
+seed 1, 65536 samples, at -2 and -60 dBFS) through rtl/sinc3.sv in Icarus at both ratios and
+compares every word with the bit-true reference in inumo/sinc3.py. The SNDR of the words is taken
+with the droop undone, so that the droop does not lower the noise near 10 kHz. The flow is the
+kit's stock OpenROAD flow on sg13g2_stdcell through flow/logic_flow.sh, as for the DWA logic.
+The power is OpenSTA's estimate from an assumed toggle rate of 0.25 on the inputs, spread
+through the integrators, and not from a simulation's activity.
+
+.. list-table:: Decimator figures, CI run of CIRUN
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Parameter
+     - Figure
+     - Limit
+     - Unit
+   * - Words that differ from the reference, both ratios, both amplitudes
+     - 0
+     - 0
+     - words
+   * - Unknown word and valid bits after reset, both ratios
+     - 0
+     - 0
+     - bits
+   * - SNDR of the code stream at -2 dBFS
+     - 85.56
+     -
+     - dB
+   * - SNDR of the words at -2 dBFS, droop undone, ratio 16 / 32
+     - 85.39 / 84.94
+     -
+     - dB
+   * - SNDR loss at ratio 16 / 32
+     - 0.17 / 0.61
+     - 0.5 at ratio 16
+     - dB
+   * - Routing violations
+     - 0
+     - 0
+     - count
+   * - Setup slack at the slow corner, hold slack at the fast corner, 5% derate
+     - 286.3 / 0.095
+     - at least 0
+     - ns
+   * - Cell area, without fill
+     - 18026
+     -
+     - um²
+   * - Power at typical, estimate
+     - 60.1
+     -
+     - uW
+
 Rows not met
 ------------
 
