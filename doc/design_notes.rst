@@ -1353,6 +1353,11 @@ p1d 45.9 against 9.4 fF); only the part from the driver to the edge is matched. 
 nothing inside and come out at 6.1 and 6.5 fF. The clockgen_timing runs on the extracted netlist
 took about the same CPU as on the schematic (22 to 31 s against 20 to 27 s).
 
+`make cost` with the extracted quantizer alone and with both drawn blocks, side by side on a30fa8a,
+took 134.9 s and 125.3 s of CPU, with 7972 and 8013 accepted points, 33902 and 31821 Newton
+iterations, and 534 and 539 accepted points in a steady cycle. The drawn clock generator costs no
+measurable CPU in the whole-modulator transient.
+
 The planted layout fault lands the drain of the p1b driver's NMOS on the p1 line. LVS refuses it
 (port p1 with one NMOS source or drain too many, p1b with one too few).
 
