@@ -379,6 +379,15 @@ model's agreement 66.8%, while the DC error still read 0.27% and one solver stop
 cause was the solver, which overturned held latches before the end of the strobe, and a bound on
 the steps after each falling CLK edge removes it (Latches overturned before the end of the strobe).
 
+The three crossings were run again on a30fa8a, with both drawn blocks extracted, ota1's 250 kohm
+common-mode resistors and the resized p2r driver (the block benches and the DC runs of `make
+crossings`, the three DC runs side by side). Every DC run at +0.5 of full scale made no wrong
+decision, no bubble and no solver stop, with start-up 5.5, 4.5 and 6.5 cycles, a DC error of 0,
+0 and 0.03%, and the model's agreement 0.99, 0.12 and 0.094% at ff_hot_low, ss_cold_fastpassives
+and ff_cold_slowpassives. The gap read 23.5, 30.4 and 50.9 ns, the strobe ended 12.5, 15.5 and
+29.0 ns before p2 rose, the decision time was 2.8, 3.9 and 1.9 ns at most, the smallest phase
+margin 57.2 degrees (ota2 at ff_hot_low), and ota1's noise 1.46e-10 to 2.26e-10 V².
+
 Start-up figure at ff_cold
 --------------------------
 
