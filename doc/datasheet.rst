@@ -269,7 +269,9 @@ Electrical characteristics
 --------------------------
 
 The figures below are from the CI run of 9f20175 on a clean clone, with the DWA logic acting
-between T and E in every DC run. Min and max are taken over the four corners of the
+between T and E in every DC run. That commit had ota1's 1 Mohm common-mode resistors and the
+clock generator as a schematic. The figures of the CI run of 20eb948, with 250 kohm and both
+blocks drawn, are in the README's results table and are not yet carried into this table. Min and max are taken over the four corners of the
 specification and, where the row has them, the mismatch samples. The corners are tt (1.2 V,
 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, 0 C) and ff_cold (1.32 V, 0 C), with the kit's
 slow or fast passives at the slow or fast corners.
@@ -615,7 +617,7 @@ kit's stock OpenROAD flow on sg13g2_stdcell through flow/logic_flow.sh, as for t
 The power is OpenSTA's estimate from an assumed toggle rate of 0.25 on the inputs, spread
 through the integrators, and not from a simulation's activity.
 
-.. list-table:: Decimator figures, CI run of CIRUN
+.. list-table:: Decimator figures, CI run of 20eb948
    :header-rows: 1
    :widths: 52 16 16 16
 

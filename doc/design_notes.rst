@@ -940,6 +940,13 @@ scale read 1.84 mV in the runs of 8909f61 and e1f88cc and 1.90 mV since 460909e,
 takes a run that stopped twice near one point up again from the same quiet point (Repeated solver
 stop at one strobe).
 
+The clean-clone CI run of 20eb948 took 78.5 minutes of wall time and 410 minutes of CPU, and
+ended in SIGNOFF PASS for all three configurations (the modulator's spec 4055 s, its faults 523
+s). It held 22 DC runs, one more than before for output_cm_movement, and a helper's model runs
+took two of the eight cores for most of it. That one DC run was started last and ran alone for
+its last 15 minutes, so the aim of 60 minutes was missed; starting it in the first wave, or
+keeping the machine to CI alone, are the first things to try.
+
 Element bits against the top plates at the end of phase 2
 ---------------------------------------------------------
 

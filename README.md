@@ -24,49 +24,54 @@ block a file in `circuits/`. Sizes come from the gm/ID, switch and delay tables 
 
 ## Results
 
-The figures are from the clean-clone CI run of 9f20175 (8 cores). The quantizer is the drawn one,
-extracted with its wiring capacitance, in every DC, loop, comp_offset, comp_delay and sndr run;
-every other block is simulated from its schematic. The DC figures are from the dc bench, 96
+The figures are from the clean-clone CI run of 20eb948 (8 cores). The quantizer and the clock
+generator are the drawn ones, extracted with their wiring capacitance, in every run that contains
+them; every other block is simulated from its schematic. The DC figures are from the dc bench, 96
 cycles after the preset start state, with the DWA logic acting between T and E through d_cosim.
 The SNDR figures are from the real-number model with its parameters from block simulations at the
 same corner and mismatch sample. The pending list holds every row that is missed or not measured.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|---|
-| Peak SNDR in the 10 kHz band, model, 3 mismatch samples a corner | 76 dB | 82.5 to 83.4 dB (83.2 dB nominal) | 82.2 to 83.4 dB | 82.9 to 83.8 dB | 82.6 to 84.2 dB | sndr |
-| Model against transistors, peak X1, at -0.5, 0, +0.5 FS | 10% | 0.034, 0.038, 0.043% (0.23 to 9.57% with mismatch, not a row) | 0.042, 0.072, 0.078% | 0.047, 0.076, 0.085% | 0.031, 0.034, 0.040% | dc |
-| DC error at -0.5, 0, +0.5 FS | 1% at tt, 2% at every corner | 0, 0, 0% | 0, 0, 0% | 0, 0, 0% | 0, 0, 0.0305% | dc |
-| DC error, 3 mismatch samples at tt | 2% | 0.0305 to 0.213% | | | | dc |
-| Supply power at -0.5, 0, +0.5 FS | 80 uW at tt | 49.6, 49.6, 49.6 uW | 45.8 uW | 43.6 uW | 58.4 to 58.5 uW | dc |
-| Start-up, cycles until both output common modes stay within 3 mV of their final value | 16 cycles | 5.5 to 6.5 | 4.5 to 6.5 | 3.5 to 7.5 | 6.5 to 7.5 | dc |
-| Output common mode against VCM, last 16 cycles | 10 mV (own row) | 3.27 to 3.28 mV (1.53 to 4.81 with mismatch) | 1.86 to 1.88 mV | 1.19 to 1.20 mV | 6.02 to 6.26 mV | dc |
-| Integrator common modes at the end of reset | 10 mV (own row) | 2.59 to 2.76 mV (2.55 to 5.65 with mismatch) | 1.80 to 1.98 mV | 2.40 to 2.57 mV | 6.63 to 6.99 mV | dc |
+| Peak SNDR in the 10 kHz band, model, 3 mismatch samples a corner | 76 dB | 82.3 to 83.6 dB (83.7 dB nominal) | 81.8 to 83.4 dB | 82.9 to 83.8 dB | 82.5 to 83.6 dB | sndr |
+| Model against transistors, peak X1, at -0.5, 0, +0.5 FS | 10% | 0.057 to 0.10% | 0.11 to 0.16% | 0.11 to 0.13% | 0.046 to 0.076% | dc |
+| DC error at -0.5, 0, +0.5 FS | 1% at tt, 2% at every corner | 0 to 0.0305% | 0% | 0% | 0.0305% | dc |
+| DC error, 3 mismatch samples at tt | 2% | 0.061 to 0.244% | | | | dc |
+| Supply power at -0.5, 0, +0.5 FS | 80 uW at tt | 50.2 to 50.3 uW | 46.4 uW | 44.2 to 44.7 uW | 59.3 uW | dc |
+| Start-up, cycles until both output common modes stay within 3 mV of their final value | 16 cycles | 5.5 | 3.5 | 1.5 | 6.5 | dc |
+| Output common mode against VCM, last 16 cycles | 10 mV (own row) | 3.05 to 3.23 mV (1.70 to 4.86 with mismatch) | 1.79 to 1.86 mV | 1.25 mV | 5.25 to 5.49 mV | dc |
+| Output common-mode movement at 0.225 FS, between levels | 3 mV (own row) | | | 0.57 mV | | dc |
+| Integrator common modes at the end of reset | 10 mV (own row) | 2.20 to 2.30 mV (2.83 to 5.34 with mismatch) | 1.81 to 1.98 mV | 2.36 to 2.50 mV | 6.35 to 6.42 mV | dc |
 | Wrong decisions, thermometer bubbles | 0 (own rows) | 0, 0 (0, 0 with mismatch) | 0, 0 | 0, 0 | 0, 0 | dc |
 | Element bits E with another count of ones than the code, at each p2d | | 0 | 0 | 0 | 0 | dc |
-| Last change of E to p2d rising | | 30.2 to 30.3 ns | 35.9 to 36.1 ns | 44.1 to 44.4 ns | 21.1 to 21.4 ns | dc |
-| p2r through half supply to the first change of E | 0 ns (own row) | 0.75 to 0.79 ns | 0.60 to 0.63 ns | 0.61 to 0.64 ns | 0.90 to 0.91 ns | dc |
+| Last change of E to p2d rising | | 32.7 to 33.1 ns | 39.8 ns | 49.0 to 49.1 ns | 22.6 to 23.1 ns | dc |
+| p2r through half supply to the first change of E | 0 ns (own row) | 0.63 to 0.64 ns | 0.45 to 0.49 ns | 0.44 ns | 0.78 to 0.81 ns | dc |
 | Solver stops, each taken up again by the bench | | 0 | 0 | 0 | 0 | dc |
-| ota1 phase margin, differential / common mode | 55 deg | 63.6 / 77.6 | 66.3 / 81.9 | 67.0 / 74.7 | 60.8 / 77.2 | ota1_loop |
+| ota1 phase margin, differential / common mode | 55 deg | 69.1 / 98.1 | 71.3 / 99.7 | 71.8 / 97.2 | 67.3 / 97.8 | ota1_loop |
 | ota2 phase margin, differential / common mode | 55 deg | 65.9 / 92.7 | 68.8 / 97.1 | 71.1 / 89.4 | 61.6 / 92.5 | ota2_loop |
-| ota1 input-referred noise, 20 Hz to 10 kHz, estimate from .noise | 3e-10 V² (own row) | 1.67e-10 V² | 2.13e-10 V² | 1.61e-10 V² | 1.42e-10 V² | ota_noise |
+| ota1 input-referred noise, 20 Hz to 10 kHz, estimate from .noise | 3e-10 V² (own row) | 1.77e-10 V² | 2.30e-10 V² | 1.66e-10 V² | 1.52e-10 V² | ota_noise |
 | Comparator offset sigma, 30 samples, comparators 1 to 4 | 12 mV | 4.93, 4.49, 4.26, 4.18 mV | | | | comp_offset |
-| Comparator decision time at 10 mV | 10 ns at the slow corners | | 4.28 ns | 3.91 ns | | comp_delay |
-| Gap from p1d falling to p2d rising | 20 to 60 ns (own row) | 34.5 ns | 42.2 ns | 50.3 ns | 24.6 ns | clockgen_timing |
-| Strobe end to p2 rising | 5 ns (own row) | 19.2 ns | 23.0 ns | 27.6 ns | 13.8 ns | clockgen_timing |
+| Comparator decision time at 10 mV | 10 ns at the slow corners | | 4.26 ns | 3.91 ns | | comp_delay |
+| Gap from p1d falling to p2d rising, drawn clock generator | 20 to 60 ns (own row) | 37.5 ns | 46.2 ns | 55.1 ns | 26.6 ns | clockgen_timing |
+| Strobe end to p2 rising | 5 ns (own row) | 20.5 ns | 24.7 ns | 29.7 ns | 14.7 ns | clockgen_timing |
 | DWA logic: testbench failures, unknown outputs after reset, routing violations | 0 | 0, 0, 0 | | | | dwa_bench, dwa_reset, dwa_flow |
 | DWA logic: setup slack (slow corner), hold slack (fast corner), 5% derate | 0 ns | 3.83 ns, 0.123 ns | | | | dwa_flow |
 | DWA logic power, routed netlist, typical (stretch row, no limit) | | 1.03 uW | | | | dwa_flow |
+| Decimator: differing words, unknown outputs after reset, routing violations | 0 (own rows) | 0, 0, 0 | | | | sinc3_bench, sinc3_reset, sinc3_flow |
+| Decimator SNDR loss at ratio 16, droop undone | 0.5 dB (own row) | 0.17 dB (0.61 dB at ratio 32) | | | | sinc3_bench |
+| Decimator setup slack (slow), hold slack (fast), 5% derate | 0 ns (own rows) | 286.3 ns, 0.095 ns | | | | sinc3_flow |
 
 The model does not limit ota2's output swing, and its peak X2 over the amplitude sweep reaches
-1011.1 mV differential at -1 dBFS, beyond the ±0.3 V a side that ota2 is sized for, so the SNDR
-points near -1 dBFS are optimistic. The drawn quantizer is DRC clean and matches its schematic in
-LVS. Its own decision-time row comp_delay_drawn is met on the extracted quantizer but stays
-pending, since the clock generator that drives it is not drawn yet.
+967.6 mV differential at -1 dBFS, beyond the ±0.3 V a side that ota2 is sized for, so the SNDR
+points near -1 dBFS are optimistic (pending, model_ota2_range). The drawn quantizer (0.0695 mm²)
+and clock generator (0.0044 mm²) are DRC clean and match their schematics in LVS. The decimator
+takes 18026 um² of cells and an estimated 60.1 uW at typical, from an assumed input toggle rate.
 
-In that run `signoff run signoff/inumo.toml` ended in SIGNOFF PASS (34 of 34 items in 2621 s, 3 of
-3 planted faults caught in 548 s) and `signoff run signoff/quantizer.toml` in SIGNOFF OPEN, with
-comp_delay_drawn pending. CI took 54 minutes of wall time (aim 60) and 381 minutes of CPU. The run
-times of every CI run are kept in the design notes (Where the CI time goes).
+In that run `signoff run signoff/inumo.toml` ended in SIGNOFF PASS (41 of 41 items in 4055 s, 4
+of 4 planted faults caught in 523 s), and `signoff run` of signoff/quantizer.toml and
+signoff/clockgen.toml each in SIGNOFF PASS. CI took 78.5 minutes of wall time (aim 60, missed,
+see signoff/pending) and 410 minutes of CPU. The run times of every CI run are kept in the design
+notes (Where the CI time goes).
 
 ## Ports
 
