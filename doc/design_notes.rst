@@ -942,7 +942,7 @@ stop at one strobe).
 
 The clean-clone CI run of 20eb948 took 78.5 minutes of wall time and 410 minutes of CPU, and
 ended in SIGNOFF PASS for all three configurations (the modulator's spec 4055 s, its faults 523
-s). It held 22 DC runs, one more than before for output_cm_movement, and a helper's model runs
+s). It held 22 DC runs, one more than before for output_cm_movement, and other model runs
 took two of the eight cores for most of it. That one DC run was started last and ran alone for
 its last 15 minutes, so the aim of 60 minutes was missed; starting it in the first wave, or
 keeping the machine to CI alone, are the first things to try.
