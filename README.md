@@ -63,7 +63,7 @@ same corner and mismatch sample. The pending list holds every row that is missed
 
 The model does not limit ota2's output swing, and its peak X2 over the amplitude sweep reaches
 967.6 mV differential at -1 dBFS, beyond the ±0.3 V a side that ota2 is sized for, so the SNDR
-points near -1 dBFS are optimistic (pending, model_ota2_range). The drawn quantizer (0.0695 mm²)
+points near -1 dBFS may be optimistic (pending, model_ota2_range). The drawn quantizer (0.0695 mm²)
 and clock generator (0.0044 mm²) are DRC clean and match their schematics in LVS. The decimator
 takes 18026 um² of cells and an estimated 60.1 uW at typical, from an assumed input toggle rate.
 
