@@ -1390,3 +1390,14 @@ inverter drives into the gates of four stages, and 14 fF on phase2. p2_n's stage
 the unit and p2r's pull-downs are doubled, which brings the delay to 0.86 ns at ss_cold on the
 extracted netlist, with the gap at 55.1 ns and DRC, LVS and the clock_gap row passing (signoff
 run of signoff/clockgen.toml on the commit that resized them).
+
+Decimator netlist refused by OpenSTA
+------------------------------------
+
+With the flow's default Verilog reader, Yosys wrote the decimator's word output as a signed port
+in the synthesised netlist, and OpenSTA refused that netlist with a syntax error. The decimator's
+flow settings read the RTL with the slang front end instead (SYNTH_HDL_FRONTEND = slang), and the
+RTL is unchanged. The DWA logic keeps the default reader, and its figures are the same as
+before. The clock tree also adds dummy loads whose outputs drive no net. OpenSTA lists them as
+drivers without parasitics, so the flow's parasitics check now leaves out output pins with no
+net. With the SPEF left out, the check still fails, reporting 1175 drivers without parasitics.
