@@ -454,8 +454,11 @@ The SNDR rows are judged with the DWA logic between T and E, on the real-number 
 65536 samples. The model takes its OTA gain, closed-loop bandwidth and slew, comparator trip
 points, Cu1 element values, Cf1, Cs2, Cf2 and ota1's in-band noise from block simulations at
 the same corner and mismatch sample, and the sign of each feedforward path from the top level's
-wiring. The integrator noise in the model is an estimate from .noise, added as an input-referred
-source, because ngspice has no periodic noise analysis and its devices are silent in transient.
+wiring. The model's integrator noise is kT/C of both samplers and ota1's in-band input-referred
+noise, an estimate from .noise added as an input-referred source, because ngspice has no periodic
+noise analysis and its devices are silent in transient. It leaves out ota1's thermal noise sampled
+over its bandwidth (a line of the noise budget), so its SNDR figures are optimistic by about that
+noise.
 The model does not limit ota2's output swing, so its points near -1 dBFS, where X2 reaches
 1011.1 mV differential, are optimistic.
 
@@ -698,7 +701,7 @@ ngspice has no periodic noise analysis.
    * - ota1 thermal noise sampled over its bandwidth, about 2 gamma kT beta / Cc with
        Cc = 0.5 pF
      - 1.5e-10
-     - hand estimate, not simulated
+     - hand estimate of the input pair alone, not simulated, not in the model
    * - ota1 input-referred noise, 20 Hz to 10 kHz, worst corner (ss_hot), which holds the
        in-band part of its thermal noise as well
      - 2.13e-10
@@ -717,9 +720,10 @@ ngspice has no periodic noise analysis.
      - 81.7 dB against 0.114 V²
 
 Without the DWA logic the element mismatch is unshaped, and the plan's difference-equation runs
-put the loop at 74 to 87 dB from sample to sample from it alone. The model's SNDR, with the
-element values of each sample, replaces this budget as the figure that the row is judged on.
-Its record with the DWA logic bypassed is given under Model and logic figures.
+put the loop at 74 to 87 dB from sample to sample from it alone. The peak SNDR row is judged on
+the model's SNDR, with the element values of each sample, and the model leaves out the line of
+ota1's thermal noise sampled over its bandwidth. The model's record with the DWA logic bypassed
+is given under Model and logic figures.
 
 Layout
 ------

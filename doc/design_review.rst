@@ -166,6 +166,12 @@ the case, or says why none does yet.
      - VBIAS from a servoed replica of the second stage, and a longer, two-finger replica in
        ota2.
      - Rows output_cm_error and output_cm_error_mismatch (10 mV), reset_state_mismatch.
+   * - C6
+     - Found later: the model omits ota1's thermal noise sampled over its bandwidth, so
+       its peak SNDR reads above the noise budget's total.
+     - minor
+     - Open; the datasheet and README call the model's SNDR optimistic.
+     - None; no bench computes this noise.
 
 Lean clock generator
 --------------------

@@ -33,7 +33,7 @@ same corner and mismatch sample. The pending list holds every row that is missed
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|---|
-| Peak SNDR in the 10 kHz band, model, 3 mismatch samples a corner | 76 dB | 82.3 to 83.6 dB (83.7 dB nominal) | 81.8 to 83.4 dB | 82.9 to 83.8 dB | 82.5 to 83.6 dB | sndr |
+| Peak SNDR in the 10 kHz band, model, 3 mismatch samples a corner; optimistic, as the model leaves out ota1's sampled wideband noise | 76 dB | 82.3 to 83.6 dB (83.7 dB nominal) | 81.8 to 83.4 dB | 82.9 to 83.8 dB | 82.5 to 83.6 dB | sndr |
 | Model against transistors, peak X1, at -0.5, 0, +0.5 FS | 10% | 0.057 to 0.10% | 0.11 to 0.16% | 0.11 to 0.13% | 0.046 to 0.076% | dc |
 | DC error at -0.5, 0, +0.5 FS | 1% at tt, 2% at every corner | 0 to 0.0305% | 0% | 0% | 0.0305% | dc |
 | DC error, 3 mismatch samples at tt | 2% | 0.061 to 0.244% | | | | dc |
